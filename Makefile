@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# Makefile    benches, tests and sign-off of lissome-ramp
+# ----------------------------------------------------------------------------
+CONFIG  := signoff/lissome_ramp.toml
+PYTHON  ?= python3
+CORNER  ?= tt
+
+.PHONY: all sweep pytest signoff test corners clean
+
+all: test
+
+# Typical I-to-f sweep with its linearity figures
+sweep:
+	signoff sim $(CONFIG) conv_sweep --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+# Every bench at every corner, outside CI
+corners:
+	for bench in mirror_dc mirror_ac conv_sweep conv_supply conv_power conv_start; do \
+	    for corner in tt ss_cold ss_hot ff_hot; do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
+
+clean:
+	rm -rf build

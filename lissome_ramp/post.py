@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# post.py    figures of the converter benches from their tables
+# ----------------------------------------------------------------------------
+"""Reads the tables that a converter bench wrote and prints its figures.
+
+Usage: python3 -m lissome_ramp.post BENCH [DIRECTORY]
+
+DIRECTORY defaults to $SIGNOFF_DIR. Each figure is printed as `name = number`.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .figures import FigureError, fi_deviation_pct, nonlinearity_pct, supply_shift_pct
+from .waveform import WaveformError, frequency, read_table, rising_edges, window_mean
+
+SWEEP_UA = (2, 5, 10, 20, 35, 50, 75, 100)
+LOW_UA = (2, 5, 10, 20)
+SUPPLY_V = (1.3, 1.4, 1.5)
+
+# start-up window: 1 us supply ramp, then 3 us of counting
+RAMP_END_S = 1e-6
+COUNT_S = 3e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _edges(table):
+    level = 0.5 * np.max(table["supply"])
+    return rising_edges(table["time"], table["fout"], level)
+
+
+def _point(path):
+    """Pulse count, frequency and mean pin current of one sweep point."""
+    table = read_table(path, ("time", "fout", "iin", "supply"))
+    edges = _edges(table)
+    if edges.size < 2:
+        return edges.size, float("nan"), float("nan")
+    current = window_mean(table["time"], table["iin"], edges[0], edges[-1])
+    return edges.size, frequency(edges), current
+
+
+def current_sweep(directory, points, stem):
+    counts, frequencies, currents = [], [], []
+    for index, _ in enumerate(points, start=1):
+        count, freq, current = _point(directory / f"{stem}_{index}.dat")
+        counts.append(count)
+        frequencies.append(freq)
+        currents.append(current)
+    return np.array(counts), np.array(frequencies), np.array(currents)
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def _print_points(points, frequencies, currents):
+    for nominal, freq, current in zip(points, frequencies, currents):
+        _print(f"f_{nominal}u_mhz", freq / 1e6)
+        _print(f"iin_{nominal}u_ua", current * 1e6)
+
+
+def conv_sweep(directory):
+    counts, frequencies, currents = current_sweep(directory, SWEEP_UA, "sweep")
+    _print("cycles_min", counts.min())
+    _print_points(SWEEP_UA, frequencies, currents)
+    if counts.min() < 2:
+        raise BenchError(f"a point gave {counts.min()} pulses; no frequency at every input")
+    _print("f_fs_mhz", frequencies[np.argmax(currents)] / 1e6)
+    _print("nl_pct", nonlinearity_pct(currents, frequencies))
+    _print("fi_dev_pct", fi_deviation_pct(currents, frequencies))
+
+
+def conv_low(directory):
+    counts, frequencies, currents = current_sweep(directory, LOW_UA, "low")
+    _print("cycles_min", counts.min())
+    _print_points(LOW_UA, frequencies, currents)
+    if counts.min() < 2:
+        raise BenchError(f"a point gave {counts.min()} pulses; no frequency at every input")
+    _print("fi_dev_pct", fi_deviation_pct(currents, frequencies))
+
+
+def conv_supply(directory):
+    supplies, frequencies = [], []
+    for index, _ in enumerate(SUPPLY_V, start=1):
+        table = read_table(directory / f"supply_{index}.dat", ("time", "fout", "iin", "supply"))
+        edges = _edges(table)
+        if edges.size < 2:
+            raise BenchError(f"supply point {index} gave {edges.size} pulses")
+        supplies.append(window_mean(table["time"], table["supply"], edges[0], edges[-1]))
+        frequencies.append(frequency(edges))
+    for nominal, freq in zip(SUPPLY_V, frequencies):
+        _print(f"f_{int(round(nominal * 10))}v_mhz", freq / 1e6)
+    _print("f_shift_pct", supply_shift_pct(np.round(supplies, 3), frequencies))
+
+
+def conv_power(directory):
+    table = read_table(directory / "power.dat", ("time", "fout", "iin", "supply", "idd"))
+    edges = _edges(table)
+    if edges.size < 2:
+        raise BenchError(f"{edges.size} pulses; supply current needs whole periods")
+    supply_current = window_mean(table["time"], table["idd"], edges[0], edges[-1])
+    input_current = window_mean(table["time"], table["iin"], edges[0], edges[-1])
+    _print("iin_ua", input_current * 1e6)
+    _print("idd_total_ua", supply_current * 1e6)
+    _print("idd_ua", (supply_current - input_current) * 1e6)
+
+
+def conv_start(directory):
+    counts = []
+    for case in ("zero", "supply"):
+        table = read_table(directory / f"start_{case}.dat", ("time", "fout", "supply"))
+        edges = _edges(table)
+        inside = (edges > RAMP_END_S) & (edges <= RAMP_END_S + COUNT_S)
+        counts.append(int(np.count_nonzero(inside)))
+        _print(f"start_{case}_cycles", counts[-1])
+    _print("start_cycles", min(counts))
+
+
+BENCHES = {
+    "conv_sweep": conv_sweep,
+    "conv_low": conv_low,
+    "conv_supply": conv_supply,
+    "conv_power": conv_power,
+    "conv_start": conv_start,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES or len(argv) > 2:
+        print(f"usage: python3 -m lissome_ramp.post {{{','.join(BENCHES)}}} [DIRECTORY]", file=sys.stderr)
+        return 2
+    if len(argv) == 2:
+        directory = argv[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        directory = os.environ["SIGNOFF_DIR"]
+    else:
+        print("post: no directory given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](Path(directory))
+    except (WaveformError, FigureError, BenchError) as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

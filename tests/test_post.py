@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# test_post.py    bench figures from synthetic tables
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from lissome_ramp import post
+
+UA = 1e-6
+GAIN = 1e11  # Hz per A, 10 MHz at 100 uA
+
+
+def write_table(path, frequency, stop, supply=1.4, current=50 * UA, idd=None, first=20e-9):
+    """Pulses of 5 ns from `first` on, sampled only around their edges."""
+    times = [0.0]
+    levels = [0.0]
+    edge = first
+    while edge + 6e-9 < stop:
+        times += [edge - 0.1e-9, edge + 0.1e-9, edge + 5e-9, edge + 5.2e-9]
+        levels += [0.0, supply, supply, 0.0]
+        edge += 1 / frequency
+    times.append(stop)
+    levels.append(0.0)
+    columns = {"time": times, "fout": levels, "iin": [current] * len(times), "supply": [supply] * len(times)}
+    if idd is not None:
+        columns["idd"] = [idd] * len(times)
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[n][k]:.12e}" for n in names) for k in range(len(times))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+def sweep(tmp_path, stem, points, gain=lambda current: GAIN):
+    for index, nominal in enumerate(points, start=1):
+        current = nominal * UA
+        freq = gain(current) * current
+        write_table(tmp_path / f"{stem}_{index}.dat", freq, 2.5 / freq, current=current)
+
+
+def test_linear_sweep(tmp_path, capsys):
+    sweep(tmp_path, "sweep", post.SWEEP_UA)
+    assert post.main(["conv_sweep", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["cycles_min"] == 3
+    assert found["f_fs_mhz"] == pytest.approx(10.0, rel=1e-4)
+    assert found["f_2u_mhz"] == pytest.approx(0.2, rel=1e-4)
+    assert found["nl_pct"] == pytest.approx(0, abs=1e-3)
+    assert found["fi_dev_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_sweep_with_a_low_current_error(tmp_path, capsys):
+    sweep(tmp_path, "low", post.LOW_UA, gain=lambda current: GAIN * (1.06 if current < 3 * UA else 1.0))
+    assert post.main(["conv_low", str(tmp_path)]) == 0
+    assert figures(capsys)["fi_dev_pct"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_sweep_reads_the_measured_pin_current(tmp_path, capsys):
+    # the table says 2.2 uA where the setting was 2 uA: f/I must use 2.2
+    sweep(tmp_path, "low", post.LOW_UA)
+    write_table(tmp_path / "low_1.dat", GAIN * 2 * UA, 2.5 / (GAIN * 2 * UA), current=2.2 * UA)
+    assert post.main(["conv_low", str(tmp_path)]) == 0
+    assert figures(capsys)["fi_dev_pct"] == pytest.approx(100 * (1 - 2 / 2.2), rel=1e-3)
+
+
+def test_missing_point_fails(tmp_path, capsys):
+    sweep(tmp_path, "sweep", post.SWEEP_UA)
+    (tmp_path / "sweep_4.dat").unlink()
+    assert post.main(["conv_sweep", str(tmp_path)]) == 1
+    assert "sweep_4.dat: missing" in capsys.readouterr().err
+
+
+def test_dead_converter_fails(tmp_path, capsys):
+    sweep(tmp_path, "sweep", post.SWEEP_UA)
+    write_table(tmp_path / "sweep_1.dat", 1e3, 10e-6)
+    assert post.main(["conv_sweep", str(tmp_path)]) == 1
+    assert "pulses" in capsys.readouterr().err
+
+
+def test_supply_shift(tmp_path, capsys):
+    for index, (supply, freq) in enumerate(zip(post.SUPPLY_V, (4.9e6, 5.0e6, 5.1e6)), start=1):
+        write_table(tmp_path / f"supply_{index}.dat", freq, 1e-6, supply=supply)
+    assert post.main(["conv_supply", str(tmp_path)]) == 0
+    assert figures(capsys)["f_shift_pct"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_power_subtracts_the_input(tmp_path, capsys):
+    write_table(tmp_path / "power.dat", 9e6, 1e-6, current=100 * UA, idd=260 * UA)
+    assert post.main(["conv_power", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["idd_ua"] == pytest.approx(160.0, rel=1e-6)
+    assert found["idd_total_ua"] == pytest.approx(260.0, rel=1e-6)
+
+
+def test_start_counts_only_after_the_supply_ramp(tmp_path, capsys):
+    # 2 MHz from 0.5 us: one pulse falls in the ramp, six in the 3 us after it
+    write_table(tmp_path / "start_zero.dat", 2e6, 4e-6, first=0.55e-6)
+    write_table(tmp_path / "start_supply.dat", 1e6, 4e-6, first=1.2e-6)
+    assert post.main(["conv_start", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["start_zero_cycles"] == 6
+    assert found["start_supply_cycles"] == 3
+    assert found["start_cycles"] == 3
+
+
+def test_usage_errors(tmp_path, monkeypatch, capsys):
+    assert post.main([]) == 2
+    assert post.main(["conv_unknown", str(tmp_path)]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["conv_sweep"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
