@@ -5,13 +5,27 @@ CONFIG  := signoff/lissome_ramp.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all sweep pytest signoff test corners clean
+.PHONY: all sweep supply blocks pytest signoff test corners clean
 
 all: test
 
 # Typical I-to-f sweep with its linearity figures
 sweep:
 	signoff sim $(CONFIG) conv_sweep --corner $(CORNER)
+
+# Supply sweep at every corner; signoff run refuses this deck (see signoff/pending)
+supply:
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	    signoff sim $(CONFIG) conv_supply --corner $$corner || exit 1; \
+	done
+
+# Block benches (comparator, one-shot, integrator) at every corner
+blocks:
+	for bench in comparator_delay oneshot_pulse integrator_reset; do \
+	    for corner in tt ss_cold ss_hot ff_hot; do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

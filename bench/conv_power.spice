@@ -5,8 +5,8 @@
 .include bench/conv_fixture.spice
 vdd vdd 0 {vdd}
 
-* ramp preset just under the trip level
-.ic v(xconv.ramp)=0.36
+* ramp preset under the comparator's lower threshold
+.ic v(xconv.ramp)=0.3
 
 .control
 set num_threads=1

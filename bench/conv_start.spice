@@ -22,7 +22,7 @@ foreach case zero supply
     reset
   end
   alter @iin[pwl] = [ 0 0 10n 50u ]
-  tran 0.1n 4u 0 1n uic
+  tran 0.1n 4u 0 0.5n uic
 
   let fout = v(fout)
   let supply = v(vdd)

@@ -7,8 +7,8 @@
 * The bench sets its own supply, so the corner's value is not used.
 vdd vdd 0 {1.4 + 0}
 
-* ramp preset just under the trip level
-.ic v(xconv.ramp)=0.36
+* ramp preset under the comparator's lower threshold
+.ic v(xconv.ramp)=0.3
 
 .control
 set num_threads=1

@@ -5,9 +5,10 @@
 .include bench/conv_fixture.spice
 vdd vdd 0 {vdd}
 
-* Each point starts with the ramp just under the trip level, so that
+* Each point starts with the ramp at 0.3 V, under the comparator's lower
+* threshold in every mismatch sample, so the operating point is unique and
 * three pulses span two whole periods.
-.ic v(xconv.ramp)=0.36
+.ic v(xconv.ramp)=0.3
 
 .control
 set num_threads=1
@@ -20,11 +21,18 @@ foreach level 2u 5u 10u 20u 35u 50u 75u 100u
   let index = index + 1
   alter iin dc = $level
 
-  * first trip after about 1.5 pC, then two nominal periods with margin
+  * first trip after about 3.2 pC, then two nominal periods with margin
   let period = 10.25e-12 / $level + 7e-9
-  let stop = 1.5e-12 / $level + 2.7 * period
+  let stop = 3.2e-12 / $level + 2.7 * period
   let step = period / 2000
-  tran $&step $&stop 0 $&step
+
+  * A reset taken in steps of over 0.5 ns can leave the ramp far below
+  * ground and change the next period by several percent.
+  let limit = step
+  if limit > 0.5n
+    let limit = 0.5n
+  end
+  tran $&step $&stop 0 $&limit
 
   let fout = v(fout)
   let iin = i(vmeas)

@@ -34,24 +34,31 @@ def _edges(table):
     return rising_edges(table["time"], table["fout"], level)
 
 
+def period_spread_pct(edges):
+    """Largest difference between successive periods, in % of the first."""
+    periods = np.diff(edges)
+    if periods.size < 2:
+        return 0.0
+    return 100.0 * np.max(np.abs(periods[1:] / periods[0] - 1))
+
+
 def _point(path):
-    """Pulse count, frequency and mean pin current of one sweep point."""
+    """Pulse count, frequency, mean pin current and period spread of one point."""
     table = read_table(path, ("time", "fout", "iin", "supply"))
     edges = _edges(table)
     if edges.size < 2:
-        return edges.size, float("nan"), float("nan")
+        return edges.size, float("nan"), float("nan"), float("nan")
     current = window_mean(table["time"], table["iin"], edges[0], edges[-1])
-    return edges.size, frequency(edges), current
+    return edges.size, frequency(edges), current, period_spread_pct(edges)
 
 
 def current_sweep(directory, points, stem):
-    counts, frequencies, currents = [], [], []
-    for index, _ in enumerate(points, start=1):
-        count, freq, current = _point(directory / f"{stem}_{index}.dat")
-        counts.append(count)
-        frequencies.append(freq)
-        currents.append(current)
-    return np.array(counts), np.array(frequencies), np.array(currents)
+    rows = [_point(directory / f"{stem}_{index}.dat") for index, _ in enumerate(points, start=1)]
+    counts, frequencies, currents, spreads = (np.array(column) for column in zip(*rows))
+    # the spread flags an unsettled start or a reset taken in too coarse steps
+    if np.any(np.isfinite(spreads)):
+        _print("period_spread_pct", np.nanmax(spreads))
+    return counts, frequencies, currents
 
 
 def _print(name, value):

@@ -115,3 +115,16 @@ def test_usage_errors(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["conv_sweep"]) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_period_spread():
+    assert post.period_spread_pct([0.0, 1.0, 2.0, 3.0]) == pytest.approx(0.0)
+    assert post.period_spread_pct([0.0, 1.0, 2.05]) == pytest.approx(5.0)
+    assert post.period_spread_pct([0.0, 1.0, 1.93, 2.93]) == pytest.approx(7.0)
+    assert post.period_spread_pct([0.0, 1.0]) == 0.0
+
+
+def test_sweep_prints_the_period_spread(tmp_path, capsys):
+    sweep(tmp_path, "low", post.LOW_UA)
+    assert post.main(["conv_low", str(tmp_path)]) == 0
+    assert figures(capsys)["period_spread_pct"] == pytest.approx(0, abs=1e-3)
