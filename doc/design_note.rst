@@ -164,6 +164,100 @@ compares the budget with the block benches at tt.
      - 8.67
      -
 
+The block benches give the figures below at every corner (``make blocks``,
+which runs each through ``signoff sim``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Budget
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Comparator delay, ns (comparator_delay)
+     - 1.5
+     - 3.74
+     - 4.62
+     - 4.49
+     - 2.98
+   * - Hysteresis, mV (comparator_delay)
+     - 10 to 20
+     - 15.4
+     - 15.2
+     - 17.0
+     - 16.2
+   * - Comparator current, uA (comparator_delay)
+     - 35
+     - 21.8
+     - 18.0
+     - 20.8
+     - 26.5
+   * - Reset pulse after 1 ns cmp, ns (oneshot_pulse)
+     - 4 to 6
+     - 4.70
+     - 6.83
+     - 5.82
+     - 3.40
+   * - Reset pulse after 20 ns cmp, ns (oneshot_pulse)
+     - 4 to 6
+     - 4.77
+     - 6.95
+     - 5.91
+     - 3.45
+   * - cmp to rst delay, ns (oneshot_pulse)
+     - 0.5
+     - 0.23
+     - 0.35
+     - 0.31
+     - 0.17
+   * - fout rise time into 1 pF, ns (oneshot_pulse)
+     - 1
+     - 0.68
+     - 1.14
+     - 0.88
+     - 0.49
+   * - One-shot and buffer current at 10 MHz, uA (oneshot_pulse)
+     - 35
+     - 21.5
+     - 20.3
+     - 20.4
+     - 23.4
+   * - Switch on-resistance, ohm (integrator_reset)
+     -
+     - 11.8
+     - 14.0
+     - 16.7
+     - 11.5
+   * - Ron C, ns (integrator_reset)
+     - 0.55
+     - 0.29
+     - 0.39
+     - 0.46
+     - 0.25
+   * - Restart level after 4 ns, mV (integrator_reset)
+     - within 1
+     - -0.34
+     - -0.24
+     - -0.12
+     - -0.42
+   * - Injected charge, fC (integrator_reset)
+     - 100
+     - 52
+     - 45
+     - 47
+     - 58
+   * - Off leakage at 0.45 V, nA (integrator_reset)
+     - 10
+     - 0.002
+     - 0.001
+     - 0.032
+     - 0.019
+
+The switch was sized for 17 ohm at ss_hot, so it is 12 ohm at tt rather than
+the 25 ohm first planned.
+
 A line through the 2 uA and 100 uA points of conv_sweep at tt gives
 Q = 9.84 pC and Td = 11.8 ns. The 3 ns above the sum of the block terms is
 mostly the mirror's gain drift between those inputs, which the fit reads as
@@ -301,8 +395,9 @@ against M0, 0.4% from M7 against M6 and 0.25% from the Ib term.
   1.99% at ff_hot. It cost bandwidth and headroom and raised the forward bias
   at ss_cold to 0.28 V, so it was not kept.
 
-low_current_mismatch (limit 10%) is not yet sized for mismatch. No attempt
-has been made. The figures are in the README.
+supply_sensitivity is met at every corner (2.52% worst, ``make supply``), but
+``signoff run`` refuses its bench, as the pending list says.
 
-supply_sensitivity is met at every corner that ``signoff sim`` runs, but
-``signoff run`` refuses the bench, as the pending list says.
+The comparator delay and the one-shot pulse width are budgets of the plan,
+not rows of the specification. Both miss at some corner (section 3) and stand
+in the pending list. No attempt has been made on either yet.

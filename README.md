@@ -63,7 +63,7 @@ The tests are run by
 make test
 ```
 
-which runs the pytest suite of the measurement package and then `signoff run signoff/lissome_ramp.toml`, the whole sign-off at every corner. `make supply` and `make blocks` run the supply sweep and the comparator, one-shot and integrator benches at every corner. CI (`.ci/run`) installs the Python packages, runs `make test` and `make supply`, and prints the pending list.
+which runs the pytest suite of the measurement package and then `signoff run signoff/lissome_ramp.toml`, the whole sign-off at every corner. `make supply` and `make blocks` run the supply sweep and the comparator, one-shot and integrator benches at every corner. CI (`.ci/run`) installs the Python packages, runs `make test`, `make supply` and `make blocks`, and prints the pending list.
 
 ## 4 Tools
 
