@@ -29,6 +29,10 @@ class BenchError(RuntimeError):
     pass
 
 
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
 def _edges(table):
     level = 0.5 * np.max(table["supply"])
     return rising_edges(table["time"], table["fout"], level)
@@ -53,41 +57,31 @@ def _point(path):
 
 
 def current_sweep(directory, points, stem):
+    """Prints the pulse count and the figures of each point of a current sweep."""
     rows = [_point(directory / f"{stem}_{index}.dat") for index, _ in enumerate(points, start=1)]
     counts, frequencies, currents, spreads = (np.array(column) for column in zip(*rows))
-    # the spread flags an unsettled start or a reset taken in too coarse steps
-    if np.any(np.isfinite(spreads)):
-        _print("period_spread_pct", np.nanmax(spreads))
-    return counts, frequencies, currents
-
-
-def _print(name, value):
-    print(f"{name} = {value:.6g}")
-
-
-def _print_points(points, frequencies, currents):
+    _print("cycles_min", counts.min())
     for nominal, freq, current in zip(points, frequencies, currents):
         _print(f"f_{nominal}u_mhz", freq / 1e6)
         _print(f"iin_{nominal}u_ua", current * 1e6)
 
-
-def conv_sweep(directory):
-    counts, frequencies, currents = current_sweep(directory, SWEEP_UA, "sweep")
-    _print("cycles_min", counts.min())
-    _print_points(SWEEP_UA, frequencies, currents)
+    # the spread flags an unsettled start or a reset taken in too coarse steps
+    if np.any(np.isfinite(spreads)):
+        _print("period_spread_pct", np.nanmax(spreads))
     if counts.min() < 2:
         raise BenchError(f"a point gave {counts.min()} pulses; no frequency at every input")
+    return frequencies, currents
+
+
+def conv_sweep(directory):
+    frequencies, currents = current_sweep(directory, SWEEP_UA, "sweep")
     _print("f_fs_mhz", frequencies[np.argmax(currents)] / 1e6)
     _print("nl_pct", nonlinearity_pct(currents, frequencies))
     _print("fi_dev_pct", fi_deviation_pct(currents, frequencies))
 
 
 def conv_low(directory):
-    counts, frequencies, currents = current_sweep(directory, LOW_UA, "low")
-    _print("cycles_min", counts.min())
-    _print_points(LOW_UA, frequencies, currents)
-    if counts.min() < 2:
-        raise BenchError(f"a point gave {counts.min()} pulses; no frequency at every input")
+    frequencies, currents = current_sweep(directory, LOW_UA, "low")
     _print("fi_dev_pct", fi_deviation_pct(currents, frequencies))
 
 
