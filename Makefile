@@ -5,13 +5,17 @@ CONFIG  := signoff/lissome_ramp.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all sweep supply blocks pytest signoff test corners clean
+.PHONY: all sweep plot supply blocks pytest signoff test corners clean
 
 all: test
 
 # Typical I-to-f sweep with its linearity figures
 sweep:
 	signoff sim $(CONFIG) conv_sweep --corner $(CORNER)
+
+# doc/i_to_f_tt.png from the last typical sweep
+plot: sweep
+	$(PYTHON) scripts/plot_sweep.py build/signoff/lissome_ramp.sim.conv_sweep/spec/conv_sweep/tt doc/i_to_f_tt.png
 
 # Supply sweep at every corner; signoff run refuses this deck (see signoff/pending)
 supply:

@@ -333,8 +333,12 @@ only the lower threshold moves, by about 15 mV.
 =================
 
 One conv_sweep at tt (eight inputs, three pulses each) takes 28 s of CPU
-time. That figure was measured before the corner runs, and the CI estimate
-below was made from it.
+time. The whole ``signoff run`` holds four sweeps, 80 runs of conv_low (about
+26 us of transient each), the supply, power and start-up benches and the
+planted fault, about 30 CPU minutes by that figure. A clean clone ran
+``.ci/run`` in 7.0 minutes on 8 cores (33 CPU minutes). Its spec check took
+237 s of that, and the rest went to the pytest suite, ``make supply`` and
+``make blocks``.
 
 8 Design failures
 =================

@@ -46,23 +46,27 @@ and the bench or run that covers it.
      - Serious
      - The one-shot is a latch set by the rising edge of cmp and cleared by
        its own delayed output. rst is the latch OR the cmp level.
-     - oneshot_pulse (1 ns and 20 ns cmp pulses must each give 4 to 6 ns).
-       Row full_scale at every corner.
+     - oneshot_pulse (1 ns and 20 ns cmp pulses must each give 4 to 6 ns),
+       run by ``make blocks`` in CI. It gives 4.7 ns at tt but 6.95 ns at
+       ss_cold and 3.40 ns at ff_hot, which stand in the pending list. Row
+       full_scale at every corner.
    * - DR3
      - A 40 ohm switch with the capacitor at its high corner is a 1.1 ns time
        constant, so the ramp restarts 8 to 20 mV up after a 4 to 6 ns pulse.
      - Serious
      - Ron C at most 0.55 ns with the capacitor high at ss_cold and ss_hot.
        The model's dead time carries the Ron C term.
-     - integrator_reset prints the restart level after the shortest pulse.
-       Row supply_sensitivity at every corner.
+     - integrator_reset prints the restart level after the shortest pulse,
+       run by ``make blocks`` in CI. Row supply_sensitivity at every corner,
+       run by ``make supply`` (see the pending list).
    * - DR4
      - Twenty mismatch samples of the full sweep at four corners cost 175 to
        200 CPU minutes, against a 30 minute CI aim.
      - Serious
      - The mismatch row uses the short bench conv_low (2, 5, 10, 20 uA) with
        the ramp preset under the trip level. CI time is measured and recorded.
-     - Row low_current_mismatch. CPU and CI times in the design note.
+     - Row low_current_mismatch. The CPU time of one tt sweep (28 s) and of
+       the whole CI run (7 minutes on 8 cores) are in the design note.
    * - DR5
      - The forward bias of the PMOS wells is M8's current times a res_high_po
        resistor. Checked at the low resistor corner it hides 0.40 V at ff
@@ -71,7 +75,7 @@ and the bench or run that covers it.
      - The bound is derived and checked with the resistor at its high corner,
        at ss_hot and at ff transistors with high resistors, 70 C and 1.5 V.
      - mirror_dc prints ``vfb_100u_v`` and ``ibulk_100u_na``. The crossing
-       run is outside CI and is recorded in the design note.
+       run (0.293 V) is outside CI and is recorded in the design note.
    * - DR6
      - With Ib near 3 uA the mismatch row needs about 1350 um2 for each of M6
        and M7, which puts the node n3 pole under 20 MHz.

@@ -46,7 +46,7 @@ def period_spread_pct(edges):
     return 100.0 * np.max(np.abs(periods[1:] / periods[0] - 1))
 
 
-def _point(path):
+def sweep_point(path):
     """Pulse count, frequency, mean pin current and period spread of one point."""
     table = read_table(path, ("time", "fout", "iin", "supply"))
     edges = _edges(table)
@@ -58,7 +58,7 @@ def _point(path):
 
 def current_sweep(directory, points, stem):
     """Prints the pulse count and the figures of each point of a current sweep."""
-    rows = [_point(directory / f"{stem}_{index}.dat") for index, _ in enumerate(points, start=1)]
+    rows = [sweep_point(directory / f"{stem}_{index}.dat") for index, _ in enumerate(points, start=1)]
     counts, frequencies, currents, spreads = (np.array(column) for column in zip(*rows))
     _print("cycles_min", counts.min())
     for nominal, freq, current in zip(points, frequencies, currents):
