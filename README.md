@@ -86,6 +86,8 @@ Every row, cell and fault that is not met or not built yet stands in `signoff/pe
 
 ## 6 Files
 
+The repository holds the folders and documents below.
+
 | Path | Contents |
 |------|----------|
 | `spice/` | one hand-written subcircuit a leaf cell, and the top `lr_converter` |
