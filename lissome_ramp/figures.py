@@ -20,20 +20,25 @@ def _pairs(current, frequency):
     return current, frequency
 
 
-def nonlinearity_pct(current, frequency):
-    """Worst deviation from the least-squares line, in % of the full-scale frequency.
+def fit_residual_pct(current, frequency):
+    """Least-squares line and the residual from it, in % of the full-scale frequency.
 
-    Full scale is the measured frequency at the largest input.
+    Full scale is the measured frequency at the largest input. Returns
+    (slope, offset, residual).
     """
     current, frequency = _pairs(current, frequency)
     if current.size < 3:
         raise FigureError("a best-fit line needs three points or more")
     slope, offset = np.polyfit(current, frequency, 1)
-    residual = frequency - (slope * current + offset)
     full_scale = frequency[np.argmax(current)]
     if full_scale <= 0:
         raise FigureError("full-scale frequency must be positive")
-    return 100.0 * np.max(np.abs(residual)) / full_scale
+    return slope, offset, 100.0 * (frequency - (slope * current + offset)) / full_scale
+
+
+def nonlinearity_pct(current, frequency):
+    """Worst deviation from the least-squares line, in % of the full-scale frequency."""
+    return np.max(np.abs(fit_residual_pct(current, frequency)[2]))
 
 
 def fi_deviation_pct(current, frequency, reference=20e-6, lowest=2e-6):

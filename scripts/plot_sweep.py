@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lissome_ramp.figures import fit_residual_pct
 from lissome_ramp.post import SWEEP_UA, sweep_point
 
 
@@ -25,8 +26,7 @@ def main(directory, output):
     rows = [sweep_point(Path(directory) / f"sweep_{index}.dat") for index in range(1, len(SWEEP_UA) + 1)]
     current = np.array([row[2] for row in rows]) * 1e6
     frequency = np.array([row[1] for row in rows]) / 1e6
-    slope, offset = np.polyfit(current, frequency, 1)
-    residual = 100 * (frequency - (slope * current + offset)) / frequency[np.argmax(current)]
+    slope, offset, residual = fit_residual_pct(current, frequency)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True, height_ratios=(2, 1))
     top.plot(current, frequency, "o-", color="tab:blue")

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from lissome_ramp.figures import FigureError, fi_deviation_pct, nonlinearity_pct, supply_shift_pct
+from lissome_ramp.figures import FigureError, fi_deviation_pct, fit_residual_pct, nonlinearity_pct, supply_shift_pct
 
 UA = 1e-6
 
@@ -17,6 +17,13 @@ def test_straight_line_has_no_nonlinearity():
 def test_nonlinearity_of_a_bump():
     # fit of (1, 10), (2, 21), (3, 30): residuals -1/3, 2/3, -1/3
     assert nonlinearity_pct([1, 2, 3], [10, 21, 30]) == pytest.approx(100 * (2 / 3) / 30)
+
+
+def test_fit_residual_signs_and_line():
+    slope, offset, residual = fit_residual_pct([1, 2, 3], [10, 21, 30])
+    assert slope == pytest.approx(10)
+    assert offset == pytest.approx(1 / 3)
+    assert residual == pytest.approx(np.array([-1, 2, -1]) / 3 / 30 * 100)
 
 
 def test_nonlinearity_picks_the_larger_deviation_in_either_order():
