@@ -4,8 +4,9 @@
 CONFIG  := signoff/lissome_ramp.toml
 PYTHON  ?= python3
 CORNER  ?= tt
+CORNERS := tt ss_cold ss_cold_lowrc ss_hot ff_hot
 
-.PHONY: all sweep plot supply blocks pytest signoff test corners clean
+.PHONY: all sweep plot blocks mirror-bias pytest signoff test corners clean
 
 all: test
 
@@ -17,18 +18,19 @@ sweep:
 plot: sweep
 	$(PYTHON) scripts/plot_sweep.py build/signoff/lissome_ramp.sim.conv_sweep/spec/conv_sweep/tt doc/i_to_f_tt.png
 
-# Supply sweep at every corner; signoff run refuses this deck (see signoff/pending)
-supply:
-	for corner in tt ss_cold ss_hot ff_hot; do \
-	    signoff sim $(CONFIG) conv_supply --corner $$corner || exit 1; \
-	done
-
 # Block benches (comparator, one-shot, integrator) at every corner
 blocks:
 	for bench in comparator_delay oneshot_pulse integrator_reset; do \
-	    for corner in tt ss_cold ss_hot ff_hot; do \
+	    for corner in $(CORNERS); do \
 	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	    done; \
+	done
+
+# Mirror Ib and well currents at every corner; devices are read by name,
+# which the extracted mirror renumbers
+mirror-bias:
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) mirror_bias --corner $$corner --schematic || exit 1; \
 	done
 
 pytest:
@@ -42,7 +44,7 @@ test: pytest signoff
 # Every bench at every corner, outside CI
 corners:
 	for bench in mirror_dc mirror_ac conv_sweep conv_supply conv_power conv_start; do \
-	    for corner in tt ss_cold ss_hot ff_hot; do \
+	    for corner in $(CORNERS); do \
 	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	    done; \
 	done

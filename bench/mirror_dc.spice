@@ -12,6 +12,7 @@ rbias  ibsrc  0      1meg
 cbias  ibsrc  0      1p
 vibias ibsrc  ibias  0
 xbias  vdd 0 ibias vbp vbib lr_bias
+.include spice/lr_bias.spice
 
 * ----------------------------------------------------------------------------
 * Input, sensed at the pin
@@ -30,25 +31,15 @@ xdut   vdd 0 iin out vbib lr_mirror
 .control
 set num_threads=1
 
-* device currents read by name, so this deck needs the schematic netlist
+* ports and labelled nets only, so the extracted mirror runs here too
 save i(vin) i(vout) v(vdd) v(xdut.vb)
-save @m.xdut.xm4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm5.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xm4.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[ibd]
-save @m.xdut.xm5.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xm5.msky130_fd_pr__pfet_01v8[ibd]
-save @m.xdut.xm6.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[ibd]
-save @m.xdut.xm7.msky130_fd_pr__pfet_01v8[ibs] @m.xdut.xm7.msky130_fd_pr__pfet_01v8[ibd]
 
 * sweep, 1 uA steps
 dc iin 2u 100u 1u
 
 let iin_pin = i(vin)
 let ratio   = i(vout) / iin_pin
-let ib      = abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[id])
 let vfb     = v(vdd) - v(xdut.vb)
-let ibulk   = @m.xdut.xm4.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xm4.msky130_fd_pr__pfet_01v8[ibd]
-let ibulk   = ibulk + @m.xdut.xm5.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xm5.msky130_fd_pr__pfet_01v8[ibd]
-let ibulk   = ibulk + @m.xdut.xm6.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xm6.msky130_fd_pr__pfet_01v8[ibd]
-let ibulk   = ibulk + @m.xdut.xm7.msky130_fd_pr__pfet_01v8[ibs] + @m.xdut.xm7.msky130_fd_pr__pfet_01v8[ibd]
 
 * sweep points 2, 5, 50 and 100 uA
 let n   = length(ratio)
@@ -82,18 +73,11 @@ if span_ok
 
   let copy_error_pct = 100 * copy_worst
   let gain_drift_pct = 100 * drift_worst
-  let ib_2u_ua       = 1e6 * ib[k2]
-  let ib_100u_ua     = 1e6 * ib[k100]
   let vfb_100u_v     = vfb[k100]
-  * source and drain junctions of the MOS models only, the vertical PNP is not in them
-  let ibulk_100u_na  = 1e9 * abs(ibulk[k100])
 
   echo "copy_error_pct = $&copy_error_pct"
   echo "gain_drift_pct = $&gain_drift_pct"
-  echo "ib_2u_ua = $&ib_2u_ua"
-  echo "ib_100u_ua = $&ib_100u_ua"
   echo "vfb_100u_v = $&vfb_100u_v"
-  echo "ibulk_100u_na = $&ibulk_100u_na"
 else
   echo "error: sweep points are not at 2, 5, 50 and 100 uA"
 end

@@ -5,7 +5,7 @@
 
 * input diode and compensation
 xm0  iin  g0   vss  vss sky130_fd_pr__nfet_01v8  w=100 l=5   nf=10 as=17.4  ad=14.5  ps=23.48 pd=2.9   $ L=5 for output conductance, W/L=20 keeps vdsat under 0.17 V at ss_cold
-xr0  iin  g0   vss      sky130_fd_pr__res_high_po w=0.35 l=1                                      $ 2 kohm, zero against the node n3 pole, peaking under 0.5 dB
+xr0  iin  g0   vss      sky130_fd_pr__res_high_po_0p35 l=1                                      $ 2 kohm, zero against the node n3 pole, peaking under 0.5 dB
 xm1  n3   iin  vss  vss sky130_fd_pr__nfet_01v8  w=100 l=5   nf=10 as=17.4  ad=14.5  ps=23.48 pd=2.9   $ matched to xm0
 
 * pmos pair, bulks on vb
@@ -22,6 +22,10 @@ xm3  out  n2   vss  vss sky130_fd_pr__nfet_01v8  w=1   l=8         as=0.29  ad=0
 
 * bulk drive
 xm8  vb   iin  vss  vss sky130_fd_pr__nfet_01v8  w=2.6 l=5         as=0.754 ad=0.754 ps=5.78  pd=5.78  $ 2.6% of xm0, same L so the ratio tracks over process
-xrb  vdd  vb   vss      sky130_fd_pr__res_high_po w=0.35 l=100                                    $ 100 kohm, 0.23 V forward bias at 100 uA, 0.29 V at ff and high resistors
+* bulk resistor, four strips in series so the layout's heads are simulated
+xrb1 vdd  rb1  vss      sky130_fd_pr__res_high_po_0p35 l=24.4                                     $ 100 kohm in all, 0.23 V forward bias at 100 uA
+xrb2 rb1  rb2  vss      sky130_fd_pr__res_high_po_0p35 l=24.4
+xrb3 rb2  rb3  vss      sky130_fd_pr__res_high_po_0p35 l=24.4
+xrb4 rb3  vb   vss      sky130_fd_pr__res_high_po_0p35 l=24.4
 
 .ends lr_mirror
