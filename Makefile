@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CORNERS := tt ss_cold ss_cold_lowrc ss_hot ff_hot
 
-.PHONY: all sweep plot blocks mirror-bias pytest signoff test corners clean
+.PHONY: all sweep plot blocks mirror-bias crossings pytest signoff test corners clean
 
 all: test
 
@@ -32,6 +32,24 @@ mirror-bias:
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) mirror_bias --corner $$corner --schematic || exit 1; \
 	done
+
+# Block and converter benches at the range crossings, outside CI
+CROSSINGS     := crossings/lissome_ramp_crossings.toml
+CROSS_CORNERS := x_ss_cold_13 x_ff_hot_13 x_ff_hot_15_rchigh x_ss_hot_13_rclow
+CROSS_MIRROR  := x_sf_27_14 x_fs_27_14
+
+crossings:
+	mkdir -p build
+	( for corner in $(CROSS_CORNERS) $(CROSS_MIRROR); do \
+	    for bench in mirror_dc mirror_ac; do \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	    done; \
+	  done; \
+	  for corner in $(CROSS_CORNERS); do \
+	    for bench in comparator_delay oneshot_pulse integrator_reset conv_sweep; do \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	    done; \
+	  done ) 2>&1 | tee build/crossings.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

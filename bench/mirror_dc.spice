@@ -49,8 +49,8 @@ let k50 = 48
 let k100 = 98
 let span_ok = (n = 99)
 if span_ok
-  let span_ok = (abs(iin_pin[k2] - 2u) < 10n) & (abs(iin_pin[k5] - 5u) < 10n)
-  let span_ok = span_ok & (abs(iin_pin[k50] - 50u) < 10n) & (abs(iin_pin[k100] - 100u) < 10n)
+  let span_ok = (abs(iin_pin[k2] - 2u) lt 10n) & (abs(iin_pin[k5] - 5u) lt 10n)
+  let span_ok = span_ok & (abs(iin_pin[k50] - 50u) lt 10n) & (abs(iin_pin[k100] - 100u) lt 10n)
 end
 
 if span_ok

@@ -18,14 +18,14 @@ xm5  n2   vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2         as=0.29  ad=0
 
 * ib return
 xm2  n2   n2   vss  vss sky130_fd_pr__nfet_01v8  w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58  $ long so the copy holds with out near 0.2 V
-xm3  out  n2   vss  vss sky130_fd_pr__nfet_01v8  w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58  $ matched to xm2
+xm3  out  n2   vss  vss sky130_fd_pr__nfet_01v8  w=1.5 l=8         as=0.435 ad=0.435 ps=3.58  pd=3.58  $ sinks 1.5 ib, which cancels the low-current excess of xm1 and xm7
 
 * bulk drive
 xm8  vb   iin  vss  vss sky130_fd_pr__nfet_01v8  w=2.6 l=5         as=0.754 ad=0.754 ps=5.78  pd=5.78  $ 2.6% of xm0, same L so the ratio tracks over process
 * bulk resistor, four strips in series so the layout's heads are simulated
-xrb1 vdd  rb1  vss      sky130_fd_pr__res_high_po_0p35 l=24.4                                     $ 100 kohm in all, 0.23 V forward bias at 100 uA
-xrb2 rb1  rb2  vss      sky130_fd_pr__res_high_po_0p35 l=24.4
-xrb3 rb2  rb3  vss      sky130_fd_pr__res_high_po_0p35 l=24.4
-xrb4 rb3  vb   vss      sky130_fd_pr__res_high_po_0p35 l=24.4
+xrb1 vdd  rb1  vss      sky130_fd_pr__res_high_po_0p35 l=29.3                                     $ 120 kohm in all, 0.35 V forward bias at 100 uA with ff, high resistors, 70 C and 1.5 V
+xrb2 rb1  rb2  vss      sky130_fd_pr__res_high_po_0p35 l=29.3
+xrb3 rb2  rb3  vss      sky130_fd_pr__res_high_po_0p35 l=29.3
+xrb4 rb3  vb   vss      sky130_fd_pr__res_high_po_0p35 l=29.3
 
 .ends lr_mirror
