@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/lissome_ramp.toml
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER  ?= tt
 CORNERS := tt ss_cold ss_cold_lowrc ss_hot ff_hot
 
-.PHONY: all sweep plot blocks mirror-bias pytest signoff test corners clean
+.PHONY: all sweep plot blocks mirror-bias layout pytest signoff test corners clean
 
 all: test
 
@@ -32,6 +33,10 @@ mirror-bias:
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) mirror_bias --corner $$corner --schematic || exit 1; \
 	done
+
+# build/gds/lr_mirror.gds and doc/lr_mirror_layout.png; needs the klayout module
+layout:
+	$(PYTHON_EXE) layout/lr_mirror.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,17 +4,17 @@
 .subckt lr_mirror vdd vss iin out vbib
 
 * input diode and compensation
-xm0  iin  g0   vss  vss sky130_fd_pr__nfet_01v8  w=100 l=5   nf=10 as=17.4  ad=14.5  ps=23.48 pd=2.9   $ L=5 for output conductance, W/L=20 keeps vdsat under 0.17 V at ss_cold
+xm0  iin  g0   vss  vss sky130_fd_pr__nfet_01v8  w=100 l=5   nf=8  as=18.125 ad=14.5 ps=27.9  pd=2.32  $ L=5 for output conductance, W/L=20 keeps vdsat under 0.17 V at ss_cold
 xr0  iin  g0   vss      sky130_fd_pr__res_high_po_0p35 l=1                                      $ 2 kohm, zero against the node n3 pole, peaking under 0.5 dB
-xm1  n3   iin  vss  vss sky130_fd_pr__nfet_01v8  w=100 l=5   nf=10 as=17.4  ad=14.5  ps=23.48 pd=2.9   $ matched to xm0
+xm1  n3   iin  vss  vss sky130_fd_pr__nfet_01v8  w=100 l=5   nf=8  as=18.125 ad=14.5 ps=27.9  pd=2.32  $ matched to xm0
 
 * pmos pair, bulks on vb
 xm6  n3   n3   vdd  vb  sky130_fd_pr__pfet_01v8  w=400 l=1.5 nf=40 as=60.9  ad=58    ps=32.18 pd=11.6  $ 600 um2 for matching, L=1.5 trades output conductance against headroom
 xm7  out  n3   vdd  vb  sky130_fd_pr__pfet_01v8  w=400 l=1.5 nf=40 as=60.9  ad=58    ps=32.18 pd=11.6  $ matched to xm6
 
 * ib pair
-xm4  iin  vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2         as=0.29  ad=0.29  ps=2.58  pd=2.58  $ 1/8 of the ib diode, about 0.1 uA at low input
-xm5  n2   vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2         as=0.29  ad=0.29  ps=2.58  pd=2.58  $ matched to xm4
+xm4  iin  vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2   nf=2  as=0.29  ad=0.29  ps=2.16  pd=2.16  $ 1/8 of the ib diode, about 0.1 uA at low input
+xm5  n2   vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2   nf=2  as=0.29  ad=0.29  ps=2.16  pd=2.16  $ matched to xm4
 
 * ib return
 xm2  n2   n2   vss  vss sky130_fd_pr__nfet_01v8  w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58  $ long so the copy holds with out near 0.2 V
