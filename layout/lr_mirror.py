@@ -10,7 +10,7 @@ from collections import defaultdict
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
-# Sizes, equal to spice/lr_mirror.spice (um)
+# Sizes, kept equal to the lr_mirror netlist (um)
 # ----------------------------------------------------------------------------
 #          w        l      nf
 MOS = {
@@ -89,55 +89,58 @@ LAYERS = {
 # ----------------------------------------------------------------------------
 # Rules and pitches (nm)
 # ----------------------------------------------------------------------------
-SD        = 290     # diffusion between gates and past the end gates
-ENDCAP    = 130
-CUT       = 170     # licon and mcon
-LICON_SP  = 170
-MCON_SP   = 190
-DIFF_ENC  = 60
-GATE_OFF  = 300     # gate licon from the diffusion edge
-POLY_ENC  = 80
-LI_ENC    = 80
-M1_ENC    = 60
-VIA       = 150
-VIA_SP    = 170
-VIA_ENC   = 85
-VIA2      = 200
-VIA2_SP   = 200
-VIA2_ENC  = 85
-NPC_ENC   = 100
-IMP_ENC   = 125
-WELL_ENC  = 180
-WELL_SP   = 1270
-WELL_MIN  = 840
-TAP_H     = 290
-STUB      = 400     # met1 stubs from contacts to tracks
-SEG_GAP   = 1700    # diffusion gap between PMOS segments
-NSEG_GAP  = 1500    # diffusion gap between NMOS segments
-ISLAND_GAP = 400    # diffusion gap to a dummy on its own island
-DUMMIES   = 2       # fingers in a PMOS dummy segment
-TRACK_SP  = 400
-RING_GAP  = 800
-RING_W    = 410
-ROW_GAP   = 1000
-PNP_GAP   = 4000    # NMOS rows kept clear of the PMOS collector rings
-TRUNK_SP  = 600
+SD            = 290     # diffusion between gates and past the end gates
+ENDCAP        = 130
+CUT           = 170     # licon and mcon
+LICON_SP      = 170
+MCON_SP       = 190
+DIFF_ENC      = 60
+GATE_OFF      = 300     # gate licon from the diffusion edge
+POLY_ENC      = 80
+LI_ENC        = 80
+M1_ENC        = 60
+VIA           = 150
+VIA_SP        = 170
+VIA_ENC       = 85
+VIA2          = 200
+VIA2_SP       = 200
+VIA2_ENC      = 85
+NPC_ENC       = 100
+IMP_ENC       = 125
+WELL_ENC      = 180
+WELL_SP       = 1270
+WELL_MIN      = 840
+TAP_H         = 290
+TAP_ENC       = 120
 
-# res_high_po heads, as the kit's generator draws them
-STRIP_W   = 350
-HEAD      = 2080
-HEAD_CUT  = 2000
-HEAD_LICON_W = 190
-HEAD_M1_W = 250
-STRIP_PITCH = 1000
-STRIP_GROUP_GAP = 3000
+# placement
+STUB          = 400     # met1 from a contact to its track
+SEG_GAP       = 1700    # diffusion gap between PMOS segments, wells 1.34 um apart
+NSEG_GAP      = 1500
+ISLAND_GAP    = 400     # diffusion gap to a dummy on its own island
+DUMMIES       = 2       # fingers in a PMOS dummy segment
+TRACK_SP      = 400
+RING_GAP      = 800
+RING_W        = 410
+ROW_GAP       = 1000
+PNP_GAP       = 4000    # NMOS rows kept clear of the PMOS collector rings
+TRUNK_SP      = 600
 
-# strap widths: the mirror's current paths and the lighter nets
-WIDE      = 1000
-NARROW    = 500
-TRUNK_WIDE   = 2000
-TRUNK_NARROW = 1000
-MAIN_NETS = {"vdd", "vss", "iin", "n3", "out"}
+# res_high_po strips, heads as the kit's generator draws them
+STRIP_W       = 350
+HEAD          = 2080
+HEAD_CUT      = 2000
+HEAD_LICON_W  = 190
+HEAD_M1_W     = 250
+STRIP_PITCH   = 1000
+GROUP_GAP     = 3000
+
+# strap widths
+WIDE          = 1000    # met2 tracks of the current paths
+NARROW        = 500
+TRUNK_WIDE    = 2000    # met3 trunks of the current paths
+TRUNK_NARROW  = 1000
+MAIN_NETS     = {"vdd", "vss", "iin", "n3", "out"}
 
 
 def nm(value_um):
@@ -334,7 +337,7 @@ def pmos_pair(name, a, b, tracks):
     for (y0, y1), (x0, x1), reach, net in wells:
         row.box("tap", x0, y0, x1, y1)
         row.box("nsdm", x0 - IMP_ENC, y0 - IMP_ENC, x1 + IMP_ENC, y1 + IMP_ENC)
-        row.cuts("licon", x0 + 120, y0 + DIFF_ENC, x1 - 120, y1 - DIFF_ENC, CUT, LICON_SP)
+        row.cuts("licon", x0 + TAP_ENC, y0 + DIFF_ENC, x1 - TAP_ENC, y1 - DIFF_ENC, CUT, LICON_SP)
         jogs = (left - reach - STUB // 2, right + reach + STUB // 2)
         row.box("li", jogs[0] - STUB // 2, y0, jogs[1] + STUB // 2, y1)
         yc = (y0 + y1) // 2
@@ -349,9 +352,6 @@ def pmos_pair(name, a, b, tracks):
 # NMOS rows
 # ----------------------------------------------------------------------------
 def nmos_row(name, segments, sides, tracks):
-    """Each segment gets a dummy at both ends, tied to vss.  A dummy shares the
-    diffusion where the end region is a vss source, and sits on a diffusion
-    island of its own where it is a drain, so every dummy is shorted."""
     row = Row(name)
     dummy = [("vss", sides["vss"])]
     x = 0
@@ -359,6 +359,9 @@ def nmos_row(name, segments, sides, tracks):
         wf, l, _ = per_finger(devices[0])
         regions = regions_for(devices)
         fingers = [(TERMINALS[d][1], sides["gate:" + d]) for d in devices]
+        # A dummy at a drain end sits on an island of its own, because one that
+        # shared a drain would not be shorted and LVS would keep it.
+        start = x
         if regions[0] == "vss":
             fingers, regions = dummy + fingers, ["vss"] + regions
         else:
@@ -369,6 +372,8 @@ def nmos_row(name, segments, sides, tracks):
         else:
             x = mos_segment(row, x, "n", wf, l, fingers, regions, sides) + ISLAND_GAP
             x = mos_segment(row, x, "n", wf, l, dummy, ["vss", "vss"], sides)
+        # one implant over islands and segment
+        row.box("nsdm", start - IMP_ENC, -IMP_ENC, x + IMP_ENC, wf + IMP_ENC)
         x += NSEG_GAP
     row.tracks = tracks
     return row
@@ -386,7 +391,7 @@ def abba(a, b):
 # ----------------------------------------------------------------------------
 # Resistor row
 # ----------------------------------------------------------------------------
-def strip(row, xc, length, bottom_net, top_net, sides):
+def strip(row, xc, length, bottom_net, top_net, routed):
     half = STRIP_W // 2
     row.box("poly", xc - half, -HEAD, xc + half, length + HEAD)
     row.box("polyres", xc - half, 0, xc + half, length)
@@ -398,14 +403,14 @@ def strip(row, xc, length, bottom_net, top_net, sides):
         row.box("li", xc - half, y0 - LI_ENC, xc + half, y1 + LI_ENC)
         mcons = row.cuts("mcon", xc - CUT // 2, y0, xc + CUT // 2, y1, CUT, MCON_SP)
         row.box("met1", xc - HEAD_M1_W // 2, mcons[1] - M1_ENC, xc + HEAD_M1_W // 2, mcons[3] + M1_ENC)
-        if net in sides:
+        if net in routed:
             if sign > 0:
                 row.pin(net, "top", xc, mcons[3] + M1_ENC)
             else:
                 row.pin(net, "bottom", xc, mcons[1] - M1_ENC)
 
 
-def resistor_row(name, groups, sides, tracks):
+def resistor_row(name, groups, routed, tracks):
     """groups: strip names in series order; a shorted dummy goes at each side."""
     row = Row(name)
     x = 0
@@ -423,18 +428,18 @@ def resistor_row(name, groups, sides, tracks):
                 first, second = ENDS[strip_name]
                 # series strips turn at alternate ends
                 ends = (first, second) if index % 2 else (second, first)
-            strip(row, xc, length, ends[0], ends[1], sides)
+            strip(row, xc, length, ends[0], ends[1], routed)
             heads[xc] = ends
         # series joints between neighbouring heads
         for xa, xb in zip(centres, centres[1:]):
             for end, edge in ((0, -HEAD_CUT), (1, length)):
                 net = heads[xa][end]
-                if net == heads[xb][end] and net not in sides:
+                if net == heads[xb][end] and net not in routed:
                     y0, y1 = sorted((edge, edge + HEAD_CUT))
                     row.box("met1", xa, y0 + 30, xb, y1 - 30)
         half = STRIP_W // 2
         row.box("rpm", centres[0] - half - 460, -HEAD - 200, centres[-1] + half + 460, length + HEAD + 200)
-        x = centres[-1] + STRIP_GROUP_GAP
+        x = centres[-1] + GROUP_GAP
     row.tracks = tracks
     return row
 
@@ -454,7 +459,6 @@ def finish_row(row):
             y0, y1 = (y, y + width) if side == "top" else (y - width, y)
             places[(net, side)] = (y0, y1)
             row.track_boxes.append((net, [x0, y0, x1, y1]))
-            row.box("met2", x0, y0, x1, y1)
             y = y1 + TRACK_SP if side == "top" else y0 - TRACK_SP
 
     # stubs from contacts to their tracks
@@ -471,19 +475,19 @@ def finish_row(row):
     for _, (a, b, c, d) in row.track_boxes:
         inner += db.Box(a, b, c, d).enlarged(RING_GAP, RING_GAP)
     outer = inner.enlarged(RING_W, RING_W)
-    sides = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+    bands = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
              db.Box(outer.left, inner.top, outer.right, outer.top),
              db.Box(outer.left, inner.bottom, inner.left, inner.top),
              db.Box(inner.right, inner.bottom, outer.right, inner.top)]
-    for box in sides:
+    for box in bands:
         for layer in ("tap", "li", "met1"):
             row.box(layer, box.left, box.bottom, box.right, box.top)
-    for index, box in enumerate(sides):
-        trim = 120 if index < 2 else 220
+    for index, box in enumerate(bands):
+        along = TAP_ENC if index < 2 else TAP_ENC + 100
         if index < 2:
-            area = (box.left + trim, box.bottom + 120, box.right - trim, box.top - 120)
+            area = (box.left + along, box.bottom + TAP_ENC, box.right - along, box.top - TAP_ENC)
         else:
-            area = (box.left + 120, box.bottom + trim, box.right - 120, box.top - trim)
+            area = (box.left + TAP_ENC, box.bottom + along, box.right - TAP_ENC, box.top - along)
         row.cuts("licon", *area, CUT, LICON_SP)
         row.cuts("mcon", *area, CUT, MCON_SP)
     row.box("psdm", outer.left - IMP_ENC, outer.bottom - IMP_ENC, outer.right + IMP_ENC, inner.bottom + IMP_ENC)
@@ -491,6 +495,11 @@ def finish_row(row):
     row.box("psdm", outer.left - IMP_ENC, inner.bottom, inner.left + IMP_ENC, inner.top)
     row.box("psdm", inner.right - IMP_ENC, inner.bottom, outer.right + IMP_ENC, inner.top)
     row.ring = (outer, inner)
+
+    # tracks run out over the left side of the ring
+    for _, box in row.track_boxes:
+        box[0] = outer.left
+        row.box("met2", *box)
 
     # ring to its vss track, where the track crosses the left side
     for net, box in row.track_boxes:
@@ -503,77 +512,97 @@ def finish_row(row):
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-def build():
-    rows = []
+def trunk(cell, index, net, x0, x1, boxes):
+    """Vertical met3 strap over the rows, with via2 down to each of its tracks."""
+    cell.shapes(index["met3"]).insert(db.Box(x0, min(b.bottom for b in boxes), x1, max(b.top for b in boxes)))
+    for box in boxes:
+        cell.shapes(index["met2"]).insert(db.Box(min(x0, box.left), box.bottom, max(x1, box.right), box.top))
+        for cut in cut_array(x0 + VIA2_ENC, box.bottom + VIA2_ENC, x1 - VIA2_ENC, box.top - VIA2_ENC,
+                             VIA2, VIA2_SP, net):
+            cell.shapes(index["via2"]).insert(cut)
+    return db.Box(x0, min(b.bottom for b in boxes), x1, max(b.top for b in boxes))
 
-    rows.append(resistor_row(
+
+def build():
+    rows = {}
+
+    rows["resistors"] = resistor_row(
         "resistors", [["r0"], ["rb1", "rb2", "rb3", "rb4"]],
         {"iin", "g0", "vdd", "vb", "vss"},
-        {"top": ["g0", "vss"], "bottom": ["iin", "vdd", "vb", "vss"]}))
+        {"top": ["g0", "vss"], "bottom": ["iin", "vdd", "vb", "vss"]})
 
-    rows.append(nmos_row(
+    rows["m2_m3_m8"] = nmos_row(
         "m2_m3_m8", [["m2"] * MOS["m2"][2] + ["m3"] * MOS["m3"][2], ["m8"] * MOS["m8"][2]],
         {"n2": "top", "out": "top", "vb": "top", "vss": "bottom",
          "gate:m2": "top", "gate:m3": "top", "gate:m8": "top"},
-        {"top": ["n2", "out", "vb", "iin"], "bottom": ["vss"]}))
+        {"top": ["n2", "out", "vb", "iin"], "bottom": ["vss"]})
 
-    rows.append(nmos_row(
+    rows["m0_m1"] = nmos_row(
         "m0_m1", [abba("m0", "m1")],
         {"iin": "top", "n3": "bottom", "vss": "bottom", "g0": "top",
          "gate:m0": "top", "gate:m1": "bottom"},
-        {"top": ["iin", "g0"], "bottom": ["vss", "n3", "iin"]}))
+        {"top": ["iin", "g0"], "bottom": ["vss", "n3", "iin"]})
 
-    rows.append(pmos_pair(
+    rows["m4_m5"] = pmos_pair(
         "m4_m5", "m4", "m5",
-        {"top": ["vbib"], "bottom": ["vdd", "iin", "n2", "vb", "vss"]}))
+        {"top": ["vbib"], "bottom": ["vdd", "iin", "n2", "vb", "vss"]})
 
-    rows.append(pmos_pair(
+    rows["m6_m7"] = pmos_pair(
         "m6_m7", "m6", "m7",
-        {"top": ["n3"], "bottom": ["vdd", "out", "vb", "vss"]}))
+        {"top": ["n3"], "bottom": ["vdd", "out", "vb", "vss"]})
 
-    for row in rows:
+    for row in rows.values():
         finish_row(row)
+    size = {name: row.ring[0] for name, row in rows.items()}
 
-    # stack the rows, PMOS above a wider gap
+    # NMOS rows on the left, resistors beside them, the PMOS rows above a
+    # wider gap so that their collector rings stand clear of the NMOS
+    place = {"m2_m3_m8": (0, 0),
+             "m0_m1": (0, size["m2_m3_m8"].height() + ROW_GAP)}
+    riser_gap = 2 * TRUNK_NARROW + 3 * TRUNK_SP
+    place["resistors"] = (max(size["m0_m1"].width(), size["m2_m3_m8"].width()) + riser_gap, 0)
+    nmos_top = max(place[n][1] + size[n].height() for n in ("m0_m1", "resistors"))
+    place["m4_m5"] = (0, nmos_top + PNP_GAP)
+    place["m6_m7"] = (0, place["m4_m5"][1] + size["m4_m5"].height() + ROW_GAP)
+
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("lr_mirror")
     index = {name: layout.layer(*gds) for name, gds in LAYERS.items()}
-    tracks = []
-    y = 0
-    previous = None
-    for row in rows:
+    tracks = defaultdict(list)
+    for name, row in rows.items():
         outer = row.ring[0]
-        if previous is not None:
-            y += PNP_GAP if row.name.startswith("m4") else ROW_GAP
-        shift = db.Trans(-outer.left, y - outer.bottom)
+        shift = db.Trans(place[name][0] - outer.left, place[name][1] - outer.bottom)
         for layer, region in row.shapes.items():
             top.shapes(index[layer]).insert(region.merged().transformed(shift))
-        for net, (x0, y0, x1, y1) in row.track_boxes:
-            tracks.append((net, shift * db.Box(x0, y0, x1, y1)))
-        y += outer.height()
-        previous = row
+        for net, box in row.track_boxes:
+            tracks[(name, net)].append(shift * db.Box(*box))
 
-    # channel of met3 trunks, one per net, left of the rows
-    order = ["vss", "vdd", "iin", "n3", "out", "vb", "n2", "g0", "vbib"]
-    x = -TRUNK_SP
-    for net in reversed(order):
+    # main trunks over the left end of the transistor rows
+    straps = {}
+    x = RING_W + RING_GAP
+    for net in ["vss", "vdd", "iin", "n3", "out", "vb", "n2", "vbib"]:
         width = TRUNK_WIDE if net in MAIN_NETS else TRUNK_NARROW
-        mine = [box for name, box in tracks if name == net]
-        if not mine:
-            continue
-        x0, x1 = x - width, x
-        y0 = min(box.bottom for box in mine)
-        y1 = max(box.top for box in mine)
-        top.shapes(index["met3"]).insert(db.Box(x0, y0, x1, y1))
-        for box in mine:
-            top.shapes(index["met2"]).insert(db.Box(x0, box.bottom, box.left, box.top))
-            for cut in cut_array(x0 + VIA2_ENC, box.bottom + VIA2_ENC, x1 - VIA2_ENC, box.top - VIA2_ENC,
-                                 VIA2, VIA2_SP, net):
-                top.shapes(index["via2"]).insert(cut)
-        if net in PORTS or net in PROBES:
-            top.shapes(index["met3lbl"]).insert(db.Text(net, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
-        x = x0 - TRUNK_SP
+        boxes = [box for name in ("m2_m3_m8", "m0_m1", "m4_m5", "m6_m7") for box in tracks[(name, net)]]
+        straps[net] = trunk(top, index, net, x, x + width, boxes)
+        x += width + TRUNK_SP
+
+    # resistor risers: vdd, vb and vss up to the M6/M7 tracks, which span
+    # the cell; iin and g0 across to the M0/M1 tracks through the gap
+    x = place["resistors"][0] + RING_W + RING_GAP
+    for net in ("vdd", "vb", "vss"):
+        trunk(top, index, net, x, x + TRUNK_NARROW, tracks[("resistors", net)] + tracks[("m6_m7", net)])
+        x += TRUNK_NARROW + TRUNK_SP
+    x = place["resistors"][0] - riser_gap + TRUNK_SP
+    for net in ("iin", "g0"):
+        boxes = tracks[("resistors", net)] + tracks[("m0_m1", net)][:1]
+        riser = trunk(top, index, net, x, x + TRUNK_NARROW, boxes)
+        straps.setdefault(net, riser)
+        x += TRUNK_NARROW + TRUNK_SP
+
+    for net in PORTS + PROBES:
+        box = straps[net]
+        top.shapes(index["met3lbl"]).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
     return layout, top
 
 
@@ -598,8 +627,9 @@ def picture(gds, png):
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                        "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1200, 900)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.zoom_box(box.enlarged(0.04 * box.width(), 0.08 * box.height()))
+    view.save_image(png, 1000, 520)
     png_with_note(png, "generated by layout/lr_mirror.py")
 
 
