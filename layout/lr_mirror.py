@@ -194,6 +194,8 @@ class Row:
 # ----------------------------------------------------------------------------
 # MOS segment
 # ----------------------------------------------------------------------------
+# Devices are drawn from their own shapes, since the kit's KLayout PCells
+# need gdsfactory.
 def source_drain(row, xc, w, net, side):
     licons = row.cuts("licon", xc - CUT // 2, DIFF_ENC, xc + CUT // 2, w - DIFF_ENC, CUT, LICON_SP)
     row.box("li", xc - CUT // 2, licons[1] - LI_ENC - 20, xc + CUT // 2, licons[3] + LI_ENC + 20)
