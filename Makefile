@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/lissome_ramp.toml
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER  ?= tt
 CORNERS := tt ss_cold ss_cold_lowrc ss_hot ff_hot
 
-.PHONY: all sweep plot blocks mirror-bias crossings pytest signoff test corners clean
+.PHONY: all sweep plot blocks mirror-bias crossings layout pytest signoff test corners clean
 
 all: test
 
@@ -51,11 +52,20 @@ crossings:
 	    done; \
 	  done ) 2>&1 | tee build/crossings.log
 
+# build/gds/lr_mirror.gds and doc/lr_mirror_layout.png; needs the klayout module
+layout:
+	$(PYTHON_EXE) layout/lr_mirror.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: layout
+	for config in $(CONFIGS); do \
+	    signoff run $$config || exit 1; \
+	done
 
 test: pytest signoff
 

@@ -10,9 +10,13 @@ lissome-ramp design review findings
 =======
 
 The plan of the converter was reviewed against the specification before any
-circuit was drawn. Concrete cases were worked by hand from the plan, the locked
-rows and the PDK's model parameters, and nothing was simulated in the review
-itself. Each finding below was fixed in the plan before design started.
+circuit was drawn (DR1 to DR7). Concrete cases were worked by hand from the
+plan, the locked rows and the PDK's model parameters, and nothing was
+simulated in that review. The plan was reviewed again once the converter ran
+on transistors at every corner, before the mirror was drawn (DR8 to DR15).
+Those cases were worked with the schematic benches and with Magic and netgen
+on trial strips. Each finding was fixed in the plan before the work it
+concerns started.
 
 2 Findings
 ==========
@@ -37,8 +41,9 @@ and the bench or run that covers it.
      - Serious
      - M4 and M5 take their gates from the Ib line of lr_bias. Ib stays at or
        under 1 uA at 2 uA input at every corner and supply.
-     - mirror_dc prints ``ib_2u_ua`` and ``ib_100u_ua``. Rows low_current
-       (conv_sweep) and low_current_mismatch (conv_low) at every corner.
+     - mirror_bias prints ``ib_2u_ua`` and ``ib_100u_ua`` (``make
+       mirror-bias``, schematic). Rows low_current (conv_sweep) and
+       low_current_mismatch (conv_low) at every corner.
    * - DR2
      - A one-shot gated by cmp alone ends the reset when cmp falls, about
        1 ns after switch-on, and leaves 24 to 134 mV on the capacitor. f at
@@ -57,8 +62,8 @@ and the bench or run that covers it.
      - Ron C at most 0.55 ns with the capacitor high at ss_cold and ss_hot.
        The model's dead time carries the Ron C term.
      - integrator_reset prints the restart level after the shortest pulse,
-       run by ``make blocks`` in CI. Row supply_sensitivity at every corner,
-       run by ``make supply`` (see the pending list).
+       run by ``make blocks`` in CI. Row supply_sensitivity at every process
+       corner at 0 and 70 C.
    * - DR4
      - Twenty mismatch samples of the full sweep at four corners cost 175 to
        200 CPU minutes, against a 30 minute CI aim.
@@ -74,8 +79,10 @@ and the bench or run that covers it.
      - Serious
      - The bound is derived and checked with the resistor at its high corner,
        at ss_hot and at ff transistors with high resistors, 70 C and 1.5 V.
-     - mirror_dc prints ``vfb_100u_v`` and ``ibulk_100u_na``. The crossing
-       run (0.293 V) is outside CI and is recorded in the design note.
+     - mirror_dc prints ``vfb_100u_v`` from the labelled net vb, and
+       mirror_bias adds ``ibulk_100u_na``. The crossing run (``make
+       crossings``, 0.351 V with the 120 kOhm resistor) is outside CI and is
+       recorded in the design note.
    * - DR6
      - With Ib near 3 uA the mismatch row needs about 1350 um2 for each of M6
        and M7, which puts the node n3 pole under 20 MHz.
@@ -89,3 +96,71 @@ and the bench or run that covers it.
      - The source is 1 GOhm in parallel with 1 pF, and every figure divides
        by the current measured into the iin pin.
      - conv_sweep and conv_low read the pin current through a 0 V source.
+   * - DR8
+     - Magic extracts a 0.35 um res_high_po strip as
+       sky130_fd_pr__res_high_po_0p35, which netgen does not match to the
+       generic resistor at w=0.35. Four series strips extract 2.8% high
+       against one strip of the summed length, since each keeps its heads.
+     - Serious
+     - Both mirror resistors are written as sky130_fd_pr__res_high_po_0p35,
+       and the bulk resistor as four strips in series, exactly as drawn.
+     - lvs in the drawn mirror's configuration.
+   * - DR9
+     - The wells' forward bias scales with the bulk resistor. With ss
+       transistors, low resistors, 0 C and 1.3 V it is 0.18 V, n3 sits at
+       0.20 V against the 0.17 V Vdsat of M1, and the gain drifts 1.62%.
+       Longer devices, the usual cure for the 2.17% at ff_hot, make it worse.
+     - Serious
+     - The lock gains the corner ss_cold_lowrc, and the flatness is closed at
+       both ends in the same attempts, with the forward bias as the lever and
+       the PNP bound at ff, high resistors, 70 C and 1.5 V as its limit.
+     - Row mirror_gain_flatness at ss_cold_lowrc and ff_hot.
+   * - DR10
+     - Once the mirror is drawn its benches simulate the extracted layout, so
+       a patch to the mirror's schematic no longer moves a figure.
+     - Serious
+     - The circuit fault is a slip in lr_bias, which stays schematic, under
+       mirror_dc. The mirror gets a layout fault.
+     - The [[fault]] entries of both configurations.
+   * - DR11
+     - A crossing configuration in signoff/ either fails the lock check or
+       runs in CI.
+     - Serious
+     - The crossing configuration lives in crossings/ and runs from ``make
+       crossings``. A missed crossing becomes a pending row or a locked
+       corner.
+     - ``make crossings``, with its results in the design note.
+   * - DR12
+     - A charge per period of C (Vtrip + Vhys) counts the overshoot twice and
+       puts the model 2.7 to 5% slow. The ramp node also carries about
+       0.27 pF besides the array.
+     - Serious
+     - The model takes Q = C Vtrip with the rising threshold, and C measured
+       on the ramp node with the mirror and comparator attached.
+     - Row model_agreement at every corner (the model is not built yet).
+   * - DR13
+     - The comparator pair's well sits at 0.714 vdd at every corner. It is
+       reverse-biased at ff and 1.5 V but forward-biased by up to 0.26 V at
+       ss and 0 C, where it was not checked.
+     - Minor
+     - The pair's source-well bias and junction current are printed at every
+       corner.
+     - comparator_well at every corner (``make comparator-well``).
+   * - DR14
+     - Extraction renumbers devices, so Ib and the bulk currents can no
+       longer be read by device name in mirror_dc.
+     - Minor
+     - vb, n3 and g0 are labelled in the layout, and the forward bias is read
+       from v(xdut.vb). Ib and the bulk currents come from mirror_bias, run
+       with ``signoff sim --schematic``.
+     - mirror_dc's ``vfb_100u_v``. ``make mirror-bias``, with its figures in
+       the design note.
+   * - DR15
+     - In 100 mismatch samples at tt and ss_hot, f at 20 uA spreads with a
+       sigma of 4.2% while f/I against 20 uA moves far less. Full scale at
+       ss_cold (7.76 MHz) is then about 2.3 sigma from 7 MHz.
+     - Serious
+     - Find the source and cut the spread to about 1% sigma within the
+       supply budget.
+     - Full scale over 20 mismatch samples at ss_cold and ff_hot, recorded
+       in the design note.
