@@ -40,4 +40,16 @@ xm10  outb   level  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=
 xmp4  outb   level  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xm11  out    outb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 xmp5  out    outb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* met1 at about 0.1 fF/um with 0.1 fF for each via or contact
+cw_tail    tail    vss  2f      $ 15 um across the tail fingers to both sources, 5 vias
+cw_drain1  drain1  vss  2.5f    $ 20 um to xm3, xm5 and xm8, 5 contacts
+cw_drain2  drain2  vss  2f      $ 15 um to xm4 and xm6, 4 contacts
+cw_mirror  mirror  vss  1.5f    $ 12 um from the nfet row to xmp1 and xmp2
+cw_gain    gain    vss  1.5f    $ 12 um from the nfet row to xmp2 and xmp3
+cw_level   level   vss  2f      $ 15 um to xm8, xm10 and xmp4
+cw_outb    outb    vss  0.7f    $ 5 um between the output inverters
 .ends lr_comparator
