@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CORNERS := tt ss_cold ss_cold_lowrc ss_hot ff_hot
 
-.PHONY: all sweep plot blocks mirror-bias pytest signoff test corners clean
+.PHONY: all sweep plot blocks mirror-bias comparator-well pytest signoff test corners clean
 
 all: test
 
@@ -31,6 +31,13 @@ blocks:
 mirror-bias:
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) mirror_bias --corner $$corner --schematic || exit 1; \
+	done
+
+# Comparator pair well bias and PNP estimate at every corner; devices are
+# read by name
+comparator-well:
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) comparator_well --corner $$corner --schematic || exit 1; \
 	done
 
 pytest:
