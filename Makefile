@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER  ?= tt
 CORNERS := tt ss_cold ss_cold_lowrc ss_hot ff_hot
 
-.PHONY: all sweep plot blocks mirror-bias crossings layout pytest signoff test corners clean
+.PHONY: all sweep plot blocks mirror-bias comparator-well crossings layout pytest signoff test corners clean
 
 all: test
 
@@ -55,6 +55,13 @@ crossings:
 # build/gds/lr_mirror.gds and doc/lr_mirror_layout.png; needs the klayout module
 layout:
 	$(PYTHON_EXE) layout/lr_mirror.py
+
+# Comparator pair well bias and PNP estimate at every corner; devices are
+# read by name
+comparator-well:
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) comparator_well --corner $$corner --schematic || exit 1; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
