@@ -25,10 +25,13 @@ so the transfer is
 The dead time bends the curve. Its residual from the least-squares line is
 close to (I Td / Q) / 6 of full scale.
 
-Every figure in this note comes from the schematic netlist of the leaf cells.
-No layout has been drawn or extracted yet. A figure names the bench that made
-it, run as ``signoff sim signoff/lissome_ramp.toml BENCH --corner CORNER``,
-unless it says that it comes from a hand-run deck.
+The mirror is drawn (section 4) and every mirror and converter bench
+simulates its extracted netlist, with capacitance only. The other leaf cells
+stay schematic with estimated wire loads on their inner nets (section 9). A
+figure names the bench that made it, run as ``signoff sim
+signoff/lissome_ramp.toml BENCH --corner CORNER``, and says whether the
+mirror in it is extracted or schematic (``--schematic``). A figure from a
+hand-run deck says so.
 
 2 Changes from the published mirror
 ===================================
@@ -53,20 +56,23 @@ listed in the table below, with the published sizes from its Table 1.
        abs(Vth) = 0.95 V, so the bulk drive is still needed at 1.3 V.
    * - M0, M1
      - 44.8/2.0
-     - 100/5, 10 fingers
+     - 100/5, 8 fingers
      - L of 5 um for output conductance, W/L of 20 keeps Vdsat under 0.17 V
-       at ss_cold. About 500 um2 each for matching.
+       at ss_cold. About 500 um2 each for matching. Eight fingers give the
+       A B B A A B B A common centroid.
    * - M2, M3
-     - 1.8/0.9
-     - 1/8
+     - 1.8/0.9, equal
+     - 1/8 and 1.5/8
      - They carry only Ib. The long channel holds the copy with the ramp
-       near 0.2 V.
+       near 0.2 V. M3 sinks 1.5 Ib, which cancels the excess of M1 and M7
+       at low input (section 3).
    * - M4, M5
      - 5.3/0.9, gates on the input node
-     - 1/2, gates on the Ib line of lr_bias
+     - 1/2 in two fingers, gates on the Ib line of lr_bias
      - The published connection makes Ib largest at the lowest input and
        highest supply, where the low-current row is judged. Each device is
-       1/8 of the Ib-line diode, so Ib is about 0.1 uA.
+       two 0.5 um fingers against the sixteen of the Ib-line diode, so Ib
+       is about 0.1 uA.
    * - M6, M7
      - 93.6/1.44
      - 400/1.5, 40 fingers
@@ -78,16 +84,25 @@ listed in the table below, with the published sizes from its Table 1.
      - The integrating node replaces the output diode. M8 copies 2.6% of
        the M0 current into a res_high_po resistor from vdd to vb, which
        forward biases the wells of M4 to M7 in proportion to the input.
+   * - Bulk resistor
+     - none
+     - four res_high_po_0p35 strips of 29.3 um, 120 kOhm
+     - Sets the forward bias, 0.35 V at 100 uA with ff transistors, high
+       resistors, 70 C and 1.5 V (section 5). Written strip by strip, as
+       drawn, so the heads are simulated.
    * - R0
      - 3.7 kOhm
-     - res_high_po 0.35/1, about 2 kOhm
+     - res_high_po_0p35, 1 um, about 2 kOhm
      - Zero placed against the node n3 pole. Peaking stays under 0.5 dB.
    * - Wells
      - Bulks on the input node
      - Bulks on vb
-     - Each of M4 to M7 is to be drawn in its own n-well, all tied to vb.
+     - Each of M4 to M7 is drawn in its own n-well, all tied to vb.
 
-The mirror benches give the figures below (all four corners, schematic).
+The mirror benches give the figures below at every corner, with the
+extracted mirror unless the row says schematic. Ib and the junction current
+come from mirror_bias, which reads devices by name and so runs on the
+schematic only (``make mirror-bias``).
 
 .. list-table::
    :header-rows: 1
@@ -95,45 +110,352 @@ The mirror benches give the figures below (all four corners, schematic).
    * - Figure (bench)
      - tt
      - ss_cold
+     - ss_cold_lowrc
      - ss_hot
      - ff_hot
    * - copy error, % (mirror_dc)
-     - 1.22
-     - 3.80
-     - 1.60
-     - 2.53
+     - 1.27
+     - 3.45
+     - 4.25
+     - 1.58
+     - 1.01
    * - gain flatness, % (mirror_dc)
-     - 1.25
-     - 0.89
-     - 1.35
-     - 2.17
-   * - Ib at 2 uA, uA (mirror_dc)
-     - 0.097
-     - 0.076
-     - 0.081
-     - 0.119
-   * - Ib at 100 uA, uA (mirror_dc)
-     - 0.236
-     - 0.208
-     - 0.205
-     - 0.255
+     - 0.16
+     - 0.46
+     - 1.12
+     - 0.30
+     - 0.84
+   * - gain flatness, schematic, % (mirror_dc)
+     - 0.16
+     - 0.46
+     - 1.12
+     - 0.28
+     - 0.88
    * - forward bias at 100 uA, V (mirror_dc)
-     - 0.233
-     - 0.243
-     - 0.258
-     - 0.220
+     - 0.278
+     - 0.291
+     - 0.218
+     - 0.306
+     - 0.262
+   * - Ib at 2 uA, uA (mirror_bias)
+     - 0.098
+     - 0.077
+     - 0.077
+     - 0.082
+     - 0.120
+   * - Ib at 100 uA, uA (mirror_bias)
+     - 0.270
+     - 0.237
+     - 0.180
+     - 0.234
+     - 0.292
    * - bandwidth, MHz (mirror_ac)
-     - 38.3
-     - 39.7
-     - 35.5
+     - 35.3
+     - 37.1
+     - 31.5
      - 32.8
+     - 30.0
+   * - bandwidth, schematic, MHz (mirror_ac)
+     - 38.4
+     - 40.0
+     - 34.2
+     - 35.6
+     - 32.9
    * - peaking, dB (mirror_ac)
-     - 0.19
-     - 0.41
-     - 0.22
+     - 0.13
+     - 0.29
+     - 0.07
+     - 0.14
      - 0.10
 
-3 Dead time
+The extracted mirror loses 3 MHz of bandwidth, mostly to the 0.3 pF of
+n-well on vb. The stretch goal of 40 MHz is missed at every corner.
+
+3 Mirror gain flatness
+======================
+
+The gain is judged against its 50 uA value from 5 to 100 uA, with the
+output held at 0.2 V. Two effects bend it, and they sit at opposite corners.
+
+At ff_hot the gain rises at low input. The drain of M1 (n3, at vdd less the
+Vsg of M6) sits 0.18 V above the drain of M0 at 5 uA and 0.08 V below it at
+50 uA, and M7's drain sits at the output while M6 is a diode. The nfet's
+output conductance in weak inversion does not fall below about 6 %/V however
+long the channel. A hand-run deck of one nfet_01v8 at ff and 70 C with
+Vgs = 0.5 V gives 7.0 %/V at L of 5 um, 6.2 %/V at 10 um and 6.1 %/V at
+20 um. At 5 uA the ratio of M1 to M0 is 1.013 and of M7 to M6 1.011, against
+0.997 and 1.007 at 50 uA.
+
+At ss_cold_lowrc the gain falls at high input. The bulk resistor is at its
+low corner, so the forward bias is only 0.18 V at 100 uA, n3 sits at 0.20 V
+and M1 nears the edge of saturation.
+
+The two ends were closed in the same attempts, each recorded below with its
+figure at every corner (mirror_dc, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - Start: 100 kOhm bulk resistor, M3 equal to M2
+     - 1.25
+     - 0.89
+     - 1.62
+     - 1.35
+     - 2.17
+   * - 1: M0 and M1 at L of 6 um, M6 and M7 at L of 2 um
+     -
+     -
+     -
+     -
+     - 1.96 to 1.99
+   * - 2: 120 kOhm bulk resistor, M3 sinking 1.5 Ib
+     - 0.16
+     - 0.46
+     - 1.12
+     - 0.28
+     - 0.88
+
+Attempt 1 cost bandwidth and headroom and raised the forward bias at
+ss_cold to 0.28 V, so it was not kept, and it was only run at ff_hot.
+Attempt 2 uses two levers. The larger resistor raises the forward bias, so
+the Vsg of M6 grows less with the input and n3 stays higher at 100 uA. A
+130 kOhm resistor gave 0.96% at ss_cold_lowrc but 0.379 V at the ff,
+high-resistor, 70 C, 1.5 V crossing, beyond the bound of section 5, so
+120 kOhm was kept. An M3 wider than M2 leaves a small fixed sink of about
+0.5 Ib at the output, which cancels most of the low-input excess of M1 and
+M7, because that excess and the sink both fall as a share of the input. A
+ratio of 1.7 gave 0.50% at ff_hot and 1.10% at ss_cold_lowrc, and a ratio of
+1.9 pushed tt to 0.83% the other way. The ratio of 1.5 was kept as the
+simpler unit. The same sink lowers f/I at 2 uA, so the converter's
+low_current figure fell from 4.40% to 1.76% at tt (conv_sweep, schematic).
+
+4 Mirror layout
+===============
+
+The mirror is drawn by ``layout/lr_mirror.py``, a klayout.db script run by
+``make layout``. A size table at its top holds W, L and the finger count of
+every transistor and the length of every res_high_po strip, equal to the
+netlist. Rows, dummies, wells, straps and rings follow from that table. The
+script writes build/gds/lr_mirror.gds and doc/lr_mirror_layout.png in under
+a second. The cell is judged on its own by ``signoff run
+signoff/lr_mirror.toml``: zero DRC errors in the KLayout deck and in Magic,
+an LVS match, and mirror_copy_error on the extracted mirror at every corner.
+
+.. image:: lr_mirror_layout.png
+
+4.1 Floorplan
+-------------
+
+The rows are listed below from the top of the cell. Each row is enclosed by
+its own p-tap ring on vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Arrangement
+   * - 1
+     - M6, M7 (40 fingers of 10/1.5 each)
+     - Segments of 20 fingers in the order M6 M7 M7 M6, with a two-finger
+       dummy segment at each end
+   * - 2
+     - M4, M5 (2 fingers of 0.5/2 each)
+     - Segments of one finger in the order M4 M5 M5 M4, with dummy segments
+       at each end
+   * - 3
+     - M0, M1 (8 fingers of 12.5/5 each)
+     - Finger pairs A B B A A B B A on one diffusion, sources at both ends,
+       one dummy at each end
+   * - 4
+     - M2, M3, M8
+     - Each device on a segment of its own with a dummy at each end
+   * - beside 3 and 4
+     - R0, the bulk resistor strips
+     - Straight 0.35 um strips at a 1 um pitch, with a shorted dummy strip
+       on each side of each group
+
+4.2 Matching
+------------
+
+Both pairs are common centroid in one dimension. In the PMOS rows every
+segment has the same diffusion gap to its neighbours, and the end segments
+face dummy segments at that same gap. In the M0/M1 row the end dummies share
+the outer vss sources. PMOS dummies have gate, source, drain and well on vb,
+and NMOS dummies have every terminal on vss, so LVS drops them as shorted
+devices. A dummy at a drain end (M2, M3 and M8) sits on a diffusion island
+of its own, because a dummy that shared a drain would not be shorted. M2 and
+M3 are single fingers of 1 and 1.5 um. Fingers of 0.5 um would make a 2 to 3
+interdigitated pair, but the kit's model of a narrow multi-finger device
+differs by about 8% from the same fingers drawn apart, which is what extraction
+gives.
+
+4.3 Wells and the collector ring
+--------------------------------
+
+Each bulk-driven PMOS has an n-well of its own. The outer device of a pair
+(M6 or M4) has a U-shaped well whose arms hold its two segments and whose
+spine runs below the row. The inner device (M7 or M5) has an island well
+between the arms. Segment diffusions are 1.70 um apart and the wells enclose
+them by 0.18 um, so well edges are 1.34 um apart. The spine lies 1.27 um
+below the island. Both meet the kit's 1.27 um n-well spacing. Every well has
+an n+ tap strip, strapped in li to jogs at both row ends and from there to
+the vb track.
+
+The source-to-well junctions are forward biased by the bulk drive. The p-tap
+ring on vss around each PMOS row collects the vertical PNP's collector
+current, and the NMOS rows begin 4 um below those rings.
+
+4.4 Straps and current density
+------------------------------
+
+Every source and drain region has a 0.4 um met1 stub to a met2 track along
+its row. Tracks join rows through vertical met3 trunks laid over the rows.
+The table below gives the worst current densities at 100 uA of input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Layer and width
+     - Current
+     - Density
+   * - vdd track of M6/M7, vss track of M0/M1
+     - met2, 1.0 um
+     - 200 uA
+     - 0.20 mA/um
+   * - iin, n3 and out tracks
+     - met2, 1.0 um
+     - 100 uA
+     - 0.10 mA/um
+   * - vdd and vss trunks
+     - met3, 2.0 um
+     - 205 uA
+     - 0.10 mA/um
+   * - drain stub of an M0/M1 finger pair
+     - met1, 0.4 um
+     - 25 uA
+     - 0.06 mA/um
+
+Nets that carry only Ib, the bulk current or a gate use 0.5 um tracks and
+1.0 um trunks.
+
+4.5 Extracted figures
+---------------------
+
+The cell measures 167.63 by 84.69 um (14,197 um2) and has 847 fF of wiring
+capacitance (``signoff run signoff/lr_mirror.toml``). About 0.3 pF of it is
+the n-well area on vb against the substrate, which meets the 120 kOhm bulk
+resistor in a time constant of about 36 ns. The extracted figures at every
+corner are in the table of section 2. The ports vdd, vss, iin, out and vbib
+and the inner nets vb, n3, g0 and n2 are labelled on metal, so benches probe
+the forward bias as v(xdut.vb).
+
+5 Well forward bias at 70 C
+===========================
+
+The sources of M4 to M7 sit at vdd and their wells at vb, so each source to
+well junction is forward biased by vdd - vb. The MOS models carry the junction
+diode but not the vertical PNP that the source, the well and the substrate
+form. That PNP is estimated with the kit's pnp_05v5 (emitter 3.4 um by
+3.4 um). A hand-run ngspice deck of it at 70 C gives the emitter current
+densities in the table below, equal within 1% at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Forward bias, V
+     - 0.25
+     - 0.30
+     - 0.35
+     - 0.40
+   * - Emitter current, pA/um2
+     - 1.1
+     - 5.1
+     - 25
+     - 129
+
+The forward-biased source area is 122.4 um2 (60.9 um2 for each of M6 and
+M7 and 0.29 um2 for each of M4 and M5). The 10 nA bound is reached at
+82 pA/um2, which is 0.38 V. The design bound is 0.35 V at 100 uA and 70 C,
+where the estimate is 3 nA, which leaves 30 mV for the spread of M8's
+current and of the resistor.
+
+The bias is M8's current times the res_high_po resistor, so the bound is
+checked with the resistor at its high corner, at ss_hot and at the crossing
+of ff transistors with high resistors at 70 C and 1.5 V. The table below
+gives the bias at 100 uA (mirror_dc, extracted) and the junction current of
+the MOS models (mirror_bias, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Forward bias, V
+     - MOS junction current, nA
+     - PNP estimate, nA
+   * - ss_hot
+     - 0.306
+     - 0.31
+     - 0.7
+   * - ff_hot (resistors low)
+     - 0.262
+     - 0.10
+     - 0.2
+   * - ff, high resistors, 70 C, 1.5 V (``make crossings``)
+     - 0.344
+     - 0.91
+     - 2.5
+
+The comparator's input pair also sits in a forward-biased well, tied to a
+0.71 vdd divider (section 8). The table below gives its source-to-well bias
+with the input at 0.45 V, the MOS junction current and the PNP estimate for
+the pair's 6.96 um2 of source (comparator_well, schematic, ``make
+comparator-well``). The bias is largest at ss and 0 C, as expected, but the
+currents stay below a picoampere there. At ff_hot the junction is reverse
+biased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias at the trip level, V
+     - Bias at 0.45 V, V
+     - Junction current, fA
+     - PNP estimate, fA
+   * - tt
+     - 0.106
+     - 0.121
+     - 283
+     - 0.27
+   * - ss_cold
+     - 0.246
+     - 0.260
+     - 633
+     - 1.15
+   * - ss_cold_lowrc
+     - 0.246
+     - 0.260
+     - 634
+     - 1.58
+   * - ss_hot
+     - 0.130
+     - 0.145
+     - 6091
+     - 135
+   * - ff_hot
+     - -0.080
+     - -0.064
+     - 259
+     - 1.29
+
+6 Dead time
 ===========
 
 The dead time is budgeted at 7 ns. It is the comparator delay (1.5 ns), the
@@ -267,43 +589,7 @@ The switch is sized for Ron C under 0.55 ns with the capacitor at its high
 corner. integrator_reset gives 11.7 ohm and 0.29 ns at tt, and the ramp
 restarts within 0.4 mV of ground after a 4 ns pulse.
 
-4 Well forward bias at 70 C
-===========================
-
-The sources of M4 to M7 sit at vdd and their wells at vb, so each source to
-well junction is forward biased by vdd - vb. The MOS models carry the junction
-diode but not the vertical PNP that the source, the well and the substrate
-form. That PNP is estimated with the kit's pnp_05v5 (emitter 3.4 um by
-3.4 um). A hand-run ngspice deck of it at 70 C gives the emitter current
-densities in the table below, equal within 1% at tt, ss and ff.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Forward bias, V
-     - 0.25
-     - 0.30
-     - 0.35
-     - 0.40
-   * - Emitter current, pA/um2
-     - 1.1
-     - 5.1
-     - 25
-     - 129
-
-The forward-biased source area is 122.4 um2 (60.9 um2 for each of M6 and
-M7 and 0.29 um2 for each of M4 and M5). The 10 nA bound is reached at
-82 pA/um2, which is 0.38 V. The design bound is 0.30 V at 100 uA and 70 C,
-where the estimate is 0.6 nA. That leaves 80 mV for the spread of M8's
-current and of the resistor.
-
-The bias is M8's current times the res_high_po resistor, so the bound is
-checked with the resistor at its high corner. mirror_dc gives 0.258 V at
-ss_hot. A hand-run deck with ff transistors, high resistors, 70 C and 1.5 V
-gives 0.293 V, with 0.30 nA of junction current in the MOS models. That run
-is outside CI.
-
-5 Reset one-shot
+7 Reset one-shot
 ================
 
 The one-shot departs from the plan's rst = latch OR cmp. That form stretches
@@ -319,7 +605,7 @@ The timer is a small MIM capacitor charged from ground by about 16 uA from
 the ibias line, and it trips an inverter near 0.8 V. That level moves less
 over process, temperature and supply than the trip of a node falling from vdd.
 
-6 Comparator
+8 Comparator
 ============
 
 The comparator input pair is short-channel pfet_01v8 (L of 0.15 um) with its
@@ -329,7 +615,7 @@ A switched 2 uA sink pulls current out of the input side of the first stage
 while the output is high, so the upper threshold stays on the trip level and
 only the lower threshold moves, by about 15 mV.
 
-7 Simulation time
+9 Simulation time
 =================
 
 One conv_sweep at tt (eight inputs, three pulses each) takes 28 s of CPU
@@ -340,8 +626,8 @@ planted fault, about 30 CPU minutes by that figure. A clean clone ran
 237 s of that, and the rest went to the pytest suite, ``make supply`` and
 ``make blocks``.
 
-8 Design failures
-=================
+10 Design failures
+==================
 
 Each failure met so far is listed in the table below with its cause and fix.
 
@@ -382,9 +668,44 @@ Each failure met so far is listed in the table below with its cause and fix.
        corner, and the logic delay grows at ss_cold.
      - Open. A larger timing capacitor with more current, or a MOS
        capacitor.
+   * - Scratch decks of the mirror gave gain figures up to 0.5% away from
+       the same deck under ``signoff sim``.
+     - The scratch decks ran without the kit's ngspice init file, so
+       ngspice did not use its HSPICE compatibility mode, which the kit's
+       models assume for W against nf.
+     - Every hand-run deck starts beside a copy of the kit's spinit as
+       .spiceinit. Only figures from ``signoff sim`` are quoted.
+   * - mirror_dc's check that the sweep points lie at 2, 5, 50 and 100 uA
+       never ran.
+     - In a ngspice ``let``, ``<`` is read as input redirection, so the
+       line failed with "No such file" and the flag kept its old value.
+     - The comparison is written with ``lt``. A deck with the 2 uA point
+       moved now prints the error.
+   * - Ib at 2 uA rose from 0.098 to 0.180 uA at tt (mirror_bias,
+       schematic) once M4 and M5 were split into two 0.5 um fingers for the
+       common centroid, and the flatness at ss_cold went to 1.34%.
+     - The kit's model of a narrow multi-finger device does not scale with
+       W at a fixed finger width, so the 1 um fingers of the Ib-line diode
+       no longer matched.
+     - The Ib-line diode in lr_bias is drawn as sixteen 0.5 um fingers,
+       equal to the mirror's.
+   * - LVS found M3 at W of 1 um in the layout against 1.5 um in the
+       netlist.
+     - The layout script drew M2 and M3 on one segment with the finger
+       width of M2.
+     - M3 has a segment of its own with its own width.
+   * - The supply current in conv_power rang by about 9 uA each side of its
+       mean for the whole period after each reset.
+     - Trapezoidal integration. The same deck run with method=gear gave a
+       flat current (226 to 229 uA against 219 to 237 uA), and a hand-run
+       10 uA input step on the mirror settles within 30 ns with 16% of
+       overshoot at tt, with no ringing after that.
+     - No circuit change. idd_ua is the mean over whole periods, between
+       the first and last output edges, and moves by 0.1% between the two
+       methods (246.50 uA against 246.75 uA of total supply at tt).
 
-9 Limits not yet met
-====================
+11 Limits not yet met
+=====================
 
 The rows below miss their limit on the schematic and stand in the pending
 list. An attempt is a change made to meet the row, with the figure it gave.
