@@ -25,6 +25,10 @@ xosh  vddos 0     cmp   ibias rst lr_oneshot
 xbuf  vddbf 0     rst   fout  lr_buffer
 cload fout  0     1p
 
+* wire loads between the blocks, as in the converter
+cwcmp cmp   0     10f
+cwrst rst   0     40f
+
 * ramp charged at full-scale input, so it reaches about 0.41 V by each pulse
 xint  ramp  rst   0     lr_integrator
 iramp 0     ramp  102.5u

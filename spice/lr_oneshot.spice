@@ -75,4 +75,15 @@ xp13  hsrc   pbias vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.35 as=0.29   ad
 xp14  armed  done  hsrc   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42  pd=1.42
 xn12  armed  done  vss    vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58   ad=0.58   ps=4.58  pd=4.58
 xch   armed  vss   sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* met1 at about 0.1 fF/um
+cw_setb   setb   vss  1.5f  $ 15 um, nand to nand
+cw_q      q      vss  2f    $ 20 um, latch and driver gates
+cw_drive  drive  vss  3f    $ 30 um along the driver and timer switch gates
+cw_timer  timer  vss  2f    $ 20 um, switch drains to timing cap and inverter
+cw_done   done   vss  1.5f  $ 15 um to the hold-off pair
+cw_armed  armed  vss  3f    $ 30 um to both nands and the hold-off cap
 .ends lr_oneshot
