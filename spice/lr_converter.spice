@@ -16,7 +16,7 @@ xbuffer  vdd vss rst fout                  lr_buffer
 * ----------------------------------------------------------------------------
 * Mirror output to the top plate and the comparator, 150 um of met2/met3
 cw_ramp   ramp   vss  30f
-* Reset line runs along the switch gate fingers
+* Reset line from the one-shot to the switch, 200 um of met2, plus the buffer input
 cw_rst    rst    vss  40f
 cw_cmp    cmp    vss  10f
 cw_iin    iin    vss  20f

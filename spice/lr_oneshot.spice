@@ -64,16 +64,16 @@ xn8   rst    drive vss    vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 as=1.45   ad
 * of the swing lies under the higher threshold, and that offsets the slower
 * gates around it.
 *
-* The switch is a low-threshold pfet, so tsrc sits near 0.8 V and leaves
-* xp9 in saturation at 1.3 V. Its 0.5 um length keeps the off leakage at
-* ff and 70 C under 50 nA. The switch and the reset follow qn and not
-* drive, so the timer runs on past the trip until the latch has cleared.
+* The switch is a short-channel pfet, whose lower threshold keeps tsrc low
+* enough to leave xp9 in saturation at 1.3 V. The switch and the reset
+* follow qn and not drive, so the timer runs on past the trip until the
+* latch has cleared.
 
 xp15  qn     q     vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58
 xn15  qn     q     vss    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58
 
 xp9   tsrc   pbias vdd    vdd sky130_fd_pr__pfet_01v8 w=32   l=0.35 nf=16 as=5.22   ad=4.64   ps=41.22 pd=36.64 $ 8 x 2 um fingers, as the diode
-xp10  timer  qn    tsrc   vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp10  timer  qn    tsrc   vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 as=1.74   ad=1.74   ps=12.58 pd=12.58
 xn9   timer  qn    vss    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29   ad=0.29   ps=2.58  pd=2.58
 xct   vss    timer vss    vss sky130_fd_pr__nfet_01v8 w=21.6 l=1    nf=4  as=4.698  ad=3.132  ps=34.14 pd=22.76
 
