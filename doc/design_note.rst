@@ -601,9 +601,94 @@ The timer clears the latch by pulling armed low, and armed recovers over about
 with the capacitor above the trip level, fires again every 35 ns and empties
 the capacitor.
 
-The timer is a small MIM capacitor charged from ground by about 16 uA from
-the ibias line, and it trips an inverter near 0.8 V. That level moves less
-over process, temperature and supply than the trip of a node falling from vdd.
+The timer charges an nfet gate of 21.6 um2 (L of 1 um) from ground on about
+16 uA, copied from the ibias line through a short-channel pfet switch. A gate
+capacitor follows the transistor corner and not the capacitor corner. Its
+charge up to the trip level is about 12% lower at ss and 0 C than at ff and
+70 C, which offsets the slower gates around it. The first timer, a 7.1 um MIM,
+followed the capacitor corner and gave 3.40 ns at ff_hot and 6.95 ns at
+ss_cold. pbias is held to vdd by 0.5 pF, because each timer edge swings the
+current source's drain by about 0.6 V and would otherwise move the timer
+current by up to half. The trip ends the pulse through nand(q, ndone) in two
+gates, and the latch is cleared afterwards. The switch and the timer reset
+follow the latch, so the timer runs past its trip until the latch has
+cleared.
+
+The table below gives the one-shot figures at every corner (oneshot_pulse,
+schematic), with rst and cmp loaded as in the converter. The pulse is given
+after a 1 ns and a 20 ns cmp, and the hold-off is the gap before a cmp held
+high fires the one-shot again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - Pulse after 1 ns cmp, ns
+     - 4 to 6
+     - 4.97
+     - 5.78
+     - 5.71
+     - 5.32
+     - 4.98
+   * - Pulse after 20 ns cmp, ns
+     - 4 to 6
+     - 4.97
+     - 5.77
+     - 5.71
+     - 5.32
+     - 4.98
+   * - Pulse at 1.3 V, ns
+     - 4 to 6
+     - 5.14
+     - 5.78
+     - 5.71
+     - 5.32
+     - 4.84
+   * - Pulse at 1.5 V, ns
+     - 4 to 6
+     - 4.95
+     - 5.21
+     - 5.14
+     - 5.17
+     - 4.98
+   * - cmp to rst, ns
+     - 0.5
+     - 0.29
+     - 0.46
+     - 0.46
+     - 0.40
+     - 0.21
+   * - Hold-off, ns
+     -
+     - 32.8
+     - 39.9
+     - 33.4
+     - 39.6
+     - 29.5
+   * - One-shot current at 10 MHz, uA
+     - 10
+     - 7.7
+     - 7.3
+     - 7.3
+     - 7.4
+     - 8.8
+   * - fout rise into 1 pF, ns
+     - 1 at ss_hot
+     - 0.68
+     - 1.14
+     - 1.14
+     - 0.88
+     - 0.49
+
+The pulse spans at least seven Ron C time constants of the switch at every
+corner (3.25 ns at ss_hot). The fout edge is 1.14 ns at ss and 0 C, slower
+than at ss_hot, where the buffer's budget is set.
 
 8 Comparator
 ============
@@ -615,8 +700,43 @@ A switched 2 uA sink pulls current out of the input side of the first stage
 while the output is high, so the upper threshold stays on the trip level and
 only the lower threshold moves, by about 15 mV.
 
-9 Simulation time
-=================
+9 Estimated wire loads
+======================
+
+The cells that stay schematic carry estimated wire loads, as plain
+capacitors to vss, on every inner net that sets a delay or a width. Each
+estimate is the route's length in met1 at about 0.1 fF/um, with about 0.1 fF
+for each via or contact, and its basis is written beside the capacitor. The
+nets between blocks are loaded in lr_converter. The drawn mirror carries none,
+because its extracted netlist holds its own wiring. The table below lists the
+loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nets and loads
+   * - lr_comparator
+     - tail 2 fF, drain1 2.5 fF, drain2 2 fF, mirror 1.5 fF, gain 1.5 fF,
+       level 2 fF, outb 0.7 fF
+   * - lr_oneshot
+     - setb 1.5 fF, q 2 fF, qn 1 fF, drive 2.5 fF, timer 2 fF, done 1.5 fF,
+       ndone 1.5 fF, armed 3 fF
+   * - lr_integrator
+     - rst 3.4 fF (the strap across the twelve switch fingers, its run to the
+       pin and twelve poly heads)
+   * - lr_buffer
+     - mid 3 fF
+   * - lr_converter
+     - ramp 30 fF, rst 40 fF, cmp 10 fF, iin 20 fF, vtrip 20 fF, ibias
+       30 fF, vbp 20 fF, vbib 15 fF, fout 20 fF
+
+The comparator's inner nodes are small, so these few femtofarads raised its
+delay at tt from 3.74 ns to 5.00 ns (comparator_delay, schematic). The
+one-shot was resized with its loads in place.
+
+10 Simulation time
+==================
 
 One conv_sweep at tt (eight inputs, three pulses each) takes 28 s of CPU
 time. The whole ``signoff run`` holds four sweeps, 80 runs of conv_low (about
@@ -626,7 +746,7 @@ planted fault, about 30 CPU minutes by that figure. A clean clone ran
 237 s of that, and the rest went to the pytest suite, ``make supply`` and
 ``make blocks``.
 
-10 Design failures
+11 Design failures
 ==================
 
 Each failure met so far is listed in the table below with its cause and fix.
@@ -704,7 +824,7 @@ Each failure met so far is listed in the table below with its cause and fix.
        the first and last output edges, and moves by 0.1% between the two
        methods (246.50 uA against 246.75 uA of total supply at tt).
 
-11 Limits not yet met
+12 Limits not yet met
 =====================
 
 The rows below miss their limit on the schematic and stand in the pending

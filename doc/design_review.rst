@@ -50,10 +50,11 @@ and the bench or run that covers it.
        100 uA rises to 11 to 15 MHz.
      - Serious
      - The one-shot is a latch set by the rising edge of cmp and cleared by
-       its own delayed output. rst is the latch OR the cmp level.
+       its own delayed output. rst is the latch OR the cmp level. In design
+       the OR was replaced by a hold-off on the latch (design note, section
+       on the reset one-shot), since the OR stretches rst to a long cmp.
      - oneshot_pulse (1 ns and 20 ns cmp pulses must each give 4 to 6 ns),
-       run by ``make blocks`` in CI. It gives 4.7 ns at tt but 6.95 ns at
-       ss_cold and 3.40 ns at ff_hot, which stand in the pending list. Row
+       run by ``make blocks`` in CI: 4.97 to 5.78 ns over the corners. Row
        full_scale at every corner.
    * - DR3
      - A 40 ohm switch with the capacitor at its high corner is a 1.1 ns time
