@@ -31,7 +31,9 @@ cwf   outf  0     10f
 
 * slow ramp, 2 uA up through the trip level and back down
 * The capacitor starts at 0.345 V and is lifted to 0.375 V at 100 uA first.
-islow 0     ramps pwl(0 100u 7.5n 100u 7.6n 2u 445n 2u 445.1n -2u 960n -2u)
+* It then spans 0.375 to 0.435 V and back to 0.355 V, so both thresholds are
+* read in every mismatch sample out to 3 sigma of the trip-level offset.
+islow 0     ramps pwl(0 100u 7.5n 100u 7.6n 2u 757.5n 2u 757.6n -2u 1760n -2u)
 cslow ramps 0     25p
 xslow vdd   vss   ramps inms ibias vbp outs lr_comparator
 xldsn lds   outs  0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -42,7 +44,7 @@ cws   outs  0     10f
 .control
 set num_threads=1
 save v(rampf) v(inmf) v(outf) v(ramps) v(inms) v(outs) v(vdd) i(vmeas)
-tran 10p 960n
+tran 10p 1760n
 
 * edges
 let half  = 0.5*v(vdd)[0]
