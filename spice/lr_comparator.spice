@@ -6,16 +6,19 @@
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
-* The pair is low-Vt with each n-well tied to the common source. A standard
-* pfet at L of 0.5 um needs about 1 V of Vsg at ss and 0 C, which leaves the
-* tail no headroom with the inputs at 0.4 V.
-xpt   ptail  vbp    vdd   vdd   sky130_fd_pr__pfet_01v8     w=80 l=0.5 nf=4 as=17.4 ad=11.6 ps=121.74 pd=81.16
-xpa   prep   inp    ptail ptail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 as=14.5 ad=11.6 ps=102.9  pd=82.32
-xpb   prem   inm    ptail ptail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 as=14.5 ad=11.6 ps=102.9  pd=82.32
+* The pair's n-well sits on a 0.71 vdd divider, forward biased from the
+* sources by up to 0.24 V at ss and 0 C. A pfet_01v8 at L of 0.2 um with its
+* well on its source leaves the tail only 7 mV of margin there with the input
+* at 0.45 V, and the forward bias lowers the threshold to give 72 mV.
+xrw1  vdd    well   vss   sky130_fd_pr__res_high_po w=0.35 l=400
+xrw2  well   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=1000
+xpt   ptail  vbp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=80  l=0.5  nf=4 as=17.4 ad=11.6 ps=121.74 pd=81.16
+xpa   prep   inp    ptail well  sky130_fd_pr__pfet_01v8 w=80  l=0.2  nf=8 as=14.5 ad=11.6 ps=102.9  pd=82.32  $ 16 um2, L of 0.2 um for matching within the headroom
+xpb   prem   inm    ptail well  sky130_fd_pr__pfet_01v8 w=80  l=0.2  nf=8 as=14.5 ad=11.6 ps=102.9  pd=82.32
 
-* load resistors, 37 kOhm
-xra   prep   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=40
-xrb   prem   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=40
+* load resistors, about 50 kOhm
+xra   prep   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=50
+xrb   prem   vss    vss   sky130_fd_pr__res_high_po w=0.35 l=50
 
 * Hysteresis: 2 uA into prem while out is high. The current is off while the
 * ramp rises, so the upper threshold stays on inm and only the lower one moves.
