@@ -56,8 +56,8 @@ crossings:
 layout:
 	$(PYTHON_EXE) layout/lr_mirror.py
 
-# Comparator pair well bias and PNP estimate at every corner; devices are
-# read by name
+# Comparator headroom, well bias and PNP estimate at every corner; devices
+# are read by name
 comparator-well:
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) comparator_well --corner $$corner --schematic || exit 1; \

@@ -460,7 +460,7 @@ biased.
 
 The dead time is budgeted at 7 ns. It is the comparator delay (1.5 ns), the
 one-shot's input delay (0.5 ns) and the 5 ns reset pulse. The table below
-compares the budget with the block benches at tt.
+compares the budget with the block benches at tt (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -471,123 +471,67 @@ compares the budget with the block benches at tt.
      - Bench
    * - Comparator delay, 4 mV/ns ramp
      - 1.5
-     - 3.74
+     - 5.40
      - comparator_delay
    * - One-shot input delay
      - 0.5
-     - 0.23
+     - 0.29
      - oneshot_pulse
    * - Reset pulse
      - 5
-     - 4.70
+     - 4.97
      - oneshot_pulse
    * - Sum
      - 7
-     - 8.67
+     - 10.66
      -
 
-The block benches give the figures below at every corner (``make blocks``,
-which runs each through ``signoff sim``, schematic).
+The comparator is the term over budget (section 8), and the one-shot is
+within its budget at every corner (section 7). The reset switch is listed
+below at every corner (integrator_reset, schematic, ``make blocks``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bench)
+   * - Figure
      - Budget
      - tt
      - ss_cold
+     - ss_cold_lowrc
      - ss_hot
      - ff_hot
-   * - Comparator delay, ns (comparator_delay)
-     - 1.5
-     - 3.74
-     - 4.62
-     - 4.49
-     - 2.98
-   * - Hysteresis, mV (comparator_delay)
-     - 10 to 20
-     - 15.4
-     - 15.2
-     - 17.0
-     - 16.2
-   * - Comparator current, uA (comparator_delay)
-     - 35
-     - 21.8
-     - 18.0
-     - 20.8
-     - 26.5
-   * - Reset pulse after 1 ns cmp, ns (oneshot_pulse)
-     - 4 to 6
-     - 4.70
-     - 6.83
-     - 5.82
-     - 3.40
-   * - Reset pulse after 20 ns cmp, ns (oneshot_pulse)
-     - 4 to 6
-     - 4.77
-     - 6.95
-     - 5.91
-     - 3.45
-   * - cmp to rst delay, ns (oneshot_pulse)
-     - 0.5
-     - 0.23
-     - 0.35
-     - 0.31
-     - 0.17
-   * - fout rise time into 1 pF, ns (oneshot_pulse)
-     - 1
-     - 0.68
-     - 1.14
-     - 0.88
-     - 0.49
-   * - One-shot and buffer current at 10 MHz, uA (oneshot_pulse)
-     - 35
-     - 21.5
-     - 20.3
-     - 20.4
-     - 23.4
-   * - Switch on-resistance, ohm (integrator_reset)
+   * - Switch on-resistance, ohm
      -
      - 11.8
      - 14.0
+     - 14.0
      - 16.7
      - 11.5
-   * - Ron C, ns (integrator_reset)
+   * - Ron C, ns
      - 0.55
      - 0.29
      - 0.39
+     - 0.31
      - 0.46
      - 0.25
-   * - Restart level after 4 ns, mV (integrator_reset)
+   * - Restart level after 4 ns, mV
      - within 1
      - -0.34
      - -0.24
+     - -0.35
      - -0.12
      - -0.42
-   * - Injected charge, fC (integrator_reset)
+   * - Injected charge, fC
      - 100
      - 52
      - 45
+     - 45
      - 47
      - 58
-   * - Off leakage at 0.45 V, nA (integrator_reset)
-     - 10
-     - 0.002
-     - 0.001
-     - 0.032
-     - 0.019
 
 The switch was sized for 17 ohm at ss_hot, so it is 12 ohm at tt rather than
-the 25 ohm first planned.
-
-A line through the 2 uA and 100 uA points of conv_sweep at tt gives
-Q = 9.84 pC and Td = 11.8 ns. The 3 ns above the sum of the block terms is
-mostly the mirror's gain drift between those inputs, which the fit reads as
-dead time. The comparator is the term over budget (section 6).
-
-The switch is sized for Ron C under 0.55 ns with the capacitor at its high
-corner. integrator_reset gives 11.7 ohm and 0.29 ns at tt, and the ramp
-restarts within 0.4 mV of ground after a 4 ns pulse.
+the 25 ohm first planned. Its off leakage at 0.45 V stays under 0.04 nA at
+every corner, against 10 nA.
 
 7 Reset one-shot
 ================
@@ -693,12 +637,130 @@ than at ss_hot, where the buffer's budget is set.
 8 Comparator
 ============
 
-The comparator input pair is short-channel pfet_01v8 (L of 0.15 um) with its
-n-well forward biased from a res_high_po divider at 0.71 vdd, so the tail
-stays saturated at ss_cold with the input at 0.45 V. Hysteresis is internal.
-A switched 2 uA sink pulls current out of the input side of the first stage
-while the output is high, so the upper threshold stays on the trip level and
-only the lower threshold moves, by about 15 mV.
+The comparator is a preamplifier followed by a two-stage comparator. The
+preamplifier is a pfet_01v8 pair (W of 80 um, L of 0.2 um) loaded by two
+res_high_po resistors of about 50 kOhm to vss, on 20 uA from the vbp line.
+Its n-well sits on a res_high_po divider at 0.71 vdd, which forward biases
+it by up to 0.24 V at ss and 0 C and keeps the tail saturated there with the
+input at 0.45 V. The preamplifier's gain divides the offset of the stage that
+follows and multiplies the ramp slope that stage sees. The second stage is a
+short pfet pair with diode loads, 1:1 mirrors into a gain node and an
+inverter, with its well on its own tail.
+
+Hysteresis is made in the preamplifier. A 2 uA current from the vbp line is
+switched into the inm-side load only while the output is high, so the upper
+threshold stays on the trip level and only the lower threshold moves.
+
+The first comparator, a short pair (12/0.15) with diode loads and small
+mirrors, had a trip-level offset of about 22 mV sigma, and that offset was
+the converter's gain spread (section 13). Its small second-stage mirrors
+contributed most of it, because the diode-loaded first stage had a gain near
+1 to 3. With the comparator's mismatch switched off in a hand-run converter
+deck, f at 20 uA spread by 0.67% sigma, which is the mirror's share.
+
+The table below gives the comparator figures at every corner (comparator_delay
+and comparator_well, schematic). The offset is the sigma of the upper
+threshold over 30 mismatch samples (``--samples 30``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - Delay, 4 mV/ns ramp, ns
+     - 1.5
+     - 5.40
+     - 6.31
+     - 6.01
+     - 6.11
+     - 4.77
+   * - Upper threshold, mV
+     - 400
+     - 399.4
+     - 399.6
+     - 399.1
+     - 399.4
+     - 399.7
+   * - Offset, mV sigma
+     -
+     - 3.87
+     - 3.78
+     -
+     -
+     - 4.21
+   * - Hysteresis, mV
+     - 10 to 20
+     - 16.4
+     - 17.2
+     - 17.4
+     - 17.8
+     - 17.2
+   * - Current, uA
+     - 35
+     - 28.4
+     - 24.1
+     - 24.5
+     - 27.8
+     - 33.4
+   * - Preamplifier tail margin, input at 0.45 V, V
+     -
+     - 0.216
+     - 0.072
+     - 0.074
+     - 0.178
+     - 0.392
+   * - Second-stage tail margin, input at the trip level, V
+     -
+     - 0.268
+     - 0.087
+     - 0.164
+     - 0.166
+     - 0.500
+
+Every tail follows the vbp line of lr_bias, so the comparator current spreads
+with a sigma of about 2 uA over mismatch. At ff_hot the 30 samples span 29.6
+to 36.9 uA, so some exceed the 35 uA budget, while the converter's supply row
+at tt keeps its margin (section 13).
+
+The attempts on offset and delay are recorded below (comparator_delay at tt,
+schematic, unless noted). Attempts 1 and 2 ran in hand-run decks without the
+inner wire loads, against 3.74 ns for the first comparator there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Offset, mV sigma
+     - Delay, ns
+   * - Start: the first comparator
+     - 22
+     - 5.00 (3.74 before the wire loads)
+   * - 1: pair of 48 um, then of 96 um with 1:1 mirrors (hand-run)
+     - 15.8, 4.0
+     - 4.2, 9.0
+   * - 2: large pair with a current-mirror load, then a folded cascode
+       (hand-run)
+     - 2.8
+     - 8.2 to 8.9
+   * - 3: resistor-loaded preamplifier on a low-threshold pair
+     - 3.34
+     - 4.84 (5.58 worst)
+   * - 4: the same on pfet_01v8, L of 0.15 um, well on the source
+     - 5.41
+     - 4.96 (5.83 at ss_cold)
+   * - 5: L of 0.2 um, 50 kOhm loads, well on the 0.71 vdd divider (kept)
+     - 3.87
+     - 5.40 (6.31 at ss_cold)
+
+Attempt 3 used pfet_01v8_lvt, which is not among the converter's devices, so
+it was rebuilt on pfet_01v8. The delay stays over its budget, and the dead
+time that it feeds is carried by the model. A regenerative second stage is
+the next candidate.
 
 9 Estimated wire loads
 ======================
@@ -717,8 +779,9 @@ loads.
    * - Cell
      - Nets and loads
    * - lr_comparator
-     - tail 2 fF, drain1 2.5 fF, drain2 2 fF, mirror 1.5 fF, gain 1.5 fF,
-       level 2 fF, outb 0.7 fF
+     - ptail 4 fF, prep 3.5 fF, prem 4 fF, hsrc 0.4 fF, tail 2 fF, drain1
+       2 fF, drain2 2 fF, mirror 1.5 fF, gain 1.6 fF, level 1.3 fF, outb
+       1.7 fF
    * - lr_oneshot
      - setb 1.5 fF, q 2 fF, qn 1 fF, drive 2.5 fF, timer 2 fF, done 1.5 fF,
        ndone 1.5 fF, armed 3 fF
@@ -731,9 +794,11 @@ loads.
      - ramp 30 fF, rst 40 fF, cmp 10 fF, iin 20 fF, vtrip 20 fF, ibias
        30 fF, vbp 20 fF, vbib 15 fF, fout 20 fF
 
-The comparator's inner nodes are small, so these few femtofarads raised its
-delay at tt from 3.74 ns to 5.00 ns (comparator_delay, schematic). The
-one-shot was resized with its loads in place.
+The first comparator's inner nodes were small, so these few femtofarads
+raised its delay at tt from 3.74 ns to 5.00 ns (comparator_delay, schematic).
+The present comparator and the one-shot were sized with their loads in
+place. The capacitance of the comparator's n-wells to the substrate is not
+estimated.
 
 10 Simulation time
 ==================

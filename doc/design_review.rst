@@ -146,7 +146,9 @@ and the bench or run that covers it.
      - Minor
      - The pair's source-well bias and junction current are printed at every
        corner.
-     - comparator_well at every corner (``make comparator-well``).
+     - comparator_well at every corner (``make comparator-well``, run in
+       CI). The preamplifier pair now sits in that well: 0.24 V and 1.5 pA
+       at ss_cold, and a PNP estimate under 0.3 pA at every corner.
    * - DR14
      - Extraction renumbers devices, so Ib and the bulk currents can no
        longer be read by device name in mirror_dc.
@@ -163,5 +165,7 @@ and the bench or run that covers it.
      - Serious
      - Find the source and cut the spread to about 1% sigma within the
        supply budget.
-     - Full scale over 20 mismatch samples at ss_cold and ff_hot, recorded
-       in the design note.
+     - Full scale over 20 mismatch samples at ss_cold and ff_hot
+       (conv_sweep with ``--samples 20``), recorded in the design note. The
+       source was the comparator's trip-level offset, now a preamplifier
+       ahead of the comparator.
