@@ -12,7 +12,7 @@ CORNERS := tt ss_cold ss_cold_lowrc ss_hot ff_hot
 all: test
 
 # Typical I-to-f sweep with its linearity figures
-sweep:
+sweep: layout
 	signoff sim $(CONFIG) conv_sweep --corner $(CORNER)
 
 # doc/i_to_f_tt.png from the last typical sweep
@@ -39,7 +39,7 @@ CROSSINGS     := crossings/lissome_ramp_crossings.toml
 CROSS_CORNERS := x_ss_cold_13 x_ff_hot_13 x_ff_hot_15_rchigh x_ss_hot_13_rclow
 CROSS_MIRROR  := x_sf_27_14 x_fs_27_14
 
-crossings:
+crossings: layout
 	mkdir -p build
 	( for corner in $(CROSS_CORNERS) $(CROSS_MIRROR); do \
 	    for bench in mirror_dc mirror_ac; do \
@@ -77,7 +77,7 @@ signoff: layout
 test: pytest signoff
 
 # Every bench at every corner, outside CI
-corners:
+corners: layout
 	for bench in mirror_dc mirror_ac conv_sweep conv_supply conv_power conv_start; do \
 	    for corner in $(CORNERS); do \
 	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
