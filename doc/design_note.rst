@@ -413,13 +413,14 @@ the MOS models (mirror_bias, schematic).
      - 0.91
      - 2.5
 
-The comparator's input pair also sits in a forward-biased well, tied to a
-0.71 vdd divider (section 8). The table below gives its source-to-well bias
-with the input at 0.45 V, the MOS junction current and the PNP estimate for
-the pair's 6.96 um2 of source (comparator_well, schematic, ``make
-comparator-well``). The bias is largest at ss and 0 C, as expected, but the
-currents stay below a picoampere there. At ff_hot the junction is reverse
-biased.
+The comparator's preamplifier pair also sits in a forward-biased well, tied
+to a 0.71 vdd divider (section 8). The table below gives its source-to-well
+bias with the input at the trip level and at 0.45 V, the MOS junction current
+and the PNP estimate for the pair's 29 um2 of source (comparator_well,
+schematic, ``make comparator-well``). The bias is largest at ss and 0 C, as
+expected, but the currents there stay near a picoampere. The largest
+current is at ss_hot, 53 pA of junction current and 0.22 pA from the PNP.
+At ff_hot the junction is reverse biased.
 
 .. list-table::
    :header-rows: 1
@@ -430,30 +431,30 @@ biased.
      - Junction current, fA
      - PNP estimate, fA
    * - tt
-     - 0.106
-     - 0.121
-     - 283
-     - 0.27
+     - 0.099
+     - 0.115
+     - 876
+     - 0.91
    * - ss_cold
-     - 0.246
-     - 0.260
-     - 633
-     - 1.15
+     - 0.221
+     - 0.236
+     - 1475
+     - 1.75
    * - ss_cold_lowrc
-     - 0.246
-     - 0.260
-     - 634
-     - 1.58
+     - 0.219
+     - 0.234
+     - 1412
+     - 2.21
    * - ss_hot
-     - 0.130
-     - 0.145
-     - 6091
-     - 135
+     - 0.101
+     - 0.117
+     - 53029
+     - 218
    * - ff_hot
-     - -0.080
-     - -0.064
-     - 259
-     - 1.29
+     - -0.058
+     - -0.041
+     - 2038
+     - 4.55
 
 6 Dead time
 ===========
@@ -800,7 +801,126 @@ The present comparator and the one-shot were sized with their loads in
 place. The capacitance of the comparator's n-wells to the substrate is not
 estimated.
 
-10 Simulation time
+10 Range crossings
+==================
+
+The locked corners pair ss with high resistors and capacitors and ff with low
+ones. ``make crossings`` runs each block's shortest bench once at the other
+crossings that the specification's ranges allow, from
+crossings/lissome_ramp_crossings.toml, which lies outside signoff/ so that CI
+does not run it. The crossings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Resistors and capacitors
+     - Supply, V
+     - Temperature, C
+   * - x_ss_cold_13
+     - ss
+     - nominal
+     - 1.3
+     - 0
+   * - x_ff_hot_13
+     - ff
+     - nominal
+     - 1.3
+     - 70
+   * - x_ff_hot_15_rchigh
+     - ff
+     - high
+     - 1.5
+     - 70
+   * - x_ss_hot_13_rclow
+     - ss
+     - low
+     - 1.3
+     - 70
+   * - x_sf_27_14, x_fs_27_14 (mirror only)
+     - sf, fs
+     - nominal
+     - 1.4
+     - 27
+
+Every block works and every row holds at every crossing. The only miss is
+the stretch goal of 40 MHz of mirror bandwidth. The figures are listed below
+(mirror extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - x_ss_cold_13
+     - x_ff_hot_13
+     - x_ff_hot_15_rchigh
+     - x_ss_hot_13_rclow
+   * - Mirror copy error, % (mirror_dc)
+     - 3.80
+     - 1.28
+     - 1.00
+     - 1.83
+   * - Mirror gain flatness, % (mirror_dc)
+     - 0.74
+     - 0.29
+     - 0.79
+     - 0.40
+   * - Forward bias at 100 uA, V (mirror_dc)
+     - 0.255
+     - 0.304
+     - 0.344
+     - 0.231
+   * - Mirror bandwidth, MHz (mirror_ac)
+     - 34.8
+     - 32.4
+     - 34.9
+     - 27.5
+   * - Mirror peaking, dB (mirror_ac)
+     - 0.08
+     - 0.11
+     - 0.36
+     - 0.08
+   * - Comparator delay, ns (comparator_delay)
+     - 6.16
+     - 4.93
+     - 5.08
+     - 5.77
+   * - Hysteresis, mV (comparator_delay)
+     - 17.3
+     - 17.7
+     - 17.3
+     - 17.8
+   * - Reset pulse, ns (oneshot_pulse)
+     - 5.75
+     - 4.88
+     - 5.05
+     - 5.26
+   * - Switch Ron C, ns (integrator_reset)
+     - 0.35
+     - 0.34
+     - 0.32
+     - 0.36
+   * - Full scale, MHz (conv_sweep)
+     - 8.52
+     - 8.90
+     - 8.08
+     - 9.76
+   * - Nonlinearity, % FS (conv_sweep)
+     - 1.63
+     - 1.28
+     - 1.18
+     - 1.61
+   * - f/I against 20 uA, % (conv_sweep)
+     - 2.06
+     - 2.12
+     - 2.65
+     - 2.87
+
+At sf and fs, 27 C and 1.4 V the mirror gives 1.51% and 1.12% of copy
+error, 0.27% and 0.10% of flatness and 35.2 and 35.4 MHz of bandwidth.
+
+11 Simulation time
 ==================
 
 One conv_sweep at tt (eight inputs, three pulses each) takes 28 s of CPU
@@ -811,7 +931,7 @@ planted fault, about 30 CPU minutes by that figure. A clean clone ran
 237 s of that, and the rest went to the pytest suite, ``make supply`` and
 ``make blocks``.
 
-11 Design failures
+12 Design failures
 ==================
 
 Each failure met so far is listed in the table below with its cause and fix.
@@ -889,7 +1009,7 @@ Each failure met so far is listed in the table below with its cause and fix.
        the first and last output edges, and moves by 0.1% between the two
        methods (246.50 uA against 246.75 uA of total supply at tt).
 
-12 Limits not yet met
+13 Limits not yet met
 =====================
 
 The rows below miss their limit on the schematic and stand in the pending
