@@ -1012,22 +1012,41 @@ Each failure met so far is listed in the table below with its cause and fix.
 13 Limits not yet met
 =====================
 
-The rows below miss their limit on the schematic and stand in the pending
-list. An attempt is a change made to meet the row, with the figure it gave.
+Every row of the specification that is built holds at every corner with the
+extracted mirror (``signoff run signoff/lissome_ramp.toml``). The model and
+its agreement row are not built yet and stand in the pending list. The
+stretch goal of 40 MHz of mirror bandwidth is missed (30.0 MHz at ff_hot,
+extracted), and the jitter goal waits for the model.
 
-mirror_gain_flatness (limit 1.5%) reads 2.17% at ff_hot. The drains of M1
-(n3, vdd less the Vsg of M6) and M0 (its own Vgs) move 0.2 to 0.26 V apart
-between 5 and 50 uA, and the nfet output conductance here is 6 to 10 %/V in
-weak inversion even at L of 4 to 8 um. Of the 2.17%, about 1.6% comes from M1
-against M0, 0.4% from M7 against M6 and 0.25% from the Ib term.
+The converter's gain spread in mismatch is closed. Full scale over 20
+mismatch samples (conv_sweep with ``--samples 20``, mirror extracted) is
+listed below against the first comparator (conv_sweep with ``--samples 20``,
+schematic mirror, with and without the comparator's wire loads).
 
-- Attempt 1: M0 and M1 at L of 6 um with M6 and M7 at L of 2 um gave 1.96 to
-  1.99% at ff_hot. It cost bandwidth and headroom and raised the forward bias
-  at ss_cold to 0.28 V, so it was not kept.
+.. list-table::
+   :header-rows: 1
 
-supply_sensitivity is met at every corner (2.52% worst, ``make supply``), but
-``signoff run`` refuses its bench, as the pending list says.
+   * - Corner
+     - First comparator, sigma
+     - Present comparator, sigma
+     - Present comparator, range, MHz
+     - f at 20 uA, sigma
+   * - ss_cold
+     - 4.61% (4.52% with wire loads)
+     - 0.80%
+     - 7.61 to 7.80
+     - 0.95%
+   * - ff_hot
+     - 5.01% (4.92% with wire loads)
+     - 0.77%
+     - 9.91 to 10.19
+     - 0.94%
 
-The comparator delay and the one-shot pulse width are budgets of the plan,
-not rows of the specification. Both miss at some corner (section 3) and stand
-in the pending list. No attempt has been made on either yet.
+Three budgets of the plan are missed, none of them a row of the
+specification. The comparator delay is 5.40 ns at tt and up to 6.31 ns
+against 1.5 ns, after the five attempts of section 8, and it stands in the
+pending list. The comparator's current exceeds its 35 uA budget in some
+mismatch samples at ff_hot (up to 36.9 uA in 30 samples), while the
+converter's supply current at tt keeps 46 uA of margin. The fout edge is
+1.14 ns at ss and 0 C against the 1 ns budget that the plan sets at ss_hot,
+where it is 0.88 ns.

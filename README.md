@@ -1,8 +1,8 @@
 # lissome-ramp
 
-lissome-ramp is a current-to-frequency converter IP for SKY130 sensor-interface chips. It turns an input current of 2 to 100 uA into a pulse train whose frequency is linear in that current, about 9 MHz at full scale (9.08 MHz in conv_sweep at tt, schematic). It runs from 1.3 to 1.5 V (1.4 V nominal) at 0 to 70 C. A bulk-driven PMOS low-voltage current mirror with resistive bandwidth compensation copies the input onto a 25 pF MIM capacitor. A comparator, a latching one-shot and an NMOS switch of 12 ohm (integrator_reset at tt, schematic) reset the capacitor each time the ramp reaches the 0.4 V trip level.
+lissome-ramp is a current-to-frequency converter IP for SKY130 sensor-interface chips. It turns an input current of 2 to 100 uA into a pulse train whose frequency is linear in that current, about 9 MHz at full scale (8.85 MHz in conv_sweep at tt, extracted mirror). It runs from 1.3 to 1.5 V (1.4 V nominal) at 0 to 70 C. A bulk-driven PMOS low-voltage current mirror with resistive bandwidth compensation copies the input onto a 25 pF MIM capacitor. A comparator, a latching one-shot and an NMOS switch of 12 ohm (integrator_reset at tt, schematic) reset the capacitor each time the ramp reaches the 0.4 V trip level.
 
-Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The converter has been simulated as a schematic only. No layout has been drawn yet.
+Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The mirror is drawn by a klayout.db script (`layout/lr_mirror.py`), and every mirror and converter bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads.
 
 ## 1 Block diagram
 
@@ -29,45 +29,56 @@ The top cell `lr_converter` holds only the six leaf cells and the estimated wire
 
 ## 2 Results
 
-The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff. Every figure comes from the schematic netlist. The run is `signoff run signoff/lissome_ramp.toml` (the CI run) unless the table names `make supply`, which runs the conv_supply bench through `signoff sim` at each corner.
+The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run.
 
-| Row | Limit | Worst (where) | Range over corners | Bench, run | Status |
-|-----|-------|---------------|--------------------|------------|--------|
-| Mirror copy error, 5 to 100 uA | at most 10% | 3.80% (ss_cold) | 1.22 to 3.80% | mirror_dc, signoff run | met |
-| Mirror gain flatness, 5 to 100 uA | at most 1.5% | 2.17% (ff_hot) | 0.89 to 2.17% | mirror_dc, signoff run | missed at ff_hot |
-| Mirror bandwidth at 50 uA | at least 20 MHz | 32.8 MHz (ff_hot) | 32.8 to 39.7 MHz | mirror_ac, signoff run | met |
-| Mirror peaking | at most 1 dB | 0.41 dB (ss_cold) | 0.10 to 0.41 dB | mirror_ac, signoff run | met |
-| Pulses counted at every input | at least 3 | 3 | 3 to 4 | conv_sweep, signoff run | met |
-| Full-scale frequency at 100 uA | 7 to 13 MHz | 7.76 MHz (ss_cold) | 7.76 to 10.51 MHz | conv_sweep, signoff run | met |
-| Nonlinearity, 2 to 100 uA | at most 2.5% FS | 1.45% (ss_cold) | 0.97 to 1.45% | conv_sweep, signoff run | met |
-| f/I against 20 uA, down to 2 uA | at most 10% | 5.44% (ff_hot) | 3.72 to 5.44% | conv_sweep, signoff run | met |
-| The same in 20 mismatch samples a corner | at most 10% | 6.15% (ff_hot, sample 8) | 3.49 to 6.15% | conv_low, signoff run | met |
-| Frequency shift at 50 uA, 1.3 to 1.5 V, 0 and 70 C | at most 3% | 2.52% (ss, 0 C) | 1.53 to 2.52% | conv_supply, make supply | met, not judged by signoff run |
-| Supply current at 100 uA, less the input's copy | at most 200 uA | 146 uA (tt) | | conv_power, signoff run | met |
-| Pulses in 3 us after a 1 us supply ramp | at least 5 | 12 (ss_hot) | 12 to 16 | conv_start, signoff run | met |
+| Row | Limit | Worst (where) | Range over corners | Bench | Status |
+|-----|-------|---------------|--------------------|-------|--------|
+| Mirror copy error, 5 to 100 uA | at most 10% | 4.25% (ss_cold_lowrc) | 1.01 to 4.25% | mirror_dc | met |
+| Mirror gain flatness, 5 to 100 uA | at most 1.5% | 1.12% (ss_cold_lowrc) | 0.16 to 1.12% | mirror_dc | met |
+| Mirror bandwidth at 50 uA | at least 20 MHz | 30.0 MHz (ff_hot) | 30.0 to 37.1 MHz | mirror_ac | met |
+| Mirror peaking | at most 1 dB | 0.29 dB (ss_cold) | 0.07 to 0.29 dB | mirror_ac | met |
+| Pulses counted at every input | at least 3 | 3 | 3 to 4 | conv_sweep | met |
+| Full-scale frequency at 100 uA | 7 to 13 MHz | 7.70 MHz (ss_cold) | 7.70 to 10.05 MHz | conv_sweep | met |
+| Nonlinearity, 2 to 100 uA | at most 2.5% FS | 1.88% (ss_cold_lowrc) | 1.30 to 1.88% | conv_sweep | met |
+| f/I against 20 uA, down to 2 uA | at most 10% | 3.07% (ff_hot) | 1.78 to 3.07% | conv_sweep | met |
+| The same in 20 mismatch samples a corner | at most 10% | 4.65% (ff_hot, sample 8) | 1.37 to 4.65% | conv_low | met |
+| Frequency shift at 50 uA, 1.3 to 1.5 V, 0 and 70 C | at most 3% | 2.46% (ss_cold_lowrc, 0 C) | 1.03 to 2.46% | conv_supply | met |
+| Supply current at 100 uA, less the input's copy | at most 200 uA | 154 uA (tt) | | conv_power | met |
+| Pulses in 3 us after a 1 us supply ramp | at least 5 | 12 (ss_cold) | 12 to 16 | conv_start | met |
 | Model against transistors at 50 uA | at most 2% | | | model | not built |
 
-At tt the transfer runs from 0.203 MHz at 2 uA to 9.08 MHz at 100 uA, with 1.06% of full scale nonlinearity (conv_sweep at tt, `make sweep`, schematic). The plot below shows that run. It is generated by `scripts/plot_sweep.py` (`make plot`).
+The drawn mirror is judged on its own by `signoff run signoff/lr_mirror.toml`, which ends SIGNOFF PASS: no DRC error in KLayout's deck or in Magic, an LVS match, and a copy error of 4.25% at worst on the extracted mirror. The cell is 167.6 um by 84.7 um (14,197 um2) with 847 fF of extracted wiring. The layout below is generated by `layout/lr_mirror.py` (`make layout`).
+
+![lr_mirror layout](doc/lr_mirror_layout.png)
+
+At tt the transfer runs from 0.196 MHz at 2 uA to 8.85 MHz at 100 uA, with 1.30% of full scale nonlinearity (conv_sweep at tt, `make sweep`, extracted mirror). The plot below shows that run. It is generated by `scripts/plot_sweep.py` (`make plot`).
 
 ![I-to-f curve at tt](doc/i_to_f_tt.png)
 
-The stretch goals are 40 MHz of mirror bandwidth (32.8 to 39.7 MHz, missed) and 0.3% period jitter at 10 uA (not measured until the model exists).
+The stretch goals are 40 MHz of mirror bandwidth and 0.3% period jitter at 10 uA. The extracted mirror gives 30.0 to 37.1 MHz, against 32.9 to 40.0 MHz for its schematic (mirror_ac with `--schematic`), so the goal is missed. The jitter is not measured until the model exists.
+
+Over 20 mismatch samples, full scale spreads by 0.80% sigma at ss_cold (7.61 to 7.80 MHz) and 0.77% at ff_hot (9.91 to 10.19 MHz), from `signoff sim signoff/lissome_ramp.toml conv_sweep --samples 20`. Every block bench, the range crossings (`make crossings`) and the attempts behind each design choice are recorded in `doc/design_note.rst`.
 
 ## 3 Use
 
-The typical I-to-f sweep, with its full-scale frequency, nonlinearity and f/I figures, is run by
+On a machine with the tools of section 4, the Python packages are installed and the whole test is run by two commands:
 
 ```
-make sweep
-```
-
-The tests are run by
-
-```
+python3 -m pip install -r requirements.txt
 make test
 ```
 
-which runs the pytest suite of the measurement package and then `signoff run signoff/lissome_ramp.toml`, the whole sign-off at every corner. `make supply` and `make blocks` run the supply sweep and the comparator, one-shot and integrator benches at every corner. CI (`.ci/run`) installs the Python packages, runs `make test`, `make supply` and `make blocks`, and prints the pending list.
+`make test` runs the pytest suite of the measurement package, draws the mirror (`make layout`), and then runs `signoff run` on every configuration in `signoff/`: the converter at every corner and the drawn mirror on its own. CI (`.ci/run`) installs what it uses, runs the same command, then prints the block benches at every corner (`make blocks`), the mirror's Ib and well currents (`make mirror-bias`) and the comparator's headroom and well bias (`make comparator-well`), and the pending list.
+
+Other targets are listed below.
+
+| Target | Runs |
+|--------|------|
+| `make sweep` | the typical I-to-f sweep, with its full-scale frequency, nonlinearity and f/I figures |
+| `make plot` | the same sweep, then `doc/i_to_f_tt.png` |
+| `make layout` | `build/gds/lr_mirror.gds` and `doc/lr_mirror_layout.png` |
+| `make corners` | every converter and mirror bench at every corner |
+| `make crossings` | each block's shortest bench at the range crossings, from `crossings/lissome_ramp_crossings.toml` (outside CI) |
 
 ## 4 Tools
 
@@ -77,14 +88,16 @@ The project needs the tools below.
 |------|-----|
 | signoff | the project's sign-off. It simulates every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. |
 | ngspice 45 | every simulation |
-| sky130A PDK under `$PDK_ROOT` | device models |
-| Python 3.11 with numpy, scipy and pytest | the figures package `lissome_ramp` and its tests (`requirements.txt`) |
-| matplotlib | `make plot` only, not CI |
+| Magic and netgen | extraction and LVS of the drawn mirror, run by signoff |
+| KLayout | DRC of the drawn mirror, run by signoff |
+| sky130A PDK under `$PDK_ROOT` | device models and layout rules |
+| Python with the klayout module (`$PYTHON_EXE`) | the layout script `layout/lr_mirror.py` |
+| Python 3.11 with numpy, scipy, pytest and matplotlib | the figures package `lissome_ramp`, its tests and the plot (`requirements.txt`) |
 | GNU make | the targets above |
 
 ## 5 Open items
 
-Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason. CI prints that list after the sign-off.
+Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason. CI prints that list after the sign-off. The Python model of errors and noise, its agreement row and its planted fault, and the datasheet are not built yet.
 
 ## 6 Files
 
@@ -93,10 +106,12 @@ The repository holds the folders and documents below.
 | Path | Contents |
 |------|----------|
 | `spice/` | one hand-written subcircuit a leaf cell, and the top `lr_converter` |
+| `layout/` | the klayout.db script that draws `lr_mirror` |
 | `bench/` | ngspice testbenches, one a figure group |
 | `lissome_ramp/` | the Python package that turns converter waveforms into figures |
-| `tests/` | pytest suite, its input cases and the planted fault |
+| `tests/` | pytest suite, its input cases and the planted faults |
 | `scripts/` | the plot generator |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/design_note.rst` | design note: changes from the published mirror, dead time, well forward bias, design failures |
-| `doc/design_review.rst` | findings of the plan review and the benches that cover them |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the range crossings, run outside CI |
+| `doc/design_note.rst` | design note: changes from the published mirror, flatness, layout, well forward bias, dead time, one-shot, comparator, wire loads, crossings, design failures |
+| `doc/design_review.rst` | findings of the plan reviews and the benches that cover them |
