@@ -39,6 +39,7 @@ CROSSINGS     := crossings/lissome_ramp_crossings.toml
 CROSS_CORNERS := x_ss_cold_13 x_ff_hot_13 x_ff_hot_15_rchigh x_ss_hot_13_rclow
 CROSS_MIRROR  := x_sf_27_14 x_fs_27_14
 
+# The log is written first and shown after, so a failed run fails the target.
 crossings: layout
 	mkdir -p build
 	( for corner in $(CROSS_CORNERS) $(CROSS_MIRROR); do \
@@ -50,7 +51,8 @@ crossings: layout
 	    for bench in comparator_delay oneshot_pulse integrator_reset conv_sweep; do \
 	        signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
 	    done; \
-	  done ) 2>&1 | tee build/crossings.log
+	  done ) > build/crossings.log 2>&1; \
+	status=$$?; cat build/crossings.log; exit $$status
 
 # build/gds/lr_mirror.gds and doc/lr_mirror_layout.png; needs the klayout module
 layout:
