@@ -16,7 +16,11 @@ simulated in that review. The plan was reviewed again once the converter ran
 on transistors at every corner, before the mirror was drawn (DR8 to DR15).
 Those cases were worked with the schematic benches and with Magic and netgen
 on trial strips. Each finding was fixed in the plan before the work it
-concerns started.
+concerns started. The changes made in design (the mirror's M3 ratio and bulk
+resistor, the comparator's preamplifier and the one-shot's gate-capacitor
+timer) were reviewed a third time from the specification and a summary of
+the changes alone, with hand-run decks on the schematic netlists (DR16 and
+DR17). That review found no fault that makes a row fail.
 
 2 Findings
 ==========
@@ -169,3 +173,26 @@ and the bench or run that covers it.
        (conv_sweep with ``--samples 20``), recorded in the design note. The
        source was the comparator's trip-level offset, now a preamplifier
        ahead of the comparator.
+   * - DR16
+     - The dead time is well over the plan's 7 ns: about 10.3 ns at tt and
+       13.6 ns at ss_cold_lowrc from f at 20 and 100 uA. There the
+       nonlinearity is 1.90% against 2.5%, so the 1.2% allotted to the
+       dead-time bow is spent and about 0.6% is left for the model's error
+       and any further delay. The preamplifier's output pole, about 50 kOhm
+       on some 70 fF, is the likely cause.
+     - Minor
+     - No circuit change. The comparator delay stays in the pending list
+       with its five attempts, and the model carries the measured dead time
+       at each corner.
+     - Row nonlinearity at every corner (1.88% worst, ss_cold_lowrc), and
+       the pending comparator_delay row.
+   * - DR17
+     - With the converter's time step at period/400 (6.3 ns at 5 uA) the
+       tt pulse intervals read 3.03, 2.63, 1.72 and 2.03 us, an 8% error in
+       f, against a regular 2.03 us at a 0.5 ns step.
+     - Minor
+     - Every converter bench already caps its step at 0.5 ns (the design
+       note lists the failure that led to the cap) and prints
+       ``period_spread_pct``.
+     - conv_sweep and conv_low, whose ``period_spread_pct`` stays under
+       0.15% and 0.3% at every corner and sample (signoff run).
