@@ -923,13 +923,39 @@ error, 0.27% and 0.10% of flatness and 35.2 and 35.4 MHz of bandwidth.
 11 Simulation time
 ==================
 
-One conv_sweep at tt (eight inputs, three pulses each) takes 28 s of CPU
-time. The whole ``signoff run`` holds four sweeps, 80 runs of conv_low (about
-26 us of transient each), the supply, power and start-up benches and the
-planted fault, about 30 CPU minutes by that figure. A clean clone ran
-``.ci/run`` in 7.0 minutes on 8 cores (33 CPU minutes). Its spec check took
-237 s of that, and the rest went to the pytest suite, ``make supply`` and
-``make blocks``.
+One conv_sweep at tt (eight inputs, three pulses each) takes 70 s of CPU
+time with the extracted mirror and 26 s with the mirror's schematic, since
+the extracted netlist holds every finger as a device of its own. The whole
+``signoff run`` of the converter holds five sweeps, 80 runs of conv_low, the
+supply sweep at two temperatures a corner, the power and start-up benches and
+the planted fault.
+
+The table below gives the CI time. Each run was a clean clone with an empty
+HOME on 8 cores, with other simulations of the project running beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time
+     - Spec check
+   * - Four corners, schematic mirror, first comparator
+     - 7.0 min
+     - 33 min
+     - 237 s
+   * - Five corners, schematic mirror, first comparator
+     - 4.7 min
+     - 22 min
+     - 170 s
+   * - Five corners, extracted mirror, present comparator
+     - 14.3 min
+     - 76 min
+     - 606 s
+
+The last run also holds the drawn mirror's own sign-off (DRC, LVS and
+extraction in about 10 s), the block benches and the schematic-only mirror
+and comparator benches. It stays under the 30 minute aim.
 
 12 Design failures
 ==================
