@@ -991,14 +991,26 @@ Each failure met so far is listed in the table below with its cause and fix.
    * - The comparator delay is 3.7 ns at tt against a 1.5 ns budget.
      - The gain node swings 0.6 V on about 10 fF, charged by the small
        current imbalance at a few mV of overdrive.
-     - Open. A regenerative second stage or a gain node that idles near the
-       next stage's threshold are the candidates.
+     - Open after five attempts (section 8). The present comparator gives
+       5.40 ns at tt with its wire loads, and a regenerative second stage is
+       the next candidate.
    * - The one-shot pulse spreads to 3.4 to 6.95 ns with the capacitor
        corners applied.
      - The timing capacitor is a 7.1 um MIM, which follows the capacitor
        corner, and the logic delay grows at ss_cold.
-     - Open. A larger timing capacitor with more current, or a MOS
-       capacitor.
+     - The timer is an nfet gate capacitor, which follows the transistor
+       corner (section 7). The pulse is 4.97 to 5.78 ns over the corners.
+   * - Full scale spread by 4.5 to 5% sigma over mismatch samples, 2 sigma
+       from the 7 MHz limit at ss_cold.
+     - The first comparator's trip-level offset was about 22 mV sigma, set
+       by its small second-stage mirrors behind a first stage of gain near 1
+       to 3.
+     - A resistor-loaded preamplifier ahead of the comparator (section 8).
+       Full scale now spreads by 0.8% sigma.
+   * - The first preamplifier used pfet_01v8_lvt, which is not among the
+       converter's devices.
+     - A pfet_01v8 at L of 0.5 um needs about 1 V of Vsg at ss and 0 C.
+     - The pair is pfet_01v8 at L of 0.2 um on a forward-biased well.
    * - Scratch decks of the mirror gave gain figures up to 0.5% away from
        the same deck under ``signoff sim``.
      - The scratch decks ran without the kit's ngspice init file, so

@@ -75,8 +75,9 @@ and the bench or run that covers it.
      - Serious
      - The mismatch row uses the short bench conv_low (2, 5, 10, 20 uA) with
        the ramp preset under the trip level. CI time is measured and recorded.
-     - Row low_current_mismatch. The CPU time of one tt sweep (28 s) and of
-       the whole CI run (7 minutes on 8 cores) are in the design note.
+     - Row low_current_mismatch. The CPU time of one tt sweep (70 s with the
+       extracted mirror) and of the whole CI run (14.3 minutes on 8 cores)
+       are in the design note.
    * - DR5
      - The forward bias of the PMOS wells is M8's current times a res_high_po
        resistor. Checked at the low resistor corner it hides 0.40 V at ff
