@@ -1007,10 +1007,13 @@ Each failure met so far is listed in the table below with its cause and fix.
        to 3.
      - A resistor-loaded preamplifier ahead of the comparator (section 8).
        Full scale now spreads by 0.8% sigma.
-   * - The first preamplifier used pfet_01v8_lvt, which is not among the
+   * - The first preamplifier pair and the first switch of the one-shot's
+       gate-capacitor timer were pfet_01v8_lvt, which is not among the
        converter's devices.
-     - A pfet_01v8 at L of 0.5 um needs about 1 V of Vsg at ss and 0 C.
-     - The pair is pfet_01v8 at L of 0.2 um on a forward-biased well.
+     - A pfet_01v8 at L of 0.5 um needs about 1 V of Vsg at ss and 0 C,
+       which leaves its current source no headroom at 1.3 V.
+     - The pair is pfet_01v8 at L of 0.2 um on a forward-biased well, and
+       the switch is pfet_01v8 at L of 0.15 um.
    * - Scratch decks of the mirror gave gain figures up to 0.5% away from
        the same deck under ``signoff sim``.
      - The scratch decks ran without the kit's ngspice init file, so
