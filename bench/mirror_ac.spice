@@ -3,29 +3,10 @@
 * mirror_ac.spice    mirror current-gain bandwidth
 * ----------------------------------------------------------------------------
 
-* ----------------------------------------------------------------------------
-* Supply and bias
-* ----------------------------------------------------------------------------
-vdd    vdd    0      {vdd}
-ibias  0      ibsrc  10u
-rbias  ibsrc  0      1meg
-cbias  ibsrc  0      1p
-vibias ibsrc  ibias  0
-xbias  vdd 0 ibias vbp vbib lr_bias
+.include bench/mirror_fixture.spice
 
-* ----------------------------------------------------------------------------
-* Input at 50 uA, sensed at the pin
-* ----------------------------------------------------------------------------
+* input at 50 uA
 iin    0      isrc   dc 50u ac 1
-rin    isrc   0      1g
-cin    isrc   0      1p
-vin    isrc   iin    0
-
-* ----------------------------------------------------------------------------
-* Output held at 0.2 V
-* ----------------------------------------------------------------------------
-vout   out    0      0.2
-xdut   vdd 0 iin out vbib lr_mirror
 
 .control
 set num_threads=1
