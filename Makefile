@@ -7,6 +7,13 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CORNER  ?= tt
 CORNERS := tt ss_cold ss_cold_lowrc ss_hot ff_hot
 
+# $(call sims,CONFIG,BENCHES,CORNERS,FLAGS): each bench at each corner
+sims = for bench in $(2); do \
+	    for corner in $(3); do \
+	        signoff sim $(1) $$bench --corner $$corner $(4) || exit 1; \
+	    done; \
+	done
+
 .PHONY: all sweep plot blocks mirror-bias comparator-well crossings layout pytest signoff test corners clean
 
 all: test
@@ -21,18 +28,12 @@ plot: sweep
 
 # Block benches (comparator, one-shot, integrator) at every corner
 blocks:
-	for bench in comparator_delay oneshot_pulse integrator_reset; do \
-	    for corner in $(CORNERS); do \
-	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	    done; \
-	done
+	$(call sims,$(CONFIG),comparator_delay oneshot_pulse integrator_reset,$(CORNERS))
 
 # Mirror Ib and well currents at every corner; devices are read by name,
 # which the extracted mirror renumbers
 mirror-bias:
-	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) mirror_bias --corner $$corner --schematic || exit 1; \
-	done
+	$(call sims,$(CONFIG),mirror_bias,$(CORNERS),--schematic)
 
 # Block and converter benches at the range crossings, outside CI
 CROSSINGS     := crossings/lissome_ramp_crossings.toml
@@ -42,16 +43,9 @@ CROSS_MIRROR  := x_sf_27_14 x_fs_27_14
 # The log is written first and shown after, so a failed run fails the target.
 crossings: layout
 	mkdir -p build
-	( for corner in $(CROSS_CORNERS) $(CROSS_MIRROR); do \
-	    for bench in mirror_dc mirror_ac; do \
-	        signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
-	    done; \
-	  done; \
-	  for corner in $(CROSS_CORNERS); do \
-	    for bench in comparator_delay oneshot_pulse integrator_reset conv_sweep; do \
-	        signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
-	    done; \
-	  done ) > build/crossings.log 2>&1; \
+	( $(call sims,$(CROSSINGS),mirror_dc mirror_ac,$(CROSS_CORNERS) $(CROSS_MIRROR)); \
+	  $(call sims,$(CROSSINGS),comparator_delay oneshot_pulse integrator_reset conv_sweep,$(CROSS_CORNERS)) \
+	) > build/crossings.log 2>&1; \
 	status=$$?; cat build/crossings.log; exit $$status
 
 # build/gds/lr_mirror.gds and doc/lr_mirror_layout.png; needs the klayout module
@@ -61,9 +55,7 @@ layout:
 # Comparator headroom, well bias and PNP estimate at every corner; devices
 # are read by name
 comparator-well:
-	for corner in $(CORNERS); do \
-	    signoff sim $(CONFIG) comparator_well --corner $$corner --schematic || exit 1; \
-	done
+	$(call sims,$(CONFIG),comparator_well,$(CORNERS),--schematic)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -80,11 +72,7 @@ test: pytest signoff
 
 # Every bench at every corner, outside CI
 corners: layout
-	for bench in mirror_dc mirror_ac conv_sweep conv_supply conv_power conv_start; do \
-	    for corner in $(CORNERS); do \
-	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	    done; \
-	done
+	$(call sims,$(CONFIG),mirror_dc mirror_ac conv_sweep conv_supply conv_power conv_start,$(CORNERS))
 
 clean:
 	rm -rf build
