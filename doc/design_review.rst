@@ -58,7 +58,8 @@ and the bench or run that covers it.
        the OR was replaced by a hold-off on the latch (design note, section
        on the reset one-shot), since the OR stretches rst to a long cmp.
      - oneshot_pulse (1 ns and 20 ns cmp pulses must each give 4 to 6 ns),
-       run by ``make blocks`` in CI: 4.97 to 5.78 ns over the corners. Row
+       run by ``make blocks`` in CI: 4.97 to 5.78 ns over the corners
+       (schematic). Row
        full_scale at every corner.
    * - DR3
      - A 40 ohm switch with the capacitor at its high corner is a 1.1 ns time
@@ -152,8 +153,9 @@ and the bench or run that covers it.
      - The pair's source-well bias and junction current are printed at every
        corner.
      - comparator_well at every corner (``make comparator-well``, run in
-       CI). The preamplifier pair now sits in that well: 0.24 V and 1.5 pA
-       at ss_cold, and a PNP estimate under 0.3 pA at every corner.
+       CI, schematic). The preamplifier pair now sits in that well: 0.24 V
+       and 1.5 pA at ss_cold, and a PNP estimate under 0.3 pA at every
+       corner.
    * - DR14
      - Extraction renumbers devices, so Ib and the bulk currents can no
        longer be read by device name in mirror_dc.
@@ -176,7 +178,8 @@ and the bench or run that covers it.
        ahead of the comparator.
    * - DR16
      - The dead time is well over the plan's 7 ns: about 10.3 ns at tt and
-       13.6 ns at ss_cold_lowrc from f at 20 and 100 uA. There the
+       13.6 ns at ss_cold_lowrc from f at 20 and 100 uA (the review's
+       hand-run decks, schematic). There the
        nonlinearity is 1.90% against 2.5%, so the 1.2% allotted to the
        dead-time bow is spent and about 0.6% is left for the model's error
        and any further delay. The preamplifier's output pole, about 50 kOhm
@@ -185,11 +188,12 @@ and the bench or run that covers it.
      - No circuit change. The comparator delay stays in the pending list
        with its five attempts, and the model carries the measured dead time
        at each corner.
-     - Row nonlinearity at every corner (1.88% worst, ss_cold_lowrc), and
+     - Row nonlinearity at every corner (1.88% worst, ss_cold_lowrc, signoff
+       run with the extracted mirror), and
        the pending comparator_delay row.
    * - DR17
      - With the converter's time step at period/400 (6.3 ns at 5 uA) the
-       tt pulse intervals read 3.03, 2.63, 1.72 and 2.03 us, an 8% error in
+       tt pulse intervals of a hand-run schematic deck read 3.03, 2.63, 1.72 and 2.03 us, an 8% error in
        f, against a regular 2.03 us at a 0.5 ns step.
      - Minor
      - Every converter bench already caps its step at 0.5 ns (the design
