@@ -59,8 +59,7 @@ and the bench or run that covers it.
        on the reset one-shot), since the OR stretches rst to a long cmp.
      - oneshot_pulse (1 ns and 20 ns cmp pulses must each give 4 to 6 ns),
        run by ``make blocks`` in CI: 4.97 to 5.78 ns over the corners
-       (schematic). Row
-       full_scale at every corner.
+       (schematic). Row full_scale at every corner.
    * - DR3
      - A 40 ohm switch with the capacitor at its high corner is a 1.1 ns time
        constant, so the ramp restarts 8 to 20 mV up after a 4 to 6 ns pulse.
