@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot blocks mirror-bias comparator-well crossings layout pytest signoff test corners clean
+.PHONY: all sweep plot blocks mirror-bias comparator-well crossings layout model linearity dynamic-range pytest signoff test corners clean
 
 all: test
 
@@ -56,6 +56,31 @@ layout:
 # are read by name
 comparator-well:
 	$(call sims,$(CONFIG),comparator_well,$(CORNERS),--schematic)
+
+# Model bench at every corner, keeping each corner's figures and parameter file
+MODEL_RUN    := build/signoff/lissome_ramp.sim.model/spec/model
+MODEL_PARAMS := $(CORNERS:%=build/model/%.json)
+
+model: layout
+	mkdir -p build/model
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner > build/model/$$corner.txt 2>&1; \
+	    status=$$?; cat build/model/$$corner.txt; [ $$status -eq 0 ] || exit 1; \
+	    cp $(MODEL_RUN)/$$corner/model_params.json build/model/$$corner.json || exit 1; \
+	done
+
+# Long records from the model, outside CI; their tables are copied into
+# doc/records
+linearity: model
+	$(PYTHON) -m lissome_ramp.records linearity build/records/linearity.txt $(MODEL_PARAMS)
+	mkdir -p doc/records
+	cp build/records/linearity.txt doc/records/linearity.txt
+	$(PYTHON) scripts/plot_model_residual.py build/records/linearity.csv doc/model_residual.png
+
+dynamic-range: model
+	$(PYTHON) -m lissome_ramp.records dynamic-range build/records/dynamic_range.txt $(MODEL_PARAMS)
+	mkdir -p doc/records
+	cp build/records/dynamic_range.txt doc/records/dynamic_range.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# model.py    period, transfer and jitter model of the converter
+# ----------------------------------------------------------------------------
+"""The converter as its block runs describe it.
+
+The ramp node (capacitance C(V), the mirror's output current Iout(I, V))
+charges from 0 V to the comparator's rising threshold Vth. The comparator
+fires after a delay that depends on the ramp slope at Vth, and the one-shot
+and switch take the ramp back to its restart in the dead time. Every
+parameter comes from a block run at one corner (lissome_ramp.model_bench).
+"""
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.integrate import trapezoid
+
+# The jitter integral starts at the inverse of the longest gate time of the
+# dynamic-range record (10 ms), since slower drift is not period jitter.
+LOW_FREQUENCY_HZ = 100.0
+
+# points of the ramp-level integrals
+LEVEL_POINTS = 401
+
+
+class ParameterError(ValueError):
+    pass
+
+
+class NoRamp(ParameterError):
+    """The mirror's output does not charge the ramp at this input."""
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+# key: (shape, unit); shape is "scalar", "vector" or "table"
+SCHEMA = {
+    "corner":                   ("text", ""),
+    "trip_level_v":             ("scalar", "V"),
+    "ramp_level_v":             ("vector", "V"),
+    "ramp_input_a":             ("vector", "A"),
+    "ramp_current_a":           ("table", "A"),
+    "cap_level_v":              ("vector", "V"),
+    "cap_input_a":              ("vector", "A"),
+    "capacitance_f":            ("table", "F"),
+    "delay_slope_v_per_s":      ("vector", "V/s"),
+    "delay_s":                  ("vector", "s"),
+    "dead_current_a":           ("vector", "A"),
+    "dead_time_s":              ("vector", "s"),
+    "noise_input_a":            ("vector", "A"),
+    "noise_frequency_hz":       ("vector", "Hz"),
+    "mirror_noise_a_rthz":      ("table", "A/sqrt(Hz)"),
+    "comparator_noise_v":       ("scalar", "V rms"),
+}
+
+
+def _number_array(name, value, dimensions):
+    if value is None or isinstance(value, (bool, str)):
+        raise ParameterError(f"{name}: not a number or list of numbers")
+    try:
+        array = np.array(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{name}: not a number or list of numbers") from None
+    if array.ndim != dimensions:
+        raise ParameterError(f"{name}: expected {dimensions} dimensions, found {array.ndim}")
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{name}: holds a value that is not finite")
+    return array
+
+
+def _ascending(name, array):
+    if array.size < 2 or np.any(np.diff(array) <= 0):
+        raise ParameterError(f"{name}: needs two or more strictly ascending values")
+
+
+def check_parameters(raw):
+    """Validated parameters as numpy arrays; raises ParameterError."""
+    if not isinstance(raw, dict):
+        raise ParameterError("the parameter file must hold one JSON object")
+    missing = [key for key in SCHEMA if key not in raw]
+    if missing:
+        raise ParameterError(f"missing key {', '.join(missing)}")
+    unknown = [key for key in raw if key not in SCHEMA]
+    if unknown:
+        raise ParameterError(f"unknown key {', '.join(unknown)}")
+
+    params = {}
+    for key, (shape, _) in SCHEMA.items():
+        if shape == "text":
+            if not isinstance(raw[key], str) or not raw[key]:
+                raise ParameterError(f"{key}: expected a name")
+            params[key] = raw[key]
+        elif shape == "scalar":
+            params[key] = float(_number_array(key, raw[key], 0))
+        else:
+            params[key] = _number_array(key, raw[key], 1 if shape == "vector" else 2)
+
+    for key in ("ramp_level_v", "ramp_input_a", "cap_level_v", "cap_input_a",
+                "delay_slope_v_per_s", "dead_current_a", "noise_input_a", "noise_frequency_hz"):
+        _ascending(key, params[key])
+    for table, rows, columns in (("ramp_current_a", "ramp_level_v", "ramp_input_a"),
+                                 ("capacitance_f", "cap_level_v", "cap_input_a"),
+                                 ("mirror_noise_a_rthz", "noise_input_a", "noise_frequency_hz")):
+        expected = (params[rows].size, params[columns].size)
+        if params[table].shape != expected:
+            raise ParameterError(f"{table}: shape {params[table].shape}, expected {expected} ({rows} by {columns})")
+    for vector, scale in (("delay_s", "delay_slope_v_per_s"), ("dead_time_s", "dead_current_a")):
+        if params[vector].size != params[scale].size:
+            raise ParameterError(f"{vector}: {params[vector].size} values for {params[scale].size} points of {scale}")
+
+    positive = ("trip_level_v", "ramp_input_a", "cap_input_a", "capacitance_f", "delay_slope_v_per_s",
+                "dead_current_a", "noise_input_a", "noise_frequency_hz", "comparator_noise_v")
+    for key in positive:
+        if np.any(np.asarray(params[key]) <= 0):
+            raise ParameterError(f"{key}: every value must be positive")
+    if np.any(params["mirror_noise_a_rthz"] < 0):
+        raise ParameterError("mirror_noise_a_rthz: a density cannot be negative")
+    if not params["ramp_level_v"][0] <= 0 < params["trip_level_v"] <= params["ramp_level_v"][-1]:
+        raise ParameterError("ramp_level_v must span 0 V to the trip level")
+    if not params["cap_level_v"][0] <= 0 < params["trip_level_v"] <= params["cap_level_v"][-1] + 0.05:
+        raise ParameterError("cap_level_v must span 0 V to within 50 mV of the trip level")
+    return params
+
+
+def load_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no parameter file")
+    try:
+        raw = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: not JSON ({error})") from None
+    try:
+        return check_parameters(raw)
+    except ParameterError as error:
+        raise ParameterError(f"{path}: {error}") from None
+
+
+def save_parameters(params, path):
+    checked = check_parameters(params)
+    plain = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in checked.items()}
+    Path(path).write_text(json.dumps(plain, indent=1) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+@dataclass
+class Period:
+    input_a: float
+    charge_c: float         # Q, the ramp node's charge from 0 V to Vth
+    ramp_s: float           # tr, the ramp time
+    mean_current_a: float   # Q / tr, the ramp-averaged output current
+    slope_v_per_s: float    # ramp slope at Vth
+    delay_s: float          # comparator delay at that slope
+    dead_s: float           # reset dead time
+    period_s: float
+
+    @property
+    def frequency_hz(self):
+        return 1.0 / self.period_s
+
+
+class Converter:
+    def __init__(self, params):
+        self.params = params
+        self.trip_level = params["trip_level_v"]
+        self._current = RegularGridInterpolator(
+            (params["ramp_level_v"], params["ramp_input_a"]), params["ramp_current_a"])
+        self._capacitance = RegularGridInterpolator(
+            (params["cap_level_v"], params["cap_input_a"]), params["capacitance_f"])
+        self.levels = np.linspace(0.0, self.trip_level, LEVEL_POINTS)
+
+    def _inside(self, current, grid):
+        low, high = grid[0], grid[-1]
+        if not low <= current <= high:
+            raise ParameterError(f"input {current * 1e6:.4g} uA lies outside the block runs' "
+                                 f"{low * 1e6:.4g} to {high * 1e6:.4g} uA")
+
+    def output_current(self, current, levels):
+        """Iout(I, V), the mirror's output into the ramp node at level V."""
+        self._inside(current, self.params["ramp_input_a"])
+        return self._current(np.column_stack((levels, np.full_like(levels, current))))
+
+    def capacitance(self, current, levels):
+        """C(V), the whole ramp node at level V; held flat past the last run level."""
+        inputs = np.clip(current, *self.params["cap_input_a"][[0, -1]])
+        clipped = np.clip(levels, *self.params["cap_level_v"][[0, -1]])
+        return self._capacitance(np.column_stack((clipped, np.full_like(clipped, inputs))))
+
+    def delay(self, slope):
+        """Comparator delay against ramp slope, interpolated in log slope, clamped at the ends."""
+        return np.interp(np.log(slope), np.log(self.params["delay_slope_v_per_s"]), self.params["delay_s"])
+
+    def dead_time(self, current):
+        """Reset dead time against ramp current, linear in 1/I.
+
+        The restart offset costs q/I, so the table is interpolated in 1/I and
+        continued as a straight line in 1/I under the lowest current run.
+        """
+        inverse = 1.0 / self.params["dead_current_a"][::-1]
+        dead = self.params["dead_time_s"][::-1]
+        x = 1.0 / current
+        if x > inverse[-1]:
+            gradient = (dead[-1] - dead[-2]) / (inverse[-1] - inverse[-2])
+            return dead[-1] + gradient * (x - inverse[-1])
+        return float(np.interp(x, inverse, dead))
+
+    def period(self, current):
+        levels = self.levels
+        cap = self.capacitance(current, levels)
+        out = self.output_current(current, levels)
+        if np.any(out <= 0):
+            raise NoRamp(f"the ramp current is not positive at {current * 1e6:.4g} uA")
+
+        # Q = integral of C(V) dV from 0 to Vth
+        charge = trapezoid(cap, levels)
+        # tr = integral of C(V) / Iout(I, V) dV from 0 to Vth
+        ramp = trapezoid(cap / out, levels)
+        # slope at the trip level, Iout(I, Vth) / C(Vth)
+        slope = out[-1] / cap[-1]
+        # T = tr + tc(slope) + td(Q / tr)
+        mean_current = charge / ramp
+        delay = float(self.delay(slope))
+        dead = self.dead_time(mean_current)
+        return Period(current, charge, ramp, mean_current, slope, delay, dead, ramp + delay + dead)
+
+    def frequency(self, current):
+        return self.period(current).frequency_hz
+
+    def transfer(self, currents):
+        return np.array([self.frequency(current) for current in currents])
+
+    # ------------------------------------------------------------------------
+    # Jitter
+    # ------------------------------------------------------------------------
+    def mirror_noise(self, current, frequency):
+        """Output current density of the mirror, log-log between the noise runs."""
+        inputs = self.params["noise_input_a"]
+        table = np.maximum(self.params["mirror_noise_a_rthz"], 1e-40)
+        x = np.log(np.clip(current, inputs[0], inputs[-1]))
+        column = np.array([np.interp(x, np.log(inputs), np.log(table[:, index]))
+                           for index in range(table.shape[1])])
+        return np.exp(np.interp(np.log(frequency), np.log(self.params["noise_frequency_hz"]), column))
+
+    def charge_noise(self, current, ramp_time, low_frequency=LOW_FREQUENCY_HZ):
+        """rms charge error of one ramp, in C.
+
+        sigma_Q^2 = integral of S_I(f) (sin(pi f tr) / (pi f))^2 df, the mirror's
+        one-sided density through the window of one ramp of length tr.
+        """
+        high = self.params["noise_frequency_hz"][-1]
+        spacing = 1.0 / (16.0 * ramp_time)
+        frequency = np.unique(np.concatenate((
+            np.geomspace(low_frequency, high, 400),
+            np.arange(low_frequency, min(high, 64.0 / ramp_time), spacing))))
+        density = self.mirror_noise(current, frequency) ** 2
+        window = (np.sin(np.pi * frequency * ramp_time) / (np.pi * frequency)) ** 2
+
+        # Past 64 periods of the window its square averages to 1 / (2 (pi f)^2).
+        fine = frequency <= 64.0 / ramp_time
+        smooth = np.where(fine, window, 0.5 / (np.pi * frequency) ** 2)
+        return math.sqrt(trapezoid(density * smooth, frequency))
+
+    def jitter(self, current, low_frequency=LOW_FREQUENCY_HZ):
+        """rms period jitter in s, an estimate from .noise densities.
+
+        sigma_T^2 = (sigma_Q / Ibar)^2 + (vn / slope)^2: the mirror's charge
+        error over one ramp, and the comparator's input noise at one trip.
+        """
+        period = self.period(current)
+        charge_term = self.charge_noise(current, period.ramp_s, low_frequency) / period.mean_current_a
+        comparator_term = self.params["comparator_noise_v"] / period.slope_v_per_s
+        return math.hypot(charge_term, comparator_term)
+
+    def jitter_pct(self, current, low_frequency=LOW_FREQUENCY_HZ):
+        return 100.0 * self.jitter(current, low_frequency) / self.period(current).period_s
+
+
+def gain_and_offset(converter, currents):
+    """Least-squares line of the ramp-averaged output current against input."""
+    mean = np.array([converter.period(current).mean_current_a for current in currents])
+    gain, offset = np.polyfit(currents, mean, 1)
+    return gain, offset

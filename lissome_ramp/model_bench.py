@@ -1,0 +1,273 @@
+# ----------------------------------------------------------------------------
+# model_bench.py    block runs, model and transistor converter at one corner
+# ----------------------------------------------------------------------------
+"""Usage: python3 -m lissome_ramp.model_bench
+
+Run by signoff as the command bench `model`, from the project's root, with
+SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. Writes the decks, logs,
+tables and model_params.json in SIGNOFF_DIR and prints its figures as
+`name = number`.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import extract
+from .extract import ExtractError
+from .model import (LOW_FREQUENCY_HZ, Converter, ParameterError, gain_and_offset, load_parameters,
+                    save_parameters)
+from .post import sweep_point
+from .waveform import WaveformError, read_table
+
+# ramp currents of reset_loop, in the order of its runs; the first sets the
+# trip level and fires once
+LOOP_RUNS = 9
+THRESHOLD_WINDOW_S = 50e-9
+
+COMPARATOR_NOISE_UNDER_V = 0.01
+NOISE_INPUT_A = 10e-6
+PARAMETER_FILE = "model_params.json"
+
+DECKS = ("reset_loop", "ramp_current", "ramp_cap", "mirror_noise", "comparator_noise", "converter")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def inline(path, root, seen=()):
+    """Deck text with every .include of a project file written in place."""
+    path = Path(path)
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = root / match.group(1).strip("\"'")
+            if not target.is_file():
+                raise BenchError(f"{path}: included file {match.group(1)} is missing")
+            lines.append(f"* from {match.group(1)}")
+            lines.extend(inline(target, root, seen + (path,)).splitlines())
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def write_deck(name, root, folder, header, netlist, parameters=None):
+    body = inline(root / "bench" / "model" / f"{name}.spice", root).splitlines()
+    for key, value in (parameters or {}).items():
+        pattern = re.compile(rf"\s*\.param\s+{key}\s*=", re.IGNORECASE)
+        hits = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(hits) != 1:
+            raise BenchError(f"{name}: expected one .param {key}, found {len(hits)}")
+        body[hits[0]] = f".param {key} = {value:.6g}"
+    deck = [body[0], f".include {header}", f".include {netlist}"] + body[1:]
+    path = folder / f"{name}.deck"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def run_deck(path, folder):
+    log = path.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BenchError(f"{path.name}: ngspice failed ({detail}); see {log}")
+
+
+def spiceinit(folder):
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not source.is_file():
+        raise BenchError(f"{source}: the kit's ngspice init file is missing")
+    (folder / ".spiceinit").write_text(source.read_text())
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+LOOP_COLUMNS = ("time", "ramp", "cmp", "rst", "supply")
+
+
+def loop_parameters(folder):
+    first = read_table(folder / "reset_loop_1.dat", LOOP_COLUMNS)
+    half = 0.5 * first["supply"][0]
+    level = extract.trip_level(first["time"], first["ramp"], first["cmp"], half, THRESHOLD_WINDOW_S)
+
+    slopes, delays, deads = [], [], []
+    for index in range(2, LOOP_RUNS + 1):
+        table = read_table(folder / f"reset_loop_{index}.dat", LOOP_COLUMNS)
+        delay, slope = extract.comparator_delay(table["time"], table["ramp"], table["cmp"], half, level)
+        dead, _ = extract.dead_time(table["time"], table["ramp"], table["cmp"], table["rst"], half)
+        slopes.append(slope)
+        delays.append(delay)
+        deads.append(dead)
+    return level, np.array(slopes), np.array(delays), np.array(deads)
+
+
+def collect(folder, corner):
+    level, slopes, delays, deads = loop_parameters(folder)
+
+    tables = []
+    for path in sorted(folder.glob("ramp_current_*.dat")):
+        tables.append(read_table(path, ("pin", "iout", "level")))
+    if not tables:
+        raise ExtractError("no ramp current tables")
+    ramp_levels, ramp_inputs, ramp_currents = extract.current_table(tables)
+
+    cap_levels, cap_inputs, capacitance = extract.capacitance_table(folder / "ramp_cap.txt")
+
+    # dead time is tabled against the loop's source current, set by the deck
+    loop_currents = loop_source_currents(folder)
+    order = np.argsort(loop_currents)
+
+    noise_inputs, noise_rows, frequency = [], [], None
+    for path in sorted(folder.glob("mirror_noise_[0-9]*.dat")):
+        table = read_table(path, ("frequency", "density", "input"))
+        noise_inputs.append(table["input"][0])
+        noise_rows.append(table["density"])
+        if frequency is None:
+            frequency = table["frequency"]
+        elif frequency.shape != table["frequency"].shape or np.any(frequency != table["frequency"]):
+            raise ExtractError(f"{path.name}: frequencies differ from the other noise runs")
+    if len(noise_rows) < 2:
+        raise ExtractError("fewer than two mirror noise runs")
+    noise_order = np.argsort(noise_inputs)
+
+    comparator = read_table(folder / "comparator_noise.dat", ("frequency", "output", "input"))
+    comparator_rms = extract.input_noise_rms(comparator["frequency"], comparator["output"],
+                                             comparator["input"], LOW_FREQUENCY_HZ)
+
+    slope_order = np.argsort(slopes)
+    params = {
+        "corner":               corner,
+        "trip_level_v":         level,
+        "ramp_level_v":         ramp_levels,
+        "ramp_input_a":         ramp_inputs,
+        "ramp_current_a":       ramp_currents,
+        "cap_level_v":          cap_levels,
+        "cap_input_a":          cap_inputs,
+        "capacitance_f":        capacitance,
+        "delay_slope_v_per_s":  slopes[slope_order],
+        "delay_s":              delays[slope_order],
+        "dead_current_a":       np.asarray(loop_currents)[order],
+        "dead_time_s":          deads[order],
+        "noise_input_a":        np.array(noise_inputs)[noise_order],
+        "noise_frequency_hz":   frequency,
+        "mirror_noise_a_rthz":  np.array(noise_rows)[noise_order],
+        "comparator_noise_v":   comparator_rms,
+    }
+    return params
+
+
+def loop_source_currents(folder):
+    """Ramp currents of reset_loop runs 2 onwards, read from its foreach line."""
+    deck = (folder / "reset_loop.deck").read_text()
+    match = re.search(r"^\s*foreach\s+level\s+(.+)$", deck, re.MULTILINE)
+    if not match:
+        raise ExtractError("reset_loop.deck: no foreach line of ramp currents")
+    currents = [extract.si_number(field) for field in match.group(1).split()]
+    if len(currents) != LOOP_RUNS:
+        raise ExtractError(f"reset_loop.deck: {len(currents)} ramp currents, expected {LOOP_RUNS}")
+    return np.array(currents[1:])
+
+
+def resistor_shares(folder):
+    shares = {}
+    for name, prefix in (("mirror", "onoise_r.xmir."), ("comparator", "onoise_r.xcmp.")):
+        header, rows = extract.read_columns(folder / f"{name}_noise_sources.dat")
+        frequency = rows[:, 0]
+        row = rows[np.argmin(np.abs(np.log(frequency / 1e6)))]
+        shares[name] = extract.resistor_noise_share(header, row, prefix)
+    return shares
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def run(folder, root, header, netlist, corner):
+    spiceinit(folder)
+    for name in DECKS[:2]:
+        run_deck(write_deck(name, root, folder, header, netlist), folder)
+
+    level, *_ = loop_parameters(folder)
+    run_deck(write_deck("ramp_cap", root, folder, header, netlist), folder)
+    run_deck(write_deck("mirror_noise", root, folder, header, netlist), folder)
+    run_deck(write_deck("comparator_noise", root, folder, header, netlist,
+                        {"level": level - COMPARATOR_NOISE_UNDER_V}), folder)
+
+    save_parameters(collect(folder, corner), folder / PARAMETER_FILE)
+    converter = Converter(load_parameters(folder / PARAMETER_FILE))
+
+    run_deck(write_deck("converter", root, folder, header, netlist), folder)
+    count, measured, current, _ = sweep_point(folder / "converter.dat")
+    if count < 2 or not np.isfinite(measured):
+        raise BenchError(f"the transistor converter gave {count} pulses at 50 uA")
+
+    predicted = converter.period(current)
+    error = 100.0 * (predicted.frequency_hz / measured - 1.0)
+    gain, offset = gain_and_offset(converter, np.linspace(5e-6, 100e-6, 20))
+    shares = resistor_shares(folder)
+    at50 = predicted
+
+    _print("trip_level_v", converter.trip_level)
+    _print("charge_pc", at50.charge_c * 1e12)
+    _print("capacitance_pf", at50.charge_c / converter.trip_level * 1e12)
+    _print("mirror_gain", gain)
+    _print("mirror_offset_na", offset * 1e9)
+    _print("delay50_ns", at50.delay_s * 1e9)
+    _print("dead50_ns", at50.dead_s * 1e9)
+    _print("iin50_ua", current * 1e6)
+    _print("f50_transistor_mhz", measured / 1e6)
+    _print("f50_model_mhz", at50.frequency_hz / 1e6)
+    _print("f50_signed_error_pct", error)
+    _print("f50_error_pct", abs(error))
+    _print("comparator_noise_uv", converter.params["comparator_noise_v"] * 1e6)
+    _print("mirror_resistor_noise_pct", 100.0 * shares["mirror"])
+    _print("comparator_resistor_noise_pct", 100.0 * shares["comparator"])
+    print("note: jitter10_pct is an estimate from .noise densities, since ngspice has "
+          "no periodic noise analysis and its devices are silent in transient")
+    _print("jitter10_pct", converter.jitter_pct(NOISE_INPUT_A))
+
+    # Poly resistors that make no noise would make every figure above read low.
+    for name, share in shares.items():
+        if share <= 0:
+            raise BenchError(f"the {name}'s poly resistors add no noise in .noise")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"model_bench: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    try:
+        for path in (header, netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: missing")
+        run(folder, Path.cwd(), header, netlist, corner)
+    except (BenchError, ExtractError, ParameterError, WaveformError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
