@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot blocks mirror-bias comparator-well crossings layout pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks mirror-bias comparator-well crossings layout pytest signoff test corners clean
 
 all: test
 
@@ -25,6 +25,27 @@ sweep: layout
 # doc/i_to_f_tt.png from the last typical sweep
 plot: sweep
 	$(PYTHON) scripts/plot_sweep.py build/signoff/lissome_ramp.sim.conv_sweep/spec/conv_sweep/tt doc/i_to_f_tt.png
+
+# Datasheet plots at every corner
+PLOT_CORES       ?= 2
+comma            := ,
+empty            :=
+space            := $(empty) $(empty)
+CORNER_LIST      := $(subst $(space),$(comma),$(CORNERS))
+SWEEP_RUNS       := build/signoff/lissome_ramp.sim.conv_sweep/spec/conv_sweep
+MIRROR_RUNS      := build/signoff/lissome_ramp.sim.mirror_ac
+MIRROR_SCHEMATIC := build/signoff/lissome_ramp.sim.mirror_ac.schematic
+
+# Every signoff sim empties its run folder first, so all corners go into one
+# sim, and the schematic mirror runs are given a folder of their own.
+plots: layout
+	$(call sims,$(CONFIG),conv_sweep mirror_ac,$(CORNER_LIST),-j $(PLOT_CORES))
+	$(call sims,$(CONFIG),mirror_ac,$(CORNER_LIST),-j $(PLOT_CORES) --schematic --out $(MIRROR_SCHEMATIC))
+	$(PYTHON) scripts/plot_corners.py $(SWEEP_RUNS) --corners $(CORNER_LIST) \
+	    --curve doc/i_to_f_corners.png --residual doc/nonlinearity_residual.png
+	$(PYTHON) scripts/plot_mirror_gain.py --corners $(CORNER_LIST) --extracted $(MIRROR_RUNS)/spec/mirror_ac \
+	    --schematic $(MIRROR_SCHEMATIC)/spec/mirror_ac doc/mirror_gain.png
+	$(PYTHON) scripts/plot_sweep.py $(SWEEP_RUNS)/tt doc/i_to_f_tt.png
 
 # Block benches (comparator, one-shot, integrator) at every corner
 blocks:

@@ -10,12 +10,16 @@ iin    0      isrc   dc 50u ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save i(vin) i(vout)
 
 ac dec 40 1k 2g
 
 * gain against the pin current, not the source setting
 let gain_db = db(i(vout) / i(vin))
+wrdata mirror_ac.dat gain_db
+
 let gain_lf = gain_db[0]
 let peak    = vecmax(gain_db) - gain_lf
 let target  = gain_lf - 3

@@ -11,19 +11,18 @@ build/signoff/lissome_ramp.sim.conv_sweep/spec/conv_sweep/tt after `make sweep`.
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from datasheet import mirror_netlist, run_main, save
 from lissome_ramp.figures import fit_residual_pct
 from lissome_ramp.post import SWEEP_UA, sweep_point
 
 
 def main(directory, output):
-    rows = [sweep_point(Path(directory) / f"sweep_{index}.dat") for index in range(1, len(SWEEP_UA) + 1)]
+    directory = Path(directory)
+    netlist = mirror_netlist(directory)
+    rows = [sweep_point(directory / f"sweep_{index}.dat") for index in range(1, len(SWEEP_UA) + 1)]
     current = np.array([row[2] for row in rows]) * 1e6
     frequency = np.array([row[1] for row in rows]) / 1e6
     slope, offset, residual = fit_residual_pct(current, frequency)
@@ -38,13 +37,13 @@ def main(directory, output):
     bottom.set_xlabel("input current (uA)")
     bottom.set_ylabel("residual (% FS)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("lissome-ramp I-to-f, schematic, conv_sweep at tt", fontsize=10)
+    figure.suptitle(f"lissome-ramp I-to-f, conv_sweep at {directory.name}, {netlist} mirror", fontsize=10)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output, __file__, f"conv_sweep at {directory.name} with the {netlist} mirror, run in {directory}")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         sys.exit(2)
-    main(sys.argv[1], sys.argv[2])
+    run_main(lambda: main(sys.argv[1], sys.argv[2]))
