@@ -654,7 +654,7 @@ threshold stays on the trip level and only the lower threshold moves.
 
 The first comparator, a short pair (12/0.15) with diode loads and small
 mirrors, had a trip-level offset of about 22 mV sigma, and that offset was
-the converter's gain spread (section 13). Its small second-stage mirrors
+the converter's gain spread (section 14). Its small second-stage mirrors
 contributed most of it, because the diode-loaded first stage had a gain near
 1 to 3. With the comparator's mismatch switched off in a hand-run converter
 deck, f at 20 uA spread by 0.67% sigma, which is the mirror's share.
@@ -726,7 +726,7 @@ threshold over 30 mismatch samples (``--samples 30``).
 Every tail follows the vbp line of lr_bias, so the comparator current spreads
 with a sigma of about 2 uA over mismatch. At ff_hot the 30 samples span 29.6
 to 36.9 uA, so some exceed the 35 uA budget, while the converter's supply row
-at tt keeps its margin (section 13).
+at tt keeps its margin (section 14).
 
 The attempts on offset and delay are recorded below (comparator_delay at tt,
 schematic, unless noted). Attempts 1 and 2 ran in hand-run decks without the
@@ -920,7 +920,181 @@ the stretch goal of 40 MHz of mirror bandwidth. The figures are listed below
 At sf and fs, 27 C and 1.4 V the mirror gives 1.51% and 1.12% of copy
 error, 0.27% and 0.10% of flatness and 35.2 and 35.4 MHz of bandwidth.
 
-11 Simulation time
+11 Model of errors and noise
+============================
+
+The model (``lissome_ramp/model.py``) describes one period as a ramp, a
+comparator delay and a reset. The ramp node, with capacitance C(V), is
+charged by the mirror's output Iout(I, V) from 0 V to the comparator's
+rising threshold Vth, so
+
+* Q = integral of C(V) dV from 0 to Vth, the charge per period,
+* tr = integral of C(V) / Iout(I, V) dV from 0 to Vth, the ramp time,
+* T = tr + tc(s) + td(Q / tr), with s = Iout(I, Vth) / C(Vth) the slope at
+  the trip,
+
+and f = 1 / T. Q / tr is the ramp-averaged output current, the mirror's
+gain times the input plus its offset. The hysteresis only lowers the falling
+threshold, and the overshoot during the comparator delay is discharged
+within the dead time, so neither enters Q (design review DR12).
+
+Every parameter comes from a block run at the same corner, made by the
+command bench ``model`` (``lissome_ramp/model_bench.py``) through signoff's
+header and cell netlist, with the extracted mirror. The decks are in
+``bench/model/`` and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Deck
+     - Circuit
+     - Parameter
+   * - reset_loop
+     - Integrator, comparator, one-shot and buffer in their converter loop,
+       the mirror replaced by a bench current source of 0.5 and 2 to
+       100 uA, wire loads as in lr_converter
+     - Vth from the 0.5 uA ramp (the ramp's line at the cmp edge). The
+       comparator delay tc, from the ramp crossing Vth to cmp at half
+       supply on the second trip, against the slope there. The dead time
+       td, from the first cmp edge to the point where the line of the next
+       ramp (30 to 120 mV) crosses 0 V, against the ramp current
+   * - ramp_current
+     - Mirror, lr_bias and integrator with the ramp held at 13 levels from
+       0 to 0.44 V
+     - Iout(I, V) over 0.1 to 110 uA of pin current (DC)
+   * - ramp_cap
+     - The same with the comparator's input attached
+     - C(V) at 12 levels and 2, 10, 50 and 100 uA, from the admittance at
+       100 kHz
+   * - mirror_noise
+     - The ramp_current fixture with the ramp held at 0.2 V
+     - Output current density at 2, 10, 50 and 100 uA (.noise)
+   * - comparator_noise
+     - Comparator with its input 10 mV under Vth
+     - rms input noise from 100 Hz up, read across the second stage's loads
+   * - converter
+     - lr_converter in the conv_sweep fixture at 50 uA
+     - The transistor frequency that the model is judged against
+
+The capacitance is read at 100 kHz, where the mirror's gate node follows
+the output through M7's gate-drain capacitance and M6's conductance. The
+charge that M7 returns that way is counted as capacitance, which is what the
+ramp sees over a period. C at tt is 25.2 pF with the mirror attached against
+24.8 pF fitted on the ramp of reset_loop with a bench source, so the
+mirror's output adds about 0.4 pF.
+
+The dead time is tabled against current, since the ramp restarts about 2 mV
+under ground and that offset costs a fixed charge of about 50 fC. td is
+5.5 ns at 100 uA and 26 to 38 ns at 2 uA over the corners. The model
+interpolates it in 1/I and continues it as a line in 1/I under 2 uA. The
+delay is interpolated in log slope and held at its end values outside the
+runs.
+
+Agreement
+---------
+
+The first build of the model met the agreement row at every corner, so no
+term was added. The table below gives the model bench at each corner
+(``make model``, which runs ``signoff sim signoff/lissome_ramp.toml model``
+corner by corner). The transistor figure is the converter with the
+extracted mirror and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vth, V
+     - Q, pC
+     - tc, ns
+     - td, ns
+     - Model, MHz
+     - Transistors, MHz
+     - Error
+   * - tt
+     - 0.3987
+     - 10.05
+     - 6.53
+     - 6.22
+     - 4.629
+     - 4.646
+     - -0.36%
+   * - ss_cold
+     - 0.3986
+     - 11.27
+     - 7.95
+     - 6.98
+     - 4.044
+     - 4.051
+     - -0.17%
+   * - ss_cold_lowrc
+     - 0.3981
+     - 8.89
+     - 7.46
+     - 6.93
+     - 5.051
+     - 5.062
+     - -0.22%
+   * - ss_hot
+     - 0.3986
+     - 11.27
+     - 7.61
+     - 6.31
+     - 4.126
+     - 4.133
+     - -0.18%
+   * - ff_hot
+     - 0.3992
+     - 8.91
+     - 5.49
+     - 6.28
+     - 5.278
+     - 5.292
+     - -0.25%
+
+The model is slow by 0.17 to 0.36% at every corner. The sign is the same
+everywhere, so one small term is missing, but it was not traced, since the
+row holds with a margin of 1.6%. At the eight inputs of conv_sweep the model
+gives full scale within 0.2% of the transistors at tt (8.835 against
+8.847 MHz) and a nonlinearity of 1.30% at tt and 2.02% at ss_cold_lowrc,
+against 1.30% and 1.88% on the transistors.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the period jitter is an estimate from .noise densities. It
+has two terms,
+
+* sigma_Q^2 = integral of S_I(f) (sin(pi f tr) / (pi f))^2 df, the mirror's
+  output current noise over one ramp, from 100 Hz (the longest gate of the
+  dynamic-range record) up,
+* vn / s, the comparator's rms input noise over the ramp slope at the trip,
+
+and sigma_T^2 = (sigma_Q / Ibar)^2 + (vn / s)^2. The reset's sampled noise,
+sqrt(kT / C) = 14 uV at 70 C, is left out, since it is twenty times under
+the comparator's. The comparator term dominates. vn is 278 to 376 uV over the
+corners and gives 0.075 to 0.099% of the period at 10 uA, against the 0.3%
+stretch goal.
+
+The model bench checks that the poly resistors make noise in .noise. At
+1 MHz and 10 uA, R0 and the bulk-drive strips give 6.4 to 9.0% of the
+mirror's output noise power, and the preamplifier's load and well resistors
+9.6 to 10.3% of the comparator's. A share of zero fails the bench.
+
+Planted fault
+-------------
+
+``tests/faults/cmp_wire_in_pf.patch`` types the comparator output's wire
+load in lr_converter as 10 pF instead of 10 fF. The block runs load cmp
+with their own 10 fF estimate, so only the transistor converter slows.
+Applied by hand to a copy and run at tt (``signoff sim`` of the model
+bench), it gives 4.005 MHz against the model's 4.629 MHz, an error of
+15.6%. signoff's fault check applies it at every corner and reads 12.1 to
+32.7% (``signoff run signoff/lissome_ramp.toml``), so every corner catches
+it.
+
+12 Simulation time
 ==================
 
 One conv_sweep at tt (eight inputs, three pulses each) takes 70 s of CPU
@@ -929,6 +1103,16 @@ the extracted netlist holds every finger as a device of its own. The whole
 ``signoff run`` of the converter holds five sweeps, 80 runs of conv_low, the
 supply sweep at two temperatures a corner, the power and start-up benches and
 the planted fault.
+
+The model bench simulates its six block decks and the converter at 50 uA
+once a corner. It took 22.0 s of user time at tt in its first run, before
+it joined the sign-off, and 20.7 s of user and 1.2 s of system time on an
+otherwise idle machine (``/usr/bin/time signoff sim
+signoff/lissome_ramp.toml model --corner tt``). About half of it is
+reset_loop, whose 2 uA run spans 6 us. The first whole ``signoff run`` of
+the converter with the model and its planted fault took 10.6 min of wall
+time and 78 min of CPU time, with a spec check of 589 s and a fault check
+of 48 s, in a working copy with the datasheet being written beside it.
 
 The table below gives the CI time. Each run was a clean clone with an empty
 HOME on 8 cores, with other simulations of the project running beside it.
@@ -957,7 +1141,7 @@ The last run also holds the drawn mirror's own sign-off (DRC, LVS and
 extraction in about 10 s), the block benches and the schematic-only mirror
 and comparator benches. It stays under the 30 minute aim.
 
-12 Design failures
+13 Design failures
 ==================
 
 Each failure met so far is listed in the table below with its cause and fix.
@@ -1050,14 +1234,14 @@ Each failure met so far is listed in the table below with its cause and fix.
        the first and last output edges, and moves by 0.1% between the two
        methods (246.50 uA against 246.75 uA of total supply at tt).
 
-13 Limits not yet met
+14 Limits not yet met
 =====================
 
-Every row of the specification that is built holds at every corner with the
-extracted mirror (``signoff run signoff/lissome_ramp.toml``). The model and
-its agreement row are not built yet and stand in the pending list. The
-stretch goal of 40 MHz of mirror bandwidth is missed (30.0 MHz at ff_hot,
-extracted), and the jitter goal waits for the model.
+Every row of the specification holds at every corner with the extracted
+mirror (``signoff run signoff/lissome_ramp.toml``), the model's agreement
+row included (section 11). The stretch goal of 40 MHz of mirror bandwidth is
+missed (30.0 MHz at ff_hot, extracted). The jitter goal is met as an
+estimate from .noise, at 0.099% of the period at worst (ff_hot).
 
 The converter's gain spread in mismatch is closed. Full scale over 20
 mismatch samples (conv_sweep with ``--samples 20``, mirror extracted) is
@@ -1085,8 +1269,18 @@ schematic mirror, with and without the comparator's wire loads).
 
 Three budgets of the plan are missed, none of them a row of the
 specification. The comparator delay is 5.40 ns at tt and up to 6.31 ns
-against 1.5 ns, after the five attempts of section 8, and it stands in the
-pending list. The comparator's current exceeds its 35 uA budget in some
+against 1.5 ns (comparator_delay, 4 mV/ns ramp, crossing of 0.4 V), after
+the five attempts of section 8, and it stands in the pending list with that
+best figure. The budget exists for the dead-time bow of the transfer curve,
+about (I Td / Q) / 6 of full scale. With the measured delay and dead time
+(4.9 to 6.9 ns and 5.5 to 6.4 ns at 100 uA from the model bench), Td is
+10.5 to 13.2 ns and the bow 1.9 to 2.4%, which is what the
+transistors and the model show (1.30 to 1.88% at the eight sweep inputs,
+1.64 to 2.41% over 1000 points of the model). The rows that the budget
+serves therefore hold with the delay as it is, and the model carries the
+delay against slope. No sixth attempt was made. A regenerative second stage
+would reopen every converter row at every corner and the mismatch runs, and
+it stays the next candidate should the nonlinearity margin be needed. The comparator's current exceeds its 35 uA budget in some
 mismatch samples at ff_hot (up to 36.9 uA in 30 samples), while the
 converter's supply current at tt keeps 46 uA of margin. The fout edge is
 1.14 ns at ss and 0 C against the 1 ns budget that the plan sets at ss_hot,

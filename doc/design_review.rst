@@ -143,7 +143,8 @@ and the bench or run that covers it.
      - Serious
      - The model takes Q = C Vtrip with the rising threshold, and C measured
        on the ramp node with the mirror and comparator attached.
-     - Row model_agreement at every corner (the model is not built yet).
+     - Row model_agreement at every corner (model bench, which reads Vth
+       on a 0.5 uA ramp and C from the ramp node's admittance).
    * - DR13
      - The comparator pair's well sits at 0.714 vdd at every corner. It is
        reverse-biased at ff and 1.5 V but forward-biased by up to 0.26 V at
