@@ -1,14 +1,6 @@
 # ----------------------------------------------------------------------------
 # model.py    period, transfer and jitter model of the converter
 # ----------------------------------------------------------------------------
-"""The converter as its block runs describe it.
-
-The ramp node (capacitance C(V), the mirror's output current Iout(I, V))
-charges from 0 V to the comparator's rising threshold Vth. The comparator
-fires after a delay that depends on the ramp slope at Vth, and the one-shot
-and switch take the ramp back to its restart in the dead time. Every
-parameter comes from a block run at one corner (lissome_ramp.model_bench).
-"""
 import json
 import math
 from dataclasses import dataclass

@@ -23,16 +23,13 @@ from .model import (LOW_FREQUENCY_HZ, Converter, ParameterError, gain_and_offset
 from .post import sweep_point
 from .waveform import WaveformError, read_table
 
-# ramp currents of reset_loop, in the order of its runs; the first sets the
-# trip level and fires once
+# runs of reset_loop; the first sets the trip level and fires once
 LOOP_RUNS = 9
 THRESHOLD_WINDOW_S = 50e-9
 
 COMPARATOR_NOISE_UNDER_V = 0.01
 NOISE_INPUT_A = 10e-6
 PARAMETER_FILE = "model_params.json"
-
-DECKS = ("reset_loop", "ramp_current", "ramp_cap", "mirror_noise", "comparator_noise", "converter")
 
 
 class BenchError(RuntimeError):
@@ -201,28 +198,35 @@ def resistor_shares(folder):
 # ----------------------------------------------------------------------------
 def run(folder, root, header, netlist, corner):
     spiceinit(folder)
-    for name in DECKS[:2]:
-        run_deck(write_deck(name, root, folder, header, netlist), folder)
 
+    def simulate(name, parameters=None):
+        run_deck(write_deck(name, root, folder, header, netlist, parameters), folder)
+
+    # block runs; the comparator's noise is read under the trip level
+    simulate("reset_loop")
     level, *_ = loop_parameters(folder)
-    run_deck(write_deck("ramp_cap", root, folder, header, netlist), folder)
-    run_deck(write_deck("mirror_noise", root, folder, header, netlist), folder)
-    run_deck(write_deck("comparator_noise", root, folder, header, netlist,
-                        {"level": level - COMPARATOR_NOISE_UNDER_V}), folder)
+    simulate("ramp_current")
+    simulate("ramp_cap")
+    simulate("mirror_noise")
+    simulate("comparator_noise", {"level": level - COMPARATOR_NOISE_UNDER_V})
 
     save_parameters(collect(folder, corner), folder / PARAMETER_FILE)
     converter = Converter(load_parameters(folder / PARAMETER_FILE))
 
-    run_deck(write_deck("converter", root, folder, header, netlist), folder)
+    simulate("converter")
     count, measured, current, _ = sweep_point(folder / "converter.dat")
     if count < 2 or not np.isfinite(measured):
         raise BenchError(f"the transistor converter gave {count} pulses at 50 uA")
 
-    predicted = converter.period(current)
-    error = 100.0 * (predicted.frequency_hz / measured - 1.0)
+    error = 100.0 * (converter.frequency(current) / measured - 1.0)
     gain, offset = gain_and_offset(converter, np.linspace(5e-6, 100e-6, 20))
+    at50 = converter.period(current)
+
+    # Silent poly resistors would make the noise figures read low.
     shares = resistor_shares(folder)
-    at50 = predicted
+    for name, share in shares.items():
+        if share <= 0:
+            raise BenchError(f"the {name}'s poly resistors add no noise in .noise")
 
     _print("trip_level_v", converter.trip_level)
     _print("charge_pc", at50.charge_c * 1e12)
@@ -242,11 +246,6 @@ def run(folder, root, header, netlist, corner):
     print("note: jitter10_pct is an estimate from .noise densities, since ngspice has "
           "no periodic noise analysis and its devices are silent in transient")
     _print("jitter10_pct", converter.jitter_pct(NOISE_INPUT_A))
-
-    # Poly resistors that make no noise would make every figure above read low.
-    for name, share in shares.items():
-        if share <= 0:
-            raise BenchError(f"the {name}'s poly resistors add no noise in .noise")
 
 
 def main():
