@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-from .waveform import WaveformError, rising_edges
+from .waveform import rising_edges
 
 
 class ExtractError(ValueError):
@@ -202,24 +202,3 @@ def resistor_noise_share(header, row, prefix):
     if total <= 0:
         raise ExtractError("the total output noise is zero")
     return float(sum(row[index] ** 2 for index in names) / total)
-
-
-def read_columns(path):
-    """Header and rows of a whitespace table that may repeat column names."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise WaveformError(f"{path}: fewer than two lines")
-    header = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number") from None
-    return header, np.array(rows)

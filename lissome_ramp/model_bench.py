@@ -21,7 +21,7 @@ from .extract import ExtractError
 from .model import (LOW_FREQUENCY_HZ, Converter, ParameterError, gain_and_offset, load_parameters,
                     save_parameters)
 from .post import sweep_point
-from .waveform import WaveformError, read_table
+from .waveform import WaveformError, read_columns, read_table
 
 # runs of reset_loop; the first sets the trip level and fires once
 LOOP_RUNS = 9
@@ -186,7 +186,7 @@ def loop_source_currents(folder):
 def resistor_shares(folder):
     shares = {}
     for name, prefix in (("mirror", "onoise_r.xmir."), ("comparator", "onoise_r.xcmp.")):
-        header, rows = extract.read_columns(folder / f"{name}_noise_sources.dat")
+        header, rows = read_columns(folder / f"{name}_noise_sources.dat")
         frequency = rows[:, 0]
         row = rows[np.argmin(np.abs(np.log(frequency / 1e6)))]
         shares[name] = extract.resistor_noise_share(header, row, prefix)

@@ -11,10 +11,10 @@ class WaveformError(ValueError):
     pass
 
 
-def read_table(path, columns):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames.
+def read_columns(path):
+    """Header and rows of a whitespace table, such as one written by wrdata.
 
-    Returns a dict of numpy arrays keyed by the requested column names.
+    Column names may repeat; every value must be a finite number.
     """
     path = Path(path)
     if not path.is_file():
@@ -24,10 +24,6 @@ def read_table(path, columns):
         raise WaveformError(f"{path}: empty")
 
     header = lines[0].split()
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)} in header {header}")
-
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -42,10 +38,19 @@ def read_table(path, columns):
         rows.append(values)
     if len(rows) < 2:
         raise WaveformError(f"{path}: fewer than two rows")
+    return header, np.array(rows)
 
-    data = np.array(rows)
-    time = data[:, header.index(header[0])]
-    if np.any(np.diff(time) < 0):
+
+def read_table(path, columns):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by the requested column names.
+    """
+    header, data = read_columns(path)
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)} in header {header}")
+    if np.any(np.diff(data[:, 0]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     return {name: data[:, header.index(name)] for name in columns}
 

@@ -55,33 +55,26 @@ def main():
     mirror = f"{netlist} mirror"
     note = f"conv_sweep at {', '.join(corners)} with the {mirror}, runs in {args.folder}"
 
-    # Transfer curves
+    plot(sweeps, 1, colors, "f (MHz)", f"lissome-ramp I-to-f, conv_sweep, {mirror}", args.curve, note)
+    plot(sweeps, 2, colors, "residual from best-fit line (% FS)",
+         f"lissome-ramp nonlinearity, conv_sweep, {mirror}", args.residual, note, zero_line=True)
+
+
+def plot(sweeps, column, colors, label, title, path, note, zero_line=False):
+    """One curve a corner of the sweep's column 1 (frequency) or 2 (residual)."""
     figure, axis = plt.subplots(figsize=(5, 3.6))
-    for corner, (current, frequency, _) in sweeps.items():
-        axis.plot(current, frequency, "o-", markersize=3, color=colors[corner], label=corner)
+    for corner, curves in sweeps.items():
+        axis.plot(curves[0], curves[column], "o-", markersize=3, color=colors[corner], label=corner)
+    if zero_line:
+        axis.axhline(0, color="gray", linewidth=0.8)
     axis.set_xlabel("input current (uA)")
-    axis.set_ylabel("f (MHz)")
+    axis.set_ylabel(label)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title(f"lissome-ramp I-to-f, conv_sweep, {mirror}", fontsize=10)
+    axis.set_title(title, fontsize=10)
     figure.tight_layout()
-    save(figure, args.curve, __file__, note)
+    save(figure, path, __file__, note)
     plt.close(figure)
-
-    # Residuals from each corner's own line
-    figure, axis = plt.subplots(figsize=(5, 3.6))
-    for corner, (current, _, residual) in sweeps.items():
-        axis.plot(current, residual, "o-", markersize=3, color=colors[corner], label=corner)
-    axis.axhline(0, color="gray", linewidth=0.8)
-    axis.set_xlabel("input current (uA)")
-    axis.set_ylabel("residual from best-fit line (% FS)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    axis.set_title(f"lissome-ramp nonlinearity, conv_sweep, {mirror}", fontsize=10)
-    figure.tight_layout()
-    save(figure, args.residual, __file__, note)
-    plt.close(figure)
-
 
 if __name__ == "__main__":
     run_main(main)
