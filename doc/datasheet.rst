@@ -814,7 +814,7 @@ The cell measures 167.6 um by 84.7 um (14,197 um2) and carries 847 fF of
 extracted wiring capacitance. ``signoff run signoff/lr_mirror.toml`` judges
 it alone and ends SIGNOFF PASS, with no DRC error in KLayout's deck or
 in Magic, an LVS match and a copy error of 4.25% at worst on the extracted
-mirror. That run was not repeated for this datasheet. Extraction holds
+mirror (the CI run of section 9). Extraction holds
 capacitance only, and wire resistance is not simulated. The floorplan,
 matching, wells and current densities are described in the design note,
 section Mirror layout. The other five cells are not drawn.
@@ -825,7 +825,10 @@ section Mirror layout. The other five cells are not drawn.
 9.1 Verdicts
 ------------
 
-The verdicts of the two configurations are listed below.
+Both configurations were run by CI (``.ci/run``) on a clean clone with an
+empty HOME, and their verdicts are listed below. The figures of section 3
+are those of this run, which gave the same values as the earlier sign-off
+run that the tables were first taken from.
 
 .. list-table::
    :header-rows: 1
@@ -835,35 +838,29 @@ The verdicts of the two configurations are listed below.
      - Verdict
      - Detail
    * - ``signoff/lissome_ramp.toml``
-     - SIGNOFF FAIL
-     - The run of section 3. The spec check passed 14 of 15 items and the
-       fault check 2 of 2. The one failure is the pending row of
-       model_agreement, which the run found met and asked to be removed.
-       Every row of the specification is met, and the stretch rows give
-       30.0 MHz of mirror bandwidth against 40 MHz (missed) and a jitter
-       estimate of 0.099% against 0.3% (met).
+     - SIGNOFF PASS
+     - The spec check passed 14 of 14 items and the fault check 2 of 2
+       (the Ib diode fault caught by mirror gain flatness, the cmp wire
+       fault by model agreement). Every row of the specification is met.
+       The stretch rows give 30.0 MHz of mirror bandwidth against 40 MHz
+       (missed) and a jitter estimate of 0.099% against 0.3% (met).
    * - ``signoff/lr_mirror.toml``
      - SIGNOFF PASS
-     - No DRC error in KLayout or Magic, an LVS match and a copy error of
-       4.25% at worst on the extracted mirror (section 8). Not run again
-       for this datasheet.
-
-The pending row of model_agreement has since been removed from
-``signoff/pending`` (section 9.2). The converter's sign-off has not been run
-again with the present list, and no passing verdict is claimed for it.
+     - No DRC error in KLayout or Magic, an LVS match, extraction, the
+       copy error of 4.25% at worst on the extracted mirror (section 8),
+       and its layout fault caught by LVS.
 
 9.2 Pending list
 ----------------
 
 ``signoff/pending`` holds every row and cell that is not met or not built,
-with its reason, and CI prints it after the sign-off. Its text when this
-datasheet was written is quoted below. The list is kept with the design and
-may have changed since.
+with its reason, and CI prints it after the sign-off. It holds one row, a
+budget of the design and not a row of the specification. Its text is
+quoted below.
 
 ::
 
-   datasheet                                the datasheet follows the model; the README carries the results until then
-   comparator_delay                         5.40 ns at tt and 4.77 to 6.31 ns over the corners against the 1.5 ns dead-time budget of the plan; five attempts recorded in the design note, best kept; a regenerative second stage is the next candidate
+   comparator_delay                         5.40 ns at tt and 4.77 to 6.31 ns over the corners against the 1.5 ns dead-time budget of the plan; five attempts and the analysis of what the budget serves are recorded in the design note, best kept; a regenerative second stage is the next candidate
 
 9.3 Unmet figures and runs not made
 -----------------------------------

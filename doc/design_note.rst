@@ -1136,10 +1136,17 @@ HOME on 8 cores, with other simulations of the project running beside it.
      - 14.3 min
      - 76 min
      - 606 s
+   * - The same with the model bench and its planted fault
+     - 12.5 min
+     - 70 min
+     - 492 s
 
-The last run also holds the drawn mirror's own sign-off (DRC, LVS and
-extraction in about 10 s), the block benches and the schematic-only mirror
-and comparator benches. It stays under the 30 minute aim.
+The last run is ``.ci/run`` on a clone of commit 67a660c, in which both
+configurations end SIGNOFF PASS. It had the machine to itself, which the run
+before it did not, and its fault check took 38 s. Each of the last two runs
+also holds the drawn mirror's own sign-off (DRC, LVS and extraction in
+about 10 s), the block benches and the schematic-only mirror and comparator
+benches. Both stay under the 30 minute aim.
 
 13 Design failures
 ==================
