@@ -29,7 +29,7 @@ The top cell `lr_converter` holds only the six leaf cells and the estimated wire
 
 ## 2 Results
 
-The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run.
+The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run. That run ends SIGNOFF PASS, and the model figures are model bench figures against the transistor converter at 50 uA.
 
 | Row | Limit | Worst (where) | Range over corners | Bench | Status |
 |-----|-------|---------------|--------------------|-------|--------|
