@@ -258,19 +258,22 @@ class Converter:
         smooth = np.where(fine, window, 0.5 / (np.pi * frequency) ** 2)
         return math.sqrt(trapezoid(density * smooth, frequency))
 
-    def jitter(self, current, low_frequency=LOW_FREQUENCY_HZ):
-        """rms period jitter in s, an estimate from .noise densities.
+    def period_jitter(self, period, low_frequency=LOW_FREQUENCY_HZ):
+        """rms jitter of one evaluated Period in s, an estimate from .noise densities.
 
         sigma_T^2 = (sigma_Q / Ibar)^2 + (vn / slope)^2: the mirror's charge
         error over one ramp, and the comparator's input noise at one trip.
         """
-        period = self.period(current)
-        charge_term = self.charge_noise(current, period.ramp_s, low_frequency) / period.mean_current_a
+        charge_term = self.charge_noise(period.input_a, period.ramp_s, low_frequency) / period.mean_current_a
         comparator_term = self.params["comparator_noise_v"] / period.slope_v_per_s
         return math.hypot(charge_term, comparator_term)
 
+    def jitter(self, current, low_frequency=LOW_FREQUENCY_HZ):
+        return self.period_jitter(self.period(current), low_frequency)
+
     def jitter_pct(self, current, low_frequency=LOW_FREQUENCY_HZ):
-        return 100.0 * self.jitter(current, low_frequency) / self.period(current).period_s
+        period = self.period(current)
+        return 100.0 * self.period_jitter(period, low_frequency) / period.period_s
 
 
 def gain_and_offset(converter, currents):

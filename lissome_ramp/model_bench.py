@@ -116,8 +116,9 @@ def loop_parameters(folder):
     return level, np.array(slopes), np.array(delays), np.array(deads)
 
 
-def collect(folder, corner):
-    level, slopes, delays, deads = loop_parameters(folder)
+def collect(folder, corner, loop):
+    """The parameter set from every block table; loop is loop_parameters' result."""
+    level, slopes, delays, deads = loop
 
     tables = []
     for path in sorted(folder.glob("ramp_current_*.dat")):
@@ -161,7 +162,7 @@ def collect(folder, corner):
         "capacitance_f":        capacitance,
         "delay_slope_v_per_s":  slopes[slope_order],
         "delay_s":              delays[slope_order],
-        "dead_current_a":       np.asarray(loop_currents)[order],
+        "dead_current_a":       loop_currents[order],
         "dead_time_s":          deads[order],
         "noise_input_a":        np.array(noise_inputs)[noise_order],
         "noise_frequency_hz":   frequency,
@@ -204,13 +205,13 @@ def run(folder, root, header, netlist, corner):
 
     # block runs; the comparator's noise is read under the trip level
     simulate("reset_loop")
-    level, *_ = loop_parameters(folder)
+    loop = loop_parameters(folder)
     simulate("ramp_current")
     simulate("ramp_cap")
     simulate("mirror_noise")
-    simulate("comparator_noise", {"level": level - COMPARATOR_NOISE_UNDER_V})
+    simulate("comparator_noise", {"level": loop[0] - COMPARATOR_NOISE_UNDER_V})
 
-    save_parameters(collect(folder, corner), folder / PARAMETER_FILE)
+    save_parameters(collect(folder, corner, loop), folder / PARAMETER_FILE)
     converter = Converter(load_parameters(folder / PARAMETER_FILE))
 
     simulate("converter")
@@ -218,9 +219,9 @@ def run(folder, root, header, netlist, corner):
     if count < 2 or not np.isfinite(measured):
         raise BenchError(f"the transistor converter gave {count} pulses at 50 uA")
 
-    error = 100.0 * (converter.frequency(current) / measured - 1.0)
-    gain, offset = gain_and_offset(converter, np.linspace(5e-6, 100e-6, 20))
     at50 = converter.period(current)
+    error = 100.0 * (at50.frequency_hz / measured - 1.0)
+    gain, offset = gain_and_offset(converter, np.linspace(5e-6, 100e-6, 20))
 
     # Silent poly resistors would make the noise figures read low.
     shares = resistor_shares(folder)

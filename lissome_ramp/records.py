@@ -50,16 +50,27 @@ def count_noise(count, jitter_fraction):
     return np.sqrt(1.0 / 12.0 + count * jitter_fraction ** 2)
 
 
-def input_resolution(converter, currents, gate_time):
-    """rms input error of a count over one gate at each input, in A."""
-    resolution = []
+def count_terms(converter, currents):
+    """Frequency, its slope df/dI and the period jitter as a share of the
+    period at each input; none of them depends on the gate time."""
+    frequency, gain, fraction = [], [], []
     for current in currents:
         step = 1e-3 * current
-        gain = (converter.frequency(current + step) - converter.frequency(current - step)) / (2 * step)
-        count = converter.frequency(current) * gate_time
-        fraction = converter.jitter_pct(current) / 100.0
-        resolution.append(count_noise(count, fraction) / (gain * gate_time))
-    return np.array(resolution)
+        period = converter.period(current)
+        frequency.append(period.frequency_hz)
+        gain.append((converter.frequency(current + step) - converter.frequency(current - step)) / (2 * step))
+        fraction.append(converter.period_jitter(period) / period.period_s)
+    return np.array(frequency), np.array(gain), np.array(fraction)
+
+
+def resolution(terms, gate_time):
+    """rms input error of a count over one gate at each input, in A."""
+    frequency, gain, fraction = terms
+    return count_noise(frequency * gate_time, fraction) / (gain * gate_time)
+
+
+def input_resolution(converter, currents, gate_time):
+    return resolution(count_terms(converter, currents), gate_time)
 
 
 def lowest_tracking_input(converter, tolerance=FI_TOLERANCE, points=400):
@@ -83,12 +94,12 @@ def _tracks(converter, current, reference, tolerance):
 
 
 def dynamic_range(converter):
-    currents = np.geomspace(*SPAN_A, RANGE_POINTS)
+    terms = count_terms(converter, np.geomspace(*SPAN_A, RANGE_POINTS))
+    full_scale = converter.frequency(SPAN_A[1])
     rows = []
     for gate in GATE_TIMES_S:
-        resolution = input_resolution(converter, currents, gate)
-        worst = np.max(resolution)
-        rows.append((gate, converter.frequency(SPAN_A[1]) * gate, worst,
+        worst = np.max(resolution(terms, gate))
+        rows.append((gate, full_scale * gate, worst,
                      20.0 * np.log10((SPAN_A[1] - SPAN_A[0]) / worst)))
     return rows
 

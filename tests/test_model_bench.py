@@ -62,4 +62,4 @@ def test_missing_header_fails(tmp_path, monkeypatch, capsys):
 
 def test_missing_block_tables_fail(tmp_path):
     with pytest.raises(Exception, match="reset_loop_1.dat: missing"):
-        model_bench.collect(tmp_path, "tt")
+        model_bench.loop_parameters(tmp_path)
