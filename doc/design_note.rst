@@ -1240,6 +1240,19 @@ Each failure met so far is listed in the table below with its cause and fix.
      - No circuit change. idd_ua is the mean over whole periods, between
        the first and last output edges, and moves by 0.1% between the two
        methods (246.50 uA against 246.75 uA of total supply at tt).
+   * - The model's first trip level read 0.390 V at tt, 9 mV under the
+       level that the slow ramp had reached.
+     - The one-shot empties the ramp within one 0.5 ns step after cmp
+       rises, so the ramp sample interpolated at the cmp edge mixed in
+       the reset.
+     - Vth is the line fitted to the ramp over 50 ns before the edge,
+       taken at the edge (0.3987 V at tt). A unit test drops the ramp
+       between two samples.
+   * - The model bench failed at ss_cold and ss_hot with one cmp edge in
+       a reset_loop run.
+     - Each run's stop time assumed 10.25 pC a period, and the high
+       capacitor corner needs about 11.3 pC.
+     - The stop time assumes 12.5 pC a period.
 
 14 Limits not yet met
 =====================

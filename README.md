@@ -2,7 +2,7 @@
 
 lissome-ramp is a current-to-frequency converter IP for SKY130 sensor-interface chips. It turns an input current of 2 to 100 uA into a pulse train whose frequency is linear in that current, about 9 MHz at full scale (8.85 MHz in conv_sweep at tt, extracted mirror). It runs from 1.3 to 1.5 V (1.4 V nominal) at 0 to 70 C. A bulk-driven PMOS low-voltage current mirror with resistive bandwidth compensation copies the input onto a 25 pF MIM capacitor. A comparator, a latching one-shot and an NMOS switch of 12 ohm (integrator_reset at tt, schematic) reset the capacitor each time the ramp reaches the 0.4 V trip level.
 
-Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The mirror is drawn by a klayout.db script (`layout/lr_mirror.py`), and every mirror and converter bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. A Python model of errors and noise, fed by block runs at each corner, agrees with the transistors within 0.4% at 50 uA and runs the long linearity and dynamic-range records. The datasheet is `doc/datasheet.rst`.
+Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The mirror is drawn by a klayout.db script (`layout/lr_mirror.py`), and every mirror and converter bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. A Python model of errors and noise, fed by block runs at each corner, agrees with the transistors within 0.4% at 50 uA at every corner (model bench in `signoff run signoff/lissome_ramp.toml`, extracted mirror) and runs the long linearity and dynamic-range records. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
