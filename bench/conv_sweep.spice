@@ -17,7 +17,8 @@ set wr_vecnames
 save fout vdd vmeas#branch
 
 let index = 0
-foreach level 2u 5u 10u 20u 35u 50u 75u 100u
+* 15 inputs evenly spaced from 2 to 100 uA, then 20 uA for the f/I reference
+foreach level 2u 9u 16u 23u 30u 37u 44u 51u 58u 65u 72u 79u 86u 93u 100u 20u
   let index = index + 1
   alter iin dc = $level
 

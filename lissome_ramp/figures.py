@@ -58,6 +58,19 @@ def fi_deviation_pct(current, frequency, reference=20e-6, lowest=2e-6):
     return 100.0 * np.max(np.abs(gain[judged] / gain[match[0]] - 1))
 
 
+def dead_time_s(current, frequency, lowest=50e-6):
+    """Dead time of the transfer curve: T = a / I + Td fitted over inputs
+    from lowest up, so Td is the intercept of the period against 1 / I."""
+    current, frequency = _pairs(current, frequency)
+    if np.any(frequency <= 0):
+        raise FigureError("every frequency must be positive")
+    judged = current >= lowest * 0.99
+    if np.count_nonzero(judged) < 3:
+        raise FigureError(f"the dead time needs three points or more from {lowest * 1e6:g} uA up")
+    _, dead = np.polyfit(1.0 / current[judged], 1.0 / frequency[judged], 1)
+    return dead
+
+
 def supply_shift_pct(supply, frequency, nominal=1.4):
     """Span of frequency over the supply points, in % of the frequency at nominal."""
     supply = np.asarray(supply, dtype=float)

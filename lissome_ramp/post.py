@@ -13,10 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .figures import FigureError, fi_deviation_pct, nonlinearity_pct, supply_shift_pct
+from .figures import FigureError, dead_time_s, fi_deviation_pct, nonlinearity_pct, supply_shift_pct
 from .waveform import WaveformError, frequency, read_table, rising_edges, window_mean
 
-SWEEP_UA = (2, 5, 10, 20, 35, 50, 75, 100)
+# conv_sweep: 15 inputs evenly spaced for the best-fit line, then the f/I
+# reference at 20 uA
+LINE_UA = tuple(range(2, 101, 7))
+SWEEP_UA = LINE_UA + (20,)
 LOW_UA = (2, 5, 10, 20)
 SUPPLY_V = (1.3, 1.4, 1.5)
 
@@ -75,9 +78,11 @@ def current_sweep(directory, points, stem):
 
 def conv_sweep(directory):
     frequencies, currents = current_sweep(directory, SWEEP_UA, "sweep")
+    line = slice(0, len(LINE_UA))
     _print("f_fs_mhz", frequencies[np.argmax(currents)] / 1e6)
-    _print("nl_pct", nonlinearity_pct(currents, frequencies))
+    _print("nl_pct", nonlinearity_pct(currents[line], frequencies[line]))
     _print("fi_dev_pct", fi_deviation_pct(currents, frequencies))
+    _print("dead_eff_ns", dead_time_s(currents, frequencies) * 1e9)
 
 
 def conv_low(directory):
