@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks mirror-bias comparator-well crossings layout model linearity dynamic-range pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range pytest signoff test corners clean
 
 all: test
 
@@ -47,9 +47,24 @@ plots: layout
 	    --schematic $(MIRROR_SCHEMATIC)/spec/mirror_ac doc/mirror_gain.png
 	$(PYTHON) scripts/plot_sweep.py $(SWEEP_RUNS)/tt doc/i_to_f_tt.png
 
-# Block benches (comparator, one-shot, integrator) at every corner
-blocks:
-	$(call sims,$(CONFIG),comparator_delay oneshot_pulse integrator_reset,$(CORNERS))
+# Block benches (comparator, one-shot, integrator) and the converter around
+# its reset at every corner
+blocks: layout
+	$(call sims,$(CONFIG),comparator_delay oneshot_pulse integrator_reset conv_reset,$(CORNERS))
+
+# Nonlinearity on conv_sweep's grid against the grid with its midpoints
+# added, at every corner (outside CI)
+GRID_RUNS := build/nl-grid
+GRID_CORES ?= 2
+
+nl-grid: layout
+	signoff sim $(CONFIG) conv_sweep --corner $(CORNER_LIST) -j $(GRID_CORES) --out $(GRID_RUNS)/sweep
+	signoff sim $(CONFIG) conv_sweep_mid --corner $(CORNER_LIST) -j $(GRID_CORES) --out $(GRID_RUNS)/mid
+	for corner in $(CORNERS); do \
+	    echo "$$corner:"; \
+	    $(PYTHON) -m lissome_ramp.post grid $(GRID_RUNS)/sweep/spec/conv_sweep/$$corner \
+	        $(GRID_RUNS)/mid/spec/conv_sweep_mid/$$corner || exit 1; \
+	done
 
 # Mirror Ib and well currents at every corner; devices are read by name,
 # which the extracted mirror renumbers

@@ -20,6 +20,7 @@ from .waveform import WaveformError, frequency, read_table, rising_edges, window
 # reference at 20 uA
 LINE_UA = tuple(range(2, 101, 7))
 SWEEP_UA = LINE_UA + (20,)
+MID_UA = tuple(current + 3.5 for current in LINE_UA[:-1])
 LOW_UA = (2, 5, 10, 20)
 SUPPLY_V = (1.3, 1.4, 1.5)
 
@@ -85,6 +86,23 @@ def conv_sweep(directory):
     _print("dead_eff_ns", dead_time_s(currents, frequencies) * 1e9)
 
 
+def grid_check(sweep_directory, mid_directory):
+    """Nonlinearity on conv_sweep's grid and on the grid with its midpoints
+    added, from a conv_sweep and a conv_sweep_mid run at one corner."""
+    line = slice(0, len(LINE_UA))
+    coarse, coarse_currents = current_sweep(sweep_directory, SWEEP_UA, "sweep")
+    mid, mid_currents = current_sweep(mid_directory, MID_UA, "mid")
+    coarse, coarse_currents = coarse[line], coarse_currents[line]
+    currents = np.concatenate((coarse_currents, mid_currents))
+    frequencies = np.concatenate((coarse, mid))
+    order = np.argsort(currents)
+    coarse_nl = nonlinearity_pct(coarse_currents, coarse)
+    fine_nl = nonlinearity_pct(currents[order], frequencies[order])
+    _print("nl_coarse_pct", coarse_nl)
+    _print("nl_fine_pct", fine_nl)
+    _print("nl_grid_change_pct", fine_nl - coarse_nl)
+
+
 def conv_low(directory):
     frequencies, currents = current_sweep(directory, LOW_UA, "low")
     _print("fi_dev_pct", fi_deviation_pct(currents, frequencies))
@@ -138,6 +156,16 @@ BENCHES = {
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "grid":
+        if len(argv) != 3:
+            print("usage: python3 -m lissome_ramp.post grid SWEEP_DIRECTORY MID_DIRECTORY", file=sys.stderr)
+            return 2
+        try:
+            grid_check(Path(argv[1]), Path(argv[2]))
+        except (WaveformError, FigureError, BenchError) as error:
+            print(f"post grid: {error}", file=sys.stderr)
+            return 1
+        return 0
     if not argv or argv[0] not in BENCHES or len(argv) > 2:
         print(f"usage: python3 -m lissome_ramp.post {{{','.join(BENCHES)}}} [DIRECTORY]", file=sys.stderr)
         return 2

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from lissome_ramp.figures import FigureError, fi_deviation_pct, fit_residual_pct, nonlinearity_pct, supply_shift_pct
+from lissome_ramp.figures import FigureError, dead_time_s, fi_deviation_pct, fit_residual_pct, nonlinearity_pct, supply_shift_pct
 
 UA = 1e-6
 
@@ -97,3 +97,26 @@ def test_supply_shift_divides_by_the_nominal_point():
 def test_garbled_transfer_curve_fails(current, frequency):
     with pytest.raises(FigureError):
         nonlinearity_pct(current, frequency)
+
+
+# ----------------------------------------------------------------------------
+# Dead time of the transfer curve
+# ----------------------------------------------------------------------------
+def test_dead_time_known_answer_in_either_order():
+    current = np.array([30e-6, 51e-6, 72e-6, 100e-6, 86e-6])
+    for dead in (6e-9, -2.5e-9):
+        frequency = 1.0 / (10e-12 / current + dead)
+        assert dead_time_s(current, frequency) == pytest.approx(dead, abs=1e-13)
+        assert dead_time_s(current[::-1], frequency[::-1]) == pytest.approx(dead, abs=1e-13)
+
+
+def test_dead_time_ignores_inputs_under_the_window():
+    current = np.array([2e-6, 9e-6, 51e-6, 72e-6, 100e-6])
+    frequency = 1.0 / (10e-12 / current + 4e-9)
+    frequency[0] *= 1.2
+    assert dead_time_s(current, frequency) == pytest.approx(4e-9, abs=1e-13)
+
+
+def test_dead_time_needs_three_points_in_the_window():
+    with pytest.raises(FigureError, match="three points"):
+        dead_time_s([2e-6, 60e-6, 100e-6], [0.2e6, 5.9e6, 9.5e6])

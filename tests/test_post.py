@@ -128,3 +128,53 @@ def test_sweep_prints_the_period_spread(tmp_path, capsys):
     sweep(tmp_path, "low", post.LOW_UA)
     assert post.main(["conv_low", str(tmp_path)]) == 0
     assert figures(capsys)["period_spread_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_sweep_line_is_an_even_grid_of_fifteen():
+    assert len(post.LINE_UA) == 15
+    assert np.allclose(np.diff(post.LINE_UA), 7)
+    assert (post.LINE_UA[0], post.LINE_UA[-1]) == (2, 100)
+
+
+# a 5% error on the 20 uA reference alone moves f/I, never the line
+def test_sweep_nonlinearity_leaves_out_the_reference_point(tmp_path, capsys):
+    bump = lambda current: GAIN * (1.05 if abs(current - 20 * UA) < 0.1 * UA else 1.0)
+    sweep(tmp_path, "sweep", post.SWEEP_UA, gain=bump)
+    assert post.main(["conv_sweep", str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["nl_pct"] == pytest.approx(0, abs=1e-3)
+    assert found["fi_dev_pct"] == pytest.approx(100 * (1 - 1 / 1.05), rel=1e-3)
+
+
+def test_sweep_dead_time(tmp_path, capsys):
+    # T = 10 pC / I + 5 ns at every input
+    dead = lambda current: 1.0 / (10e-12 + 5e-9 * current)
+    sweep(tmp_path, "sweep", post.SWEEP_UA, gain=dead)
+    assert post.main(["conv_sweep", str(tmp_path)]) == 0
+    assert figures(capsys)["dead_eff_ns"] == pytest.approx(5.0, rel=2e-3)
+
+
+def test_grid_check_adds_the_midpoints(tmp_path, capsys):
+    coarse, mid = tmp_path / "sweep", tmp_path / "mid"
+    coarse.mkdir()
+    mid.mkdir()
+    # a bump between the coarse points shows only on the fine grid
+    bump = lambda current: GAIN * (1.02 if abs(current - 47.5 * UA) < 0.1 * UA else 1.0)
+    sweep(coarse, "sweep", post.SWEEP_UA, gain=bump)
+    sweep(mid, "mid", post.MID_UA, gain=bump)
+    assert post.main(["grid", str(coarse), str(mid)]) == 0
+    found = figures(capsys)
+    assert found["nl_coarse_pct"] == pytest.approx(0, abs=1e-3)
+    assert found["nl_fine_pct"] > 0.9
+    assert found["nl_grid_change_pct"] == pytest.approx(found["nl_fine_pct"], abs=1e-6)
+
+
+def test_grid_check_fails_on_a_missing_midpoint(tmp_path, capsys):
+    coarse, mid = tmp_path / "sweep", tmp_path / "mid"
+    coarse.mkdir()
+    mid.mkdir()
+    sweep(coarse, "sweep", post.SWEEP_UA)
+    sweep(mid, "mid", post.MID_UA[:-1])
+    assert post.main(["grid", str(coarse), str(mid)]) == 1
+    assert "mid_14.dat: missing" in capsys.readouterr().err
+    assert post.main(["grid", str(coarse)]) == 2
