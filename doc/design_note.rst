@@ -489,7 +489,8 @@ compares the budget with the block benches at tt (schematic).
 
 The comparator is the term over budget (section 8), and the one-shot is
 within its budget at every corner (section 7). The reset switch is listed
-below at every corner (integrator_reset, schematic, ``make blocks``).
+below at every corner (integrator_reset, schematic, ``make blocks``). It is
+read on the array's top plate, since the ramp port reads Rz + Ron.
 
 .. list-table::
    :header-rows: 1
@@ -533,6 +534,169 @@ below at every corner (integrator_reset, schematic, ``make blocks``).
 The switch was sized for 17 ohm at ss_hot, so it is 12 ohm at tt rather than
 the 25 ohm first planned. Its off leakage at 0.45 V stays under 0.04 nA at
 every corner, against 10 nA.
+
+Dead-time cancellation
+----------------------
+
+The raw dead time, 10.5 ns at tt, bends the transfer curve by about
+(I Td / Q) / 6 of full scale. On 15 inputs evenly spaced from 2 to 100 uA
+the bow was 1.52% at tt and 2.12% at ss_cold_lowrc before the change, so the
+nonlinearity row kept only 15% of its limit. A res_high_po resistor Rz now
+sits in lr_integrator between the ramp port and the array's top plate (net
+``top``), and the reset switch shorts the array alone. The comparator sees
+the array voltage plus I Rz, so each trip comes Rz C early and
+
+    T = C (Vtrip - I Rz) / I + Td = C Vtrip / I + (Td - Rz C)
+
+Rz is a sky130_fd_pr__res_high_po_5p73 cell, 7.6 um long, because a 0.35 um
+strip of 500 ohm would be shorter than its own heads. Rz C follows the
+resistor and capacitor corners, from 0.75 to 1.30 times its tt value, while
+the raw dead time follows the transistors. A single Rz therefore cannot
+cancel the dead time at every corner. It is sized so that the effective
+dead time Td - Rz C is split evenly between its extremes, ss_cold_lowrc
+(slow transistors, low RC) and ss_hot (high RC).
+
+The table below gives Rz and Rz C (integrator_reset, ``make blocks``, schematic) and the effective dead time
+(``dead_eff_ns`` of conv_sweep, the intercept of the period against 1 / I
+over 51 to 100 uA, extracted mirror and schematic integrator). The raw dead
+time is the effective one plus Rz C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - Rz, ohm
+     -
+     - 503
+     - 565
+     - 425
+     - 583
+     - 440
+   * - Rz C, ns
+     -
+     - 12.45
+     - 15.69
+     - 9.28
+     - 16.21
+     - 9.62
+   * - Raw dead time, ns
+     - 7
+     - 10.54
+     - 13.27
+     - 13.64
+     - 11.89
+     - 10.00
+   * - Effective dead time, ns
+     - within 4
+     - -1.92
+     - -2.42
+     - 4.36
+     - -4.32
+     - 0.38
+   * - Nonlinearity, % FS
+     - 1
+     - 0.34
+     - 0.36
+     - 0.71
+     - 0.63
+     - 0.14
+
+Three values of Rz were tried, each run with conv_sweep on the 15-input
+grid at the corners named (extracted mirror, other cells schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rz C at tt
+     - Effective dead time, ns
+     - Nonlinearity, % FS
+   * - 1: l = 6.8 um (458 ohm), near the raw dead time at tt
+     - 11.33 ns
+     - -0.81 (tt), -1.06 (ss_cold), 5.17 (ss_cold_lowrc), -2.86 (ss_hot),
+       1.23 (ff_hot)
+     - 0.18, 0.18, 0.84, 0.43, 0.27
+   * - 2: l = 7.1 um (475 ohm), the middle of the raw dead time's range
+       over the corners (10.0 to 13.6 ns)
+     - 11.75 ns
+     - 4.89 (ss_cold_lowrc), -3.43 (ss_hot); the other corners not run
+     - 0.79, 0.50
+   * - 3: l = 7.6 um (503 ohm), the effective dead time split evenly
+     - 12.45 ns
+     - -1.92, -2.42, 4.36, -4.32, 0.38
+     - 0.34, 0.36, 0.71, 0.63, 0.14
+
+Attempt 3 is kept. The effective dead time misses the 4 ns budget by
+0.36 ns at ss_cold_lowrc and 0.32 ns at ss_hot, and it stands in the
+pending list with that figure. The miss follows from the corners alone.
+With k the ratio of Rz C to its tt value (0.746 at low RC and 1.30 at high
+RC), the budget needs Rz C at tt of at least (13.64 - 4) / 0.746 = 12.9 ns
+for ss_cold_lowrc and at most (11.89 + 4) / 1.30 = 12.2 ns for ss_hot, so
+no single Rz meets it. A shorter raw dead time (a faster comparator) is the
+way to the budget, since it shrinks Rz C and its corner spread with it. The
+nonlinearity budget of 1% that the effective dead time serves is met at
+every corner, at 0.71% at worst.
+
+The other budgets of the cancellation hold at every corner. The table below
+gives conv_reset, the converter at 100 uA around resets 2 to 5 (``make
+blocks``, extracted mirror).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - I Rz across Rz, mV
+     -
+     - 48.7
+     - 53.6
+     - 39.8
+     - 56.4
+     - 43.0
+   * - Ramp peak, V
+     - I Rz + 0.45
+     - 0.423
+     - 0.424
+     - 0.428
+     - 0.424
+     - 0.423
+   * - Top plate at the end of each reset, mV
+     - within 1
+     - 0.12
+     - 0.42
+     - 0.14
+     - 0.74
+     - 0.55
+   * - Ramp port during each reset, mV
+     - under the lower threshold
+     - 53.7
+     - 58.8
+     - 44.0
+     - 62.9
+     - 47.7
+   * - Resets with cmp still high at release
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+During a reset the mirror's output flows through Rz and the switch, so the
+ramp port sits at I (Rz + Ron), 44 to 63 mV, well under the comparator's
+lower threshold near 0.38 V, and cmp has fallen before every release. The
+top plate at release is the switch's I Ron less its settling, under 1 mV.
 
 7 Reset one-shot
 ================

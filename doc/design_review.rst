@@ -22,6 +22,12 @@ timer) were reviewed a third time from the specification and a summary of
 the changes alone, with hand-run decks on the schematic netlists (DR16 and
 DR17). That review found no fault that makes a row fail.
 
+A fourth review read the landed converter, the drawn mirror and the model,
+with runs on the extracted converter, and worked through the plan for the
+dead-time cancellation, the drawn integrator and comparator and the gated
+counter (DR18 to DR25). DR21 concerns the mirror's layout and DR25 the
+counter, and both are left for the work on those parts.
+
 2 Findings
 ==========
 
@@ -201,3 +207,34 @@ and the bench or run that covers it.
        ``period_spread_pct``.
      - conv_sweep and conv_low, whose ``period_spread_pct`` stays under
        0.15% and 0.3% at every corner and sample (signoff run).
+   * - DR18
+     - On 15 inputs evenly spaced from 2 to 100 uA the converter bowed by
+       1.52% of full scale at tt and 2.12% at ss_cold_lowrc, against 1.30%
+       and 1.88% on the eight inputs that conv_sweep then ran, so the
+       nonlinearity row kept 15% of its limit, not 25%.
+     - Serious
+     - conv_sweep runs 15 inputs evenly spaced from 2 to 100 uA, and 20 uA
+       for the f/I reference, and the dead time is cancelled by Rz (DR23).
+     - Row nonlinearity (conv_sweep) at every corner, 0.71% at worst
+       (ss_cold_lowrc). ``make nl-grid`` adds the 14 midpoints and prints the
+       change in the nonlinearity (design note, dead time).
+   * - DR23
+     - With Rz C matched to the tt dead time, the effective dead time over
+       50 to 100 uA is 5.69 ns at ss_cold_lowrc, over the 4 ns budget.
+     - Serious for the budget
+     - Rz C is set from the raw dead time over the five corners. Three
+       values were run. The even split leaves 4.36 ns at ss_cold_lowrc and
+       -4.32 ns at ss_hot, and the design note shows that no single
+       res_high_po Rz meets 4 ns, since Rz C follows the RC corners (0.75 to
+       1.30 of tt) while the raw dead time follows the transistors.
+     - conv_sweep's ``dead_eff_ns`` and row nonlinearity at every corner;
+       the pending dead_time_effective row with its best figure.
+   * - DR24
+     - Measured from the ramp port, the switch reads Rz + Ron, 377 to 514
+       ohm, and Ron C reads 8 to 14 ns against 0.55 ns, so the check on
+       switch settling is lost.
+     - Minor
+     - integrator_reset reads Ron, Ron C and the restart level on the
+       array's top plate and prints Rz and Rz C on their own.
+     - integrator_reset (``make blocks``, in CI) at every corner: Ron C
+       0.25 to 0.46 ns, Rz C 9.28 to 16.21 ns, restart within 0.42 mV.

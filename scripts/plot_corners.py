@@ -17,13 +17,13 @@ import numpy as np
 
 from datasheet import RunError, corner_colors, one_netlist, run_main, save
 from lissome_ramp.figures import fit_residual_pct
-from lissome_ramp.post import SWEEP_UA, sweep_point
+from lissome_ramp.post import LINE_UA, sweep_point
 
 
 def corner_sweep(run):
     """Input current (uA), frequency (MHz) and residual (% FS) of one run."""
     currents, frequencies = [], []
-    for index in range(1, len(SWEEP_UA) + 1):
+    for index in range(1, len(LINE_UA) + 1):
         path = run / f"sweep_{index}.dat"
         count, frequency, current, _ = sweep_point(path)
         if count < 2:

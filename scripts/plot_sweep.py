@@ -16,13 +16,13 @@ import numpy as np
 
 from datasheet import mirror_netlist, run_main, save
 from lissome_ramp.figures import fit_residual_pct
-from lissome_ramp.post import SWEEP_UA, sweep_point
+from lissome_ramp.post import LINE_UA, sweep_point
 
 
 def main(directory, output):
     directory = Path(directory)
     netlist = mirror_netlist(directory)
-    rows = [sweep_point(directory / f"sweep_{index}.dat") for index in range(1, len(SWEEP_UA) + 1)]
+    rows = [sweep_point(directory / f"sweep_{index}.dat") for index in range(1, len(LINE_UA) + 1)]
     current = np.array([row[2] for row in rows]) * 1e6
     frequency = np.array([row[1] for row in rows]) / 1e6
     slope, offset, residual = fit_residual_pct(current, frequency)
