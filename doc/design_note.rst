@@ -693,6 +693,40 @@ blocks``, extracted mirror).
      - 0
      - 0
 
+The nonlinearity row is read on conv_sweep's 15 evenly spaced inputs.
+``make nl-grid`` adds the 14 midpoints (conv_sweep_mid) to the same runs
+and fits the 29 inputs again. The table below shows that the finer grid
+moves the figure by at most 0.030% of full scale, under the 0.05% that
+would call for more inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nonlinearity, % FS
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - 15 inputs (conv_sweep)
+     - 0.339
+     - 0.360
+     - 0.708
+     - 0.626
+     - 0.135
+   * - 29 inputs
+     - 0.356
+     - 0.377
+     - 0.735
+     - 0.657
+     - 0.146
+   * - Change
+     - 0.017
+     - 0.017
+     - 0.027
+     - 0.030
+     - 0.011
+
 During a reset the mirror's output flows through Rz and the switch, so the
 ramp port sits at I (Rz + Ron), 44 to 63 mV, well under the comparator's
 lower threshold near 0.38 V, and cmp has fallen before every release. The
@@ -1261,9 +1295,15 @@ it.
 12 Simulation time
 ==================
 
-One conv_sweep at tt (eight inputs, three pulses each) takes 70 s of CPU
-time with the extracted mirror and 26 s with the mirror's schematic, since
-the extracted netlist holds every finger as a device of its own. The whole
+One conv_sweep at tt takes 118 s of CPU time with the extracted mirror on
+its present grid of 16 inputs (``/usr/bin/time signoff sim
+signoff/lissome_ramp.toml conv_sweep --corner tt``), against 70 s on the
+eight inputs it ran before, and 26 s for eight inputs with the mirror's
+schematic, since the extracted netlist holds every finger as a device of
+its own. The denser grid adds about 4 minutes of CPU time over the five
+corners, and its fault check none, since no fault aims at conv_sweep. The
+spec check of the converter took 813 s with the 16-input sweep and Rz in
+place, with two other workers' simulations sharing the machine. The whole
 ``signoff run`` of the converter holds five sweeps, 80 runs of conv_low, the
 supply sweep at two temperatures a corner, the power and start-up benches and
 the planted fault.

@@ -1,6 +1,6 @@
 # lissome-ramp
 
-lissome-ramp is a current-to-frequency converter IP for SKY130 sensor-interface chips. It turns an input current of 2 to 100 uA into a pulse train whose frequency is linear in that current, about 9 MHz at full scale (8.85 MHz in conv_sweep at tt, extracted mirror). It runs from 1.3 to 1.5 V (1.4 V nominal) at 0 to 70 C. A bulk-driven PMOS low-voltage current mirror with resistive bandwidth compensation copies the input onto a 25 pF MIM capacitor. A comparator, a latching one-shot and an NMOS switch of 12 ohm (integrator_reset at tt, schematic) reset the capacitor each time the ramp reaches the 0.4 V trip level.
+lissome-ramp is a current-to-frequency converter IP for SKY130 sensor-interface chips. It turns an input current of 2 to 100 uA into a pulse train whose frequency is linear in that current, about 10 MHz at full scale (9.93 MHz in conv_sweep at tt, extracted mirror). It runs from 1.3 to 1.5 V (1.4 V nominal) at 0 to 70 C. A bulk-driven PMOS low-voltage current mirror with resistive bandwidth compensation copies the input onto a 25 pF MIM capacitor. A comparator, a latching one-shot and an NMOS switch of 12 ohm (integrator_reset at tt, schematic) reset the capacitor each time the ramp reaches the 0.4 V trip level. A 503 ohm res_high_po resistor between the ramp node and the capacitor's top plate makes each trip come Rz C early, which cancels most of the reset dead time and the bow that it puts into the transfer curve.
 
 Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The mirror is drawn by a klayout.db script (`layout/lr_mirror.py`), and every mirror and converter bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. A Python model of errors and noise, fed by block runs at each corner, agrees with the transistors within 0.4% at 50 uA at every corner (model bench in `signoff run signoff/lissome_ramp.toml`, extracted mirror) and runs the long linearity and dynamic-range records. The datasheet is `doc/datasheet.rst`.
 
@@ -29,7 +29,7 @@ The top cell `lr_converter` holds only the six leaf cells and the estimated wire
 
 ## 2 Results
 
-The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run. That run ends SIGNOFF PASS, and the model figures are model bench figures against the transistor converter at 50 uA.
+The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run, with Rz in place. That run ends SIGNOFF OPEN, because the gated counter's rows are not built yet and stand in `signoff/pending`; every other row is met. The model figures are model bench figures against the transistor converter at 50 uA.
 
 | Row | Limit | Worst (where) | Range over corners | Bench | Status |
 |-----|-------|---------------|--------------------|-------|--------|
@@ -38,20 +38,20 @@ The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_col
 | Mirror bandwidth at 50 uA | at least 20 MHz | 30.0 MHz (ff_hot) | 30.0 to 37.1 MHz | mirror_ac | met |
 | Mirror peaking | at most 1 dB | 0.29 dB (ss_cold) | 0.07 to 0.29 dB | mirror_ac | met |
 | Pulses counted at every input | at least 3 | 3 | 3 to 4 | conv_sweep | met |
-| Full-scale frequency at 100 uA | 7 to 13 MHz | 7.70 MHz (ss_cold) | 7.70 to 10.05 MHz | conv_sweep | met |
-| Nonlinearity, 2 to 100 uA | at most 2.5% FS | 1.88% (ss_cold_lowrc) | 1.30 to 1.88% | conv_sweep | met |
-| f/I against 20 uA, down to 2 uA | at most 10% | 3.07% (ff_hot) | 1.78 to 3.07% | conv_sweep | met |
-| The same in 20 mismatch samples a corner | at most 10% | 4.65% (ff_hot, sample 8) | 1.37 to 4.65% | conv_low | met |
-| Frequency shift at 50 uA, 1.3 to 1.5 V, 0 and 70 C | at most 3% | 2.46% (ss_cold_lowrc, 0 C) | 1.03 to 2.46% | conv_supply | met |
-| Supply current at 100 uA, less the input's copy | at most 200 uA | 154 uA (tt) | | conv_power | met |
-| Pulses in 3 us after a 1 us supply ramp | at least 5 | 12 (ss_cold) | 12 to 16 | conv_start | met |
+| Full-scale frequency at 100 uA | 7 to 13 MHz | 8.74 MHz (ss_cold) | 8.74 to 11.11 MHz | conv_sweep | met |
+| Nonlinearity, 15 inputs evenly spaced from 2 to 100 uA | at most 2.5% FS | 0.71% (ss_cold_lowrc) | 0.14 to 0.71% | conv_sweep | met |
+| f/I against 20 uA, down to 2 uA | at most 10% | 1.13% (ff_hot) | 0.23 to 1.13% | conv_sweep | met |
+| The same in 20 mismatch samples a corner | at most 10% | 2.56% (ff_hot, sample 8) | 0.06 to 2.56% | conv_low | met |
+| Frequency shift at 50 uA, 1.3 to 1.5 V, 0 and 70 C | at most 3% | 2.58% (ss_cold_lowrc, 0 C) | 1.06 to 2.58% | conv_supply | met |
+| Supply current at 100 uA, less the input's copy | at most 200 uA | 156 uA (tt) | | conv_power | met |
+| Pulses in 3 us after a 1 us supply ramp | at least 5 | 13 (ss_cold) | 13 to 16 | conv_start | met |
 | Model against transistors at 50 uA | at most 2% | 0.36% (tt) | 0.17 to 0.36% | model | met |
 
 The drawn mirror is judged on its own by `signoff run signoff/lr_mirror.toml`, which ends SIGNOFF PASS: no DRC error in KLayout's deck or in Magic, an LVS match, and a copy error of 4.25% at worst on the extracted mirror. The cell is 167.6 um by 84.7 um (14,197 um2) with 847 fF of extracted wiring. The layout below is generated by `layout/lr_mirror.py` (`make layout`).
 
 ![lr_mirror layout](doc/lr_mirror_layout.png)
 
-At tt the transfer runs from 0.196 MHz at 2 uA to 8.85 MHz at 100 uA, with 1.30% of full scale nonlinearity (conv_sweep at tt, `make sweep`, extracted mirror). The plot below shows that run. It is generated by `scripts/plot_sweep.py` (`make plot`, and `make plots` from its tt run).
+At tt the transfer runs from 0.196 MHz at 2 uA to 9.93 MHz at 100 uA, with 0.34% of full scale nonlinearity (conv_sweep at tt, `make sweep`, extracted mirror). The plot below shows that run. It is generated by `scripts/plot_sweep.py` (`make plot`, and `make plots` from its tt run).
 
 ![I-to-f curve at tt](doc/i_to_f_tt.png)
 
@@ -67,7 +67,7 @@ The mirror's current gain at 50 uA is plotted below at every corner, for the ext
 
 ![Mirror current gain at every corner](doc/mirror_gain.png)
 
-Over 20 mismatch samples, full scale spreads by 0.80% sigma at ss_cold (7.61 to 7.80 MHz) and 0.77% at ff_hot (9.91 to 10.19 MHz), from `signoff sim signoff/lissome_ramp.toml conv_sweep --samples 20`. Every block bench, the range crossings (`make crossings`) and the attempts behind each design choice are recorded in `doc/design_note.rst`.
+Over 20 mismatch samples, full scale spreads by 0.80% sigma at ss_cold (7.61 to 7.80 MHz) and 0.77% at ff_hot (9.91 to 10.19 MHz), from `signoff sim signoff/lissome_ramp.toml conv_sweep --samples 20`. That run was made before Rz was added and has not been repeated with it. Every block bench, the range crossings (`make crossings`) and the attempts behind each design choice are recorded in `doc/design_note.rst`.
 
 ## 3 Use
 
@@ -88,6 +88,8 @@ Other targets are listed below.
 | `make plot` | the same sweep, then `doc/i_to_f_tt.png` |
 | `make plots` | conv_sweep and mirror_ac at every corner, then every plot of this README except the layout |
 | `make layout` | `build/gds/lr_mirror.gds` and `doc/lr_mirror_layout.png` |
+| `make blocks` | the comparator, one-shot and integrator benches and the converter around its reset (conv_reset) at every corner |
+| `make nl-grid` | conv_sweep with the midpoints of its grid added, and the change in the nonlinearity, at every corner (outside CI) |
 | `make corners` | every converter and mirror bench at every corner |
 | `make crossings` | each block's shortest bench at the range crossings, from `crossings/lissome_ramp_crossings.toml` (outside CI) |
 | `make model` | the model bench at every corner, keeping each corner's figures and parameter file in `build/model/` |
@@ -111,7 +113,7 @@ The project needs the tools below.
 
 ## 5 Open items
 
-Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason. CI prints that list after the sign-off. The comparator delay budget of the plan is the only item left. It is not a row of the specification, and its five attempts and analysis are in the design note.
+Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason, and CI prints that list after the sign-off. The gated counter (lr_counter) and its five rows are not built yet. lr_integrator and lr_comparator are not drawn yet. Two budgets of the plan are missed, neither of them a row of the specification: the comparator delay, with five attempts, and the effective dead time of 4 ns, 4.36 ns at ss_cold_lowrc after three attempts at Rz. Their analysis is in the design note.
 
 ## 6 Files
 
