@@ -11,7 +11,7 @@ lissome-ramp datasheet
 
 lissome-ramp is a current-to-frequency converter IP for SKY130 sensor
 interfaces. It turns an input current of 2 to 100 uA into a pulse train on
-fout whose frequency is linear in that current, 8.85 MHz at 100 uA at tt
+fout whose frequency is linear in that current, 9.93 MHz at 100 uA at tt
 (conv_sweep, section 3). It runs from a 1.3 to 1.5 V supply (1.4 V
 nominal) at 0 to 70 C and is built from the sky130A devices nfet_01v8,
 pfet_01v8, res_high_po and cap_mim_m3_1.
@@ -19,17 +19,21 @@ pfet_01v8, res_high_po and cap_mim_m3_1.
 A bulk-driven PMOS current mirror copies the input onto a 25 pF MIM
 capacitor. When the ramp on the capacitor reaches the 0.4 V trip level,
 the comparator sets a latching one-shot, and the one-shot shorts the
-capacitor through an NMOS switch for about 5 ns (4.97 ns at tt,
-oneshot_pulse, schematic). The ramp then starts again from ground. The
+capacitor's top plate through an NMOS switch for about 5 ns (4.97 ns at
+tt, oneshot_pulse, schematic). The ramp then starts again from ground. A
+resistor Rz between the ramp node and the top plate raises the ramp by
+I Rz, so each trip comes Rz C early, which cancels most of the dead time
+that the comparator, the one-shot and the reset take (section 3.3). The
 one-shot output is buffered to fout, which drives 1 pF.
 
 The main features are listed below.
 
-* Input range of 2 to 100 uA, full scale of 7.70 to 10.05 MHz over the
+* Input range of 2 to 100 uA, full scale of 8.74 to 11.11 MHz over the
   corners.
-* Nonlinearity of 1.88% of full scale at worst, and f/I within 3.07% of its
+* Nonlinearity of 0.71% of full scale at worst, with the reset dead time
+  cancelled by a resistor in the integrator, and f/I within 1.13% of its
   20 uA value down to 2 uA.
-* 154 uA of supply current at 100 uA input at the typical corner, besides
+* 156 uA of supply current at 100 uA input at the typical corner, besides
   the input's copy.
 * Low-voltage mirror with bulk drive and resistive compensation, 30.0 MHz
   of bandwidth at worst.
@@ -69,8 +73,9 @@ The leaf cells are listed in the table below.
      - Reference diodes for ibias, the PMOS bias line and the Ib line of the
        mirror
    * - lr_integrator
-     - 20 MIM units of 1.25 pF (25.0 pF typical) and the reset switch of
-       twelve 7 um nfet fingers
+     - 20 MIM units of 1.25 pF (25.0 pF typical), the reset switch of
+       twelve 7 um nfet fingers across them, and Rz (503 ohm at tt) from the
+       ramp node to their top plate
    * - lr_comparator
      - Resistor-loaded pfet preamplifier and a two-stage comparator with
        hysteresis
@@ -274,57 +279,57 @@ only), and the other blocks are schematics with estimated wire loads.
      - transistors, extracted mirror, other blocks schematic
    * - Full-scale frequency, MHz
      - 100 uA
-     - 7.70
-     - 8.85
-     - 10.05
+     - 8.74
+     - 9.93
+     - 11.11
      - 7 to 13
      - conv_sweep
      - transistors, extracted mirror, other blocks schematic
    * - Nonlinearity, % FS
-     - Least-squares line, eight inputs from 2 to 100 uA
-     - 1.30
-     - 1.30
-     - 1.88
+     - Least-squares line, 15 inputs evenly spaced from 2 to 100 uA
+     - 0.14
+     - 0.34
+     - 0.71
      - at most 2.5
      - conv_sweep
      - transistors, extracted mirror, other blocks schematic
    * - f/I deviation, %
      - Against its 20 uA value, 2 to 20 uA
-     - 1.78
-     - 2.16
-     - 3.07
+     - 0.23
+     - 0.27
+     - 1.13
      - at most 10
      - conv_sweep
      - transistors, extracted mirror, other blocks schematic
    * - f/I deviation in mismatch, %
      - As above, 20 samples at each of tt, ss_cold, ss_hot and ff_hot
-     - 1.37
-     - 3.56
-     - 4.65
+     - 0.06
+     - 1.28
+     - 2.56
      - at most 10
      - conv_low
      - transistors, extracted mirror, other blocks schematic
    * - Supply sensitivity, %
      - Span of f at 50 uA over 1.3, 1.4 and 1.5 V against f at 1.4 V, at
        0 and 70 C
-     - 1.03
-     - 2.09 (0 C)
-     - 2.46
+     - 1.06
+     - 2.20 (0 C)
+     - 2.58
      - at most 3
      - conv_supply
      - transistors, extracted mirror, other blocks schematic
    * - Supply current, uA
      - 100 uA input, less the input's copy, tt only
      -
-     - 154
+     - 156
      -
      - at most 200
      - conv_power
      - transistors, extracted mirror, other blocks schematic
    * - Start-up pulses
      - In 3 us after a 1 us supply ramp, capacitor at 0 V or at vdd
-     - 12
-     - 14
+     - 13
+     - 15
      - 16
      - at least 5
      - conv_start
@@ -353,7 +358,77 @@ the supply and temperature itself, and ss_cold and ss_hot therefore give
 the same figures. The mismatch row does not run ss_cold_lowrc. Over 20
 mismatch samples, full scale spreads by 0.80% sigma at ss_cold and 0.77% at
 ff_hot (``signoff sim signoff/lissome_ramp.toml conv_sweep --samples 20``,
-extracted mirror, design note, section Limits not yet met).
+extracted mirror, design note, section Limits not yet met). That run was made
+before Rz was added and has not been repeated with it.
+
+3.3 Dead-time cancellation
+--------------------------
+
+Each period loses a raw dead time Td to the comparator delay, the one-shot
+and the reset. A res_high_po resistor Rz sits between the ramp node and the
+array's top plate, and the reset switch shorts the array alone. The
+comparator sees the array voltage plus I Rz, so the period becomes
+
+::
+
+   T = C (Vtrip - I Rz) / I + Td = C Vtrip / I + (Td - Rz C)
+
+and only the effective dead time Td - Rz C bends the transfer. Rz C follows
+the resistor and capacitor corners while Td follows the transistors, so Rz
+is chosen to split the effective dead time evenly between its extremes. The
+table below gives the figures at each corner. Rz and Rz C come from
+integrator_reset (``make blocks``, schematic integrator), the effective dead
+time from conv_sweep (intercept of the period against 1 / I over 51 to
+100 uA, extracted mirror, other blocks schematic), and the raw dead time is
+their sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - Rz, ohm
+     - 503
+     - 565
+     - 425
+     - 583
+     - 440
+   * - Rz C, ns
+     - 12.45
+     - 15.69
+     - 9.28
+     - 16.21
+     - 9.62
+   * - Raw dead time, ns
+     - 10.54
+     - 13.27
+     - 13.64
+     - 11.89
+     - 10.00
+   * - Effective dead time, ns
+     - -1.92
+     - -2.42
+     - 4.36
+     - -4.32
+     - 0.38
+   * - Nonlinearity, % FS
+     - 0.34
+     - 0.36
+     - 0.71
+     - 0.63
+     - 0.14
+
+The plan allows 4 ns of effective dead time, and ss_cold_lowrc and ss_hot
+exceed it by about 0.35 ns. No single value of Rz meets it, since Rz C
+spreads from 0.75 to 1.30 times its tt value over the RC corners, and the
+figure stands in the pending list (section 9.2). During a reset the ramp
+node sits at I (Rz + Ron), 44 to 63 mV at 100 uA, far under the
+comparator's lower threshold, and the array is left within 0.74 mV of
+ground (conv_reset, ``make blocks``).
 
 4 Current mirror
 ================
@@ -461,15 +536,14 @@ straight line is close to (I (tc + td) / Q) / 6 of full scale.
 The transfer at tt is plotted below from a conv_sweep run at tt (``make
 plot``, and ``make plots`` from its own tt run), on transistors with the
 extracted mirror and the other blocks as schematics. It runs from 0.196 MHz
-at 2 uA to 8.85 MHz at 100 uA.
+at 2 uA to 9.93 MHz at 100 uA.
 
 .. image:: i_to_f_tt.png
 
 The transistor transfer at each corner is plotted below with its residual
 from the least-squares line in % of each corner's full scale. Both come from
 one ``signoff sim signoff/lissome_ramp.toml conv_sweep`` run over the five
-corners at the eight inputs 2, 5, 10, 20, 35, 50, 75 and 100 uA
-(``make plots``, transistors, extracted mirror, other blocks schematic).
+corners at its 15 inputs evenly spaced from 2 to 100 uA (``make plots``, transistors, extracted mirror, other blocks schematic).
 
 .. image:: i_to_f_corners.png
 

@@ -1006,7 +1006,9 @@ The locked corners pair ss with high resistors and capacitors and ff with low
 ones. ``make crossings`` runs each block's shortest bench once at the other
 crossings that the specification's ranges allow, from
 crossings/lissome_ramp_crossings.toml, which lies outside signoff/ so that CI
-does not run it. The crossings are listed below.
+does not run it. The figures of this section were run before Rz was added
+to the integrator and have not been repeated with it. The crossings are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1461,9 +1463,11 @@ Each failure met so far is listed in the table below with its cause and fix.
 14 Limits not yet met
 =====================
 
-Every row of the specification holds at every corner with the extracted
-mirror (``signoff run signoff/lissome_ramp.toml``), the model's agreement
-row included (section 11). The stretch goal of 40 MHz of mirror bandwidth is
+Every row of the specification that is built holds at every corner with
+the extracted mirror and Rz in place (``signoff run
+signoff/lissome_ramp.toml``), the model's agreement row included
+(section 11). The gated counter's five rows are not built yet and stand in
+the pending list. The stretch goal of 40 MHz of mirror bandwidth is
 missed (30.0 MHz at ff_hot, extracted). The jitter goal is met as an
 estimate from .noise, at 0.099% of the period at worst (ff_hot).
 
@@ -1491,20 +1495,22 @@ schematic mirror, with and without the comparator's wire loads).
      - 9.91 to 10.19
      - 0.94%
 
-Three budgets of the plan are missed, none of them a row of the
-specification. The comparator delay is 5.40 ns at tt and up to 6.31 ns
+Four budgets of the plan are missed, none of them a row of the
+specification. The effective dead time is 4.36 ns at ss_cold_lowrc and
+-4.32 ns at ss_hot against 4 ns, after the three attempts at Rz of
+section 6, and it stands in the pending list with that best figure. The
+nonlinearity of 1% that it serves holds at every corner (0.71% at worst). The comparator delay is 5.40 ns at tt and up to 6.31 ns
 against 1.5 ns (comparator_delay, 4 mV/ns ramp, crossing of 0.4 V), after
 the five attempts of section 8, and it stands in the pending list with that
 best figure. The budget exists for the dead-time bow of the transfer curve,
-about (I Td / Q) / 6 of full scale. With the measured delay and dead time
-(4.9 to 6.9 ns and 5.5 to 6.4 ns at 100 uA from the model bench), Td is
-10.5 to 13.2 ns and the bow 1.9 to 2.4%, which is what the
-transistors and the model show (1.30 to 1.88% at the eight sweep inputs,
-1.64 to 2.41% over 1000 points of the model). The rows that the budget
-serves therefore hold with the delay as it is, and the model carries the
-delay against slope. No sixth attempt was made. A regenerative second stage
-would reopen every converter row at every corner and the mismatch runs, and
-it stays the next candidate should the nonlinearity margin be needed. The comparator's current exceeds its 35 uA budget in some
+about (I Td / Q) / 6 of full scale. With the measured delay, the raw dead
+time is 10.0 to 13.6 ns (section 6), and before Rz the bow was 1.52 to
+2.12% on 15 evenly spaced inputs. Rz now cancels most of it, so the rows
+that the budget serves hold with the delay as it is, and the model carries
+the delay against slope. No sixth attempt was made. A regenerative second
+stage would reopen every converter row at every corner and the mismatch
+runs. It stays the next candidate, since a shorter raw dead time would also
+bring the effective dead time within its 4 ns. The comparator's current exceeds its 35 uA budget in some
 mismatch samples at ff_hot (up to 36.9 uA in 30 samples), while the
 converter's supply current at tt keeps 46 uA of margin. The fout edge is
 1.14 ns at ss and 0 C against the 1 ns budget that the plan sets at ss_hot,
