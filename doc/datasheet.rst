@@ -449,14 +449,18 @@ at input I and ramp level V, the model (``lissome_ramp/model.py``) takes
    Q  = integral of C(V) dV from 0 to Vth
    tr = integral of C(V) / Iout(I, V) dV from 0 to Vth
    s  = Iout(I, Vth) / C(Vth)
-   T  = tr + tc(s) + td(Q / tr)
+   T  = tr + tc(s) + td(I) - Rz Ctop
    f  = 1 / T
 
-where tc(s) is the comparator delay at the ramp slope s and td is the reset
-dead time at the ramp-averaged current Q / tr. Q is taken to the rising
-threshold alone, because the hysteresis only lowers the falling threshold.
-The delay and dead time together bend the transfer, and its residual from a
-straight line is close to (I (tc + td) / Q) / 6 of full scale.
+where tc(s) is the comparator delay at the ramp slope s and td is the raw
+reset dead time at input I, read on the array's top plate. Rz lies between
+the ramp port and the top plate, so on a ramp the port, which the
+comparator sees, stands Rz Ctop s over the top plate and the comparator
+trips Rz Ctop early, Ctop being the array's capacitance behind Rz. Q is
+taken to the rising threshold alone, because the hysteresis only lowers the
+falling threshold. The net of tc, td and -Rz Ctop bends the transfer, and
+its residual from a straight line is close to (I (tc + td - Rz Ctop) / Q) / 6
+of full scale.
 
 The transfer at tt is plotted below from a conv_sweep run at tt (``make
 plot``, and ``make plots`` from its own tt run), on transistors with the
@@ -491,46 +495,57 @@ decks are in ``bench/model/``. They are listed below.
      - Circuit
      - Parameter
    * - reset_loop
-     - Integrator, comparator, one-shot and buffer in their loop, with the
-       mirror replaced by a current source of 0.5, 2, 5, 10, 20, 35, 50, 75
-       and 100 uA and the wire loads of lr_converter
-     - Vth from the 0.5 uA ramp, the delay tc against the slope on the
-       second trip, and the dead time td against the ramp current, from the
-       first cmp edge to the point where the line of the next ramp crosses
-       0 V
+     - The converter's loop with the mirror and lr_bias fed as in the
+       converter benches, at 0.5, 2, 5, 10, 20, 35, 50, 75 and 100 uA, the
+       wire loads of lr_converter and conv_sweep's step
+     - Vth from the 0.5 uA ramp, the delay tc on the ramp port against the
+       slope on the second trip, and the raw dead time td on the array's top
+       plate against the measured pin current, from the first cmp edge to
+       the point where the line of the next ramp crosses 0 V
+   * - integrator_rz
+     - lr_integrator with its switch on, 50 uA into the port (DC)
+     - Rz, from the drop between port and top plate
    * - ramp_current
      - Mirror, lr_bias and integrator with the ramp held at 13 levels from
        0 to 0.44 V, input swept from 0.1 to 110 uA (DC)
      - Iout(I, V)
    * - ramp_cap
      - The same with the comparator attached, 12 levels from 0 to 0.4 V at
-       2, 10, 50 and 100 uA
-     - C(V), from the admittance at 100 kHz
+       2, 10, 50 and 100 uA, the top plate probed
+     - C(V) and Ctop, from the admittance at I / 10 pC, near the inverse
+       ramp time, split at Rz
    * - mirror_noise
      - The ramp_current circuit with the ramp held at 0.2 V, at 2, 10, 50
-       and 100 uA (.noise)
+       and 100 uA, from 1 Hz (.noise)
      - Output current noise density of the mirror
    * - comparator_noise
-     - Comparator with its input 10 mV under Vth (.noise)
-     - rms input noise from 100 Hz up
+     - Comparator with its input 10 mV under Vth, from 1 Hz (.noise)
+     - Input-referred noise density, and the band the comparator follows
    * - converter
-     - lr_converter in the conv_sweep fixture at 50 uA
-     - The transistor frequency that the model is judged against
+     - lr_converter in the conv_sweep fixture at 2, 10, 50 and 100 uA,
+       with conv_sweep's run length and step
+     - The transistor frequencies that the model is judged against
 
-Between the runs, the delay is interpolated in log slope and held at its end
-values outside them. The dead time is interpolated in 1/I and continued as
-a line in 1/I under 2 uA, the lowest current of its runs. The reasons for
-each run are given in the design note, section Model of errors and noise.
+Near 1/tr the port's admittance is not a pure capacitance, since Rz lies in
+series with the array (w Rz Ctop is 0.78 at 10 MHz). C is read with the top
+plate probed: the current into the array is (Vport - Vtop) / Rz, which gives
+Ctop, and the rest of the port current gives the port's own capacitance;
+C is their sum. Between the runs, the delay is interpolated in log slope and
+held at its end values outside them. The dead time is interpolated in 1/I
+and continued as a line in 1/I under 2 uA, the lowest current of its runs.
+The reasons for each run are given in the design note, section Model of
+errors and noise.
 
 5.3 Parameters and agreement
 ----------------------------
 
-The model bench prints the parameters below at 50 uA (``make model``, which
-runs ``signoff sim signoff/lissome_ramp.toml model`` at each corner). C is
-Q / Vth, the mean capacitance of the ramp node up to the trip. Gain and
-offset are the least-squares line of Q / tr against the input from 5 to
-100 uA. The same figures were printed by the model bench inside the
-sign-off run of section 3, and both runs wrote the same parameter files.
+The model bench prints the parameters below at 50 uA: tt from ``signoff
+sim signoff/lissome_ramp.toml model --corner tt``, the other corners from
+one run of the same bench with ``--corner
+ss_cold,ss_cold_lowrc,ss_hot,ff_hot -j 2``. C is Q / Vth, the mean
+capacitance of the ramp node up to the trip, and Ctop the array behind Rz.
+Gain and offset are the least-squares line of Q / tr against the input from
+5 to 100 uA.
 
 .. list-table::
    :header-rows: 1
@@ -539,99 +554,133 @@ sign-off run of section 3, and both runs wrote the same parameter files.
      - Vth, V
      - Q, pC
      - C, pF
+     - Ctop, pF
+     - Rz, ohm
+     - Rz Ctop, ns
      - Gain
      - Offset, nA
      - tc, ns
      - td, ns
    * - tt
      - 0.3987
-     - 10.05
-     - 25.20
+     - 10.07
+     - 25.25
+     - 24.76
+     - 503.2
+     - 12.46
      - 0.9874
      - 52.1
-     - 6.53
-     - 6.22
+     - 6.55
+     - 5.46
    * - ss_cold
-     - 0.3986
-     - 11.27
-     - 28.28
+     - 0.3985
+     - 11.28
+     - 28.31
+     - 27.81
+     - 564.6
+     - 15.70
      - 0.9656
      - 154.2
-     - 7.95
-     - 6.98
+     - 7.99
+     - 6.20
    * - ss_cold_lowrc
-     - 0.3981
-     - 8.89
-     - 22.34
+     - 0.3980
+     - 8.91
+     - 22.37
+     - 21.88
+     - 424.6
+     - 9.29
      - 0.9579
      - 347.4
-     - 7.46
-     - 6.93
+     - 7.49
+     - 6.23
    * - ss_hot
      - 0.3986
-     - 11.27
-     - 28.28
+     - 11.29
+     - 28.33
+     - 27.82
+     - 583.2
+     - 16.22
      - 0.9841
      - 103.1
-     - 7.61
-     - 6.31
+     - 7.62
+     - 5.49
    * - ff_hot
-     - 0.3992
-     - 8.91
-     - 22.31
+     - 0.3993
+     - 8.92
+     - 22.35
+     - 21.87
+     - 440.2
+     - 9.63
      - 0.9988
      - 153.8
      - 5.49
-     - 6.28
+     - 5.59
 
-The model is judged against the transistor converter at 50 uA (49.999 uA
-measured at the pin) in the table below, from the same runs. The transistor
-figure is the converter with the extracted mirror and the other blocks as
-schematics.
+The model is judged against the transistor converter in the table below,
+from the same runs. The transistor figure is the converter with the
+extracted mirror and the other blocks as schematics, at the pin current
+measured in its run (49.999 uA at 50 uA). The limit of 2% applies at
+50 uA (row model_agreement); the errors at 2, 10 and 100 uA are printed by
+the same bench and judged by no row.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model, MHz
-     - Transistors, MHz
-     - Error, %
-     - Limit, %
+     - Model, 50 uA, MHz
+     - Transistors, 50 uA, MHz
+     - Error, 50 uA, %
+     - Error, 2 uA, %
+     - Error, 10 uA, %
+     - Error, 100 uA, %
    * - tt
-     - 4.629
-     - 4.646
-     - -0.36
-     - 2
+     - 4.9213
+     - 4.9156
+     - +0.11
+     - +0.61
+     - +0.19
+     - +0.17
    * - ss_cold
-     - 4.044
-     - 4.051
-     - -0.17
-     - 2
+     - 4.3279
+     - 4.3232
+     - +0.11
+     - +0.46
+     - +0.16
+     - +0.18
    * - ss_cold_lowrc
-     - 5.050
-     - 5.062
-     - -0.22
-     - 2
+     - 5.3107
+     - 5.3053
+     - +0.10
+     - +0.51
+     - +0.19
+     - +0.11
    * - ss_hot
-     - 4.126
-     - 4.133
-     - -0.18
-     - 2
+     - 4.4303
+     - 4.4242
+     - +0.14
+     - +0.44
+     - +0.15
+     - +0.18
    * - ff_hot
-     - 5.278
-     - 5.291
-     - -0.25
-     - 2
+     - 5.5705
+     - 5.5646
+     - +0.11
+     - +0.72
+     - +0.19
+     - +0.14
 
-The model reads slow at all corners by 0.17 to 0.36%. The sign is the same
-everywhere, which points to a small term missing from the model. It has not
-been traced. The model is judged at 50 uA alone, and no row compares its
-figures at other inputs with the transistors.
+The model reads fast at every corner and input. At 2 uA the error reaches
+0.44 to 0.72%: the mirror delivers less than its DC table in the first
+0.1 V of each ramp, while it recovers from the reset, and the model counts
+that part of the ramp from the DC table as well as through the dead time's
+restart line (design note, section Model of errors and noise). The
+remaining +0.10 to +0.14% at 50 uA has not been traced.
 
 The row is guarded by a planted fault (``tests/faults/cmp_wire_in_pf.patch``)
 that types the wire load on cmp in lr_converter as 10 pF instead of 10 fF.
-Only the transistor converter sees that load, and the fault check of the
-sign-off run of section 3 found the row failing with the patch applied.
+Only the transistor converter sees that load. With the patch applied by
+hand to a copy at tt, the model bench reads an error of 17.0% at 50 uA.
 
 6 Period jitter
 ===============
@@ -643,58 +692,84 @@ terms in quadrature:
 
 * the mirror's output current noise integrated over one ramp of length tr,
   sigma_Q^2 = integral of S_I(f) (sin(pi f tr) / (pi f))^2 df from 100 Hz
-  up, which enters as sigma_Q / (Q / tr),
+  up, with S_I the one-sided density, which enters as sigma_Q / (Q / tr),
 * the comparator's rms input noise vn over the ramp slope s at the trip,
 
 so sigma_T^2 = (sigma_Q / (Q / tr))^2 + (vn / s)^2. The lower bound of
 100 Hz is the inverse of the longest gate time of the dynamic-range record
 (section 7.2), since slower drift is not period jitter.
 
-The estimate at 10 uA is listed below with the comparator's input noise
-(``make model``, model figures from .noise of the extracted mirror and the
-schematic comparator). The same figures were printed inside the sign-off
-run. The last two columns are the share of the poly resistors in the noise
-power at 1 MHz (the mirror's at 10 uA), which the model bench prints and
-requires to be above zero.
+vn is the comparator's input-referred density integrated from 100 Hz over
+the band that the comparator follows. The band is the -3 dB frequency of
+the comparator's own small-signal response in its noise run, from its input
+to the second stage's loads (the run's output density over its
+input-referred density). Above it the input reaches the decision
+attenuated. The earlier figure, the output noise across the second stage's
+loads integrated to 10 GHz and referred to the input, held about two thirds
+of its power above 100 MHz; it is still printed as an upper bound.
+
+The estimate at 10 uA is listed below (runs of section 5.3, model figures
+from .noise of the extracted mirror and the schematic comparator). The last
+two columns are the share of the poly resistors in the noise power at
+1 MHz (the mirror's at 10 uA), which the model bench prints and requires to
+be above zero.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Jitter at 10 uA, % of period
+     - Upper bound, % of period
+     - Band, MHz
      - vn, uV rms
+     - vn to 10 GHz, uV rms
      - Resistor share, mirror, %
      - Resistor share, comparator, %
    * - tt
-     - 0.083
+     - 0.057
+     - 0.084
+     - 83.1
+     - 185
      - 308
-     - 7.8
+     - 7.7
      - 9.9
    * - ss_cold
-     - 0.075
+     - 0.053
+     - 0.077
+     - 72.0
+     - 170
      - 278
-     - 9.0
-     - 10.2
+     - 8.9
+     - 10.1
    * - ss_cold_lowrc
-     - 0.091
+     - 0.063
+     - 0.092
+     - 93.2
+     - 213
      - 343
      - 7.1
      - 10.3
    * - ss_hot
-     - 0.085
+     - 0.057
+     - 0.087
+     - 69.7
+     - 190
      - 320
-     - 7.7
+     - 7.5
      - 10.1
    * - ff_hot
-     - 0.099
+     - 0.065
+     - 0.101
+     - 99.9
+     - 219
      - 376
      - 6.4
      - 9.6
 
-The estimate meets the 0.3% stretch goal at all corners. The model bench
-prints only the sum of the two terms. Evaluating the two terms separately
-on the parameter files of ``make model`` shows the comparator term
-to be the larger at each corner.
+The estimate meets the 0.3% stretch goal at all corners, and so does the
+upper bound. At 10 uA the comparator term is the larger at each corner,
+0.043 to 0.055% of the period against the mirror's 0.031 to 0.034%
+(evaluated separately on the parameter files of the same runs).
 
 7 Long records
 ==============
@@ -752,12 +827,31 @@ measure. The residual curves are plotted below
 7.2 Dynamic range
 -----------------
 
-``make dynamic-range`` takes the rms input error of one gate's pulse count
-at 40 inputs from 2 to 100 uA, from the quantisation of the count and from
-the jitter estimate of section 6 added as a random walk, and writes
-``doc/records/dynamic_range.txt``. The range is 20 log10 of the 98 uA span
-over the worst of those errors. The figures are listed below (model), with
-tt as typical and the worst corner named.
+The record takes the rms input error of one gate's pulse count at 40
+inputs from 2 to 100 uA and gives the range as 20 log10 of the 98 uA span
+over the worst of those errors. A count over a gate Tg has three errors:
+
+* quantisation, 1 / sqrt(12) count,
+* the comparator's noise vn at each trip (section 6), new at each trip, so
+  the trips' errors add as a random walk: sqrt(N) vn / s over N periods,
+* slow noise shared by neighbouring periods, which moves the rate itself:
+  the mirror's output current averaged over the gate, sigma_I^2 = integral
+  of S_I(f) sinc^2(pi f Tg) df with sinc(x) = sin(x) / x, which costs
+  Tg (df/dIbar) sigma_I counts, and the comparator's noise above its white
+  floor (its flicker) through the same window, a slow error of the trip
+  level that costs Tg (f^2 / s) sigma_v counts.
+
+Both integrals start at 1 Hz, the low end of the noise runs: drift slower
+than a record of 1 s is an offset, not a gate's error. A white density
+through the window gives the random walk of independent ramps, but 1/f
+noise does not average away over a longer gate, which a random walk of
+independent period errors, the treatment used before, assumed. vn is
+counted whole at each trip and its flicker share again through the window,
+so the comparator is, if anything, counted high.
+
+The figures below are from ``python3 -m lissome_ramp.records dynamic-range
+build/records/dynamic_range.txt`` on the parameter files of the runs of
+section 5.3 (model), with tt as typical and the worst corner named.
 
 .. list-table::
    :header-rows: 1
@@ -769,33 +863,40 @@ tt as typical and the worst corner named.
      - Range, tt, dB
      - Range, worst, dB
    * - 10 us
-     - 88
-     - 357.7
-     - 417.6 (ss_cold)
-     - 48.76
-     - 47.41 (ss_cold)
+     - 99
+     - 295.1
+     - 335.4 (ss_cold)
+     - 50.42
+     - 49.31 (ss_cold)
    * - 100 us
-     - 884
-     - 35.86
-     - 41.84 (ss_cold)
-     - 68.73
-     - 67.39 (ss_cold)
+     - 994
+     - 29.84
+     - 33.57 (ss_cold)
+     - 70.33
+     - 69.31 (ss_cold)
    * - 1 ms
-     - 8837
-     - 3.678
-     - 4.261 (ss_cold)
-     - 88.51
-     - 87.23 (ss_cold)
+     - 9944
+     - 7.088
+     - 7.861 (ss_cold_lowrc)
+     - 82.81
+     - 81.91 (ss_cold_lowrc)
    * - 10 ms
-     - 88367
-     - 0.450
-     - 0.501 (ss_hot)
-     - 106.76
-     - 105.82 (ss_hot)
+     - 99437
+     - 4.759
+     - 5.322 (ss_cold_lowrc)
+     - 86.27
+     - 85.30 (ss_cold_lowrc)
+
+From 1 ms up the slow noise sets the resolution. Through a 10 ms gate the
+mirror's current noise leaves about 3.2 nA rms at 100 uA and the
+comparator's flicker about 14 uV of trip level, which is 3.4 nA at 100 uA,
+so the resolution improves only slowly past 1 ms. With the random walk of
+whole-period jitter, the same parameter files give 0.34 nA at 10 ms and
+2.96 nA at 1 ms at tt.
 
 The same record gives the lowest input from which f/I stays within 10% of
-its 20 uA value all the way up to 20 uA. It is 0.285 uA at tt, 0.277 uA at
-ss_cold, 0.263 uA at ss_cold_lowrc, 0.266 uA at ss_hot and 0.270 uA at
+its 20 uA value all the way up to 20 uA. It is 0.312 uA at tt, 0.312 uA at
+ss_cold, 0.288 uA at ss_cold_lowrc, 0.304 uA at ss_hot and 0.285 uA at
 ff_hot (model). These inputs lie under the specified 2 uA and under the
 lowest current of the dead-time runs. The figure therefore rests on the
 dead time continued in 1/I, on the delay held at its value for the slowest

@@ -926,17 +926,28 @@ error, 0.27% and 0.10% of flatness and 35.2 and 35.4 MHz of bandwidth.
 The model (``lissome_ramp/model.py``) describes one period as a ramp, a
 comparator delay and a reset. The ramp node, with capacitance C(V), is
 charged by the mirror's output Iout(I, V) from 0 V to the comparator's
-rising threshold Vth, so
+rising threshold Vth. Rz (lr_integrator) lies between the ramp port, which
+the mirror and the comparator see, and the array's top plate, so on a ramp
+of slope s the port stands Rz Ctop s over the top plate, Ctop being the
+array behind Rz. The comparator therefore trips Rz Ctop early. The model
+takes
 
 * Q = integral of C(V) dV from 0 to Vth, the charge per period,
 * tr = integral of C(V) / Iout(I, V) dV from 0 to Vth, the ramp time,
-* T = tr + tc(s) + td(Q / tr), with s = Iout(I, Vth) / C(Vth) the slope at
-  the trip,
+* T = tr + tc(s) + td(I) - Rz Ctop, with s = Iout(I, Vth) / C(Vth) the
+  slope at the trip,
 
-and f = 1 / T. Q / tr is the ramp-averaged output current, the mirror's
-gain times the input plus its offset. The hysteresis only lowers the falling
-threshold, and the overshoot during the comparator delay is discharged
-within the dead time, so neither enters Q (design review DR12).
+and f = 1 / T. td is the raw dead time, read on the top plate, so it holds
+no Rz term, and Rz Ctop is a term of its own, written once beside its code.
+A dead time read on the port already carries -Rz Ctop and is never combined
+with it (``tests/test_rz.py`` builds both waveforms with a known I Rz step;
+at 100 uA the port's reading is spoilt as well, since its I Rz step of
+50 mV falls inside the 30 to 120 mV band of the restart line). Ctop, not C, multiplies
+Rz: the port's own capacitance, about 0.5 pF, moves with the port and
+charges no earlier. Q / tr is the ramp-averaged output current, the
+mirror's gain times the input plus its offset. The hysteresis only lowers
+the falling threshold, and the overshoot during the comparator delay is
+discharged within the dead time, so neither enters Q (design review DR12).
 
 Every parameter comes from a block run at the same corner, made by the
 command bench ``model`` (``lissome_ramp/model_bench.py``) through signoff's
@@ -951,113 +962,186 @@ header and cell netlist, with the extracted mirror. The decks are in
      - Circuit
      - Parameter
    * - reset_loop
-     - Integrator, comparator, one-shot and buffer in their converter loop,
-       the mirror replaced by a bench current source of 0.5 and 2 to
-       100 uA, wire loads as in lr_converter
-     - Vth from the 0.5 uA ramp (the ramp's line at the cmp edge). The
-       comparator delay tc, from the ramp crossing Vth to cmp at half
-       supply on the second trip, against the slope there. The dead time
-       td, from the first cmp edge to the point where the line of the next
-       ramp (30 to 120 mV) crosses 0 V, against the ramp current
+     - The converter's loop: mirror and lr_bias fed as in conv_fixture
+       (1 GOhm and 1 pF source, sensed at the pin), integrator, comparator,
+       one-shot and buffer, wire loads as in lr_converter, at 0.5 and 2 to
+       100 uA with conv_sweep's step
+     - Vth from the 0.5 uA ramp (the port's line at the cmp edge). The
+       comparator delay tc on the port, from its crossing of Vth to cmp at
+       half supply on the second trip, against the slope there. The raw
+       dead time td on the top plate (xint.top), from the first cmp edge to
+       the point where the line of the next ramp (30 to 120 mV) crosses
+       0 V, against the pin current measured in the run
+   * - integrator_rz
+     - lr_integrator with its switch on and 50 uA into the port (DC)
+     - Rz, the drop from the port to the top plate over the current
    * - ramp_current
      - Mirror, lr_bias and integrator with the ramp held at 13 levels from
        0 to 0.44 V
      - Iout(I, V) over 0.1 to 110 uA of pin current (DC)
    * - ramp_cap
-     - The same with the comparator's input attached
-     - C(V) at 12 levels and 2, 10, 50 and 100 uA, from the admittance at
-       100 kHz
+     - The same with the comparator's input attached, the top plate probed
+     - C(V) and Ctop at 12 levels and 2, 10, 50 and 100 uA, from the
+       admittance at I / 10 pC, near the inverse ramp time
    * - mirror_noise
      - The ramp_current fixture with the ramp held at 0.2 V
-     - Output current density at 2, 10, 50 and 100 uA (.noise)
+     - Output current density at 2, 10, 50 and 100 uA from 1 Hz (.noise)
    * - comparator_noise
-     - Comparator with its input 10 mV under Vth
-     - rms input noise from 100 Hz up, read across the second stage's loads
+     - Comparator with its input 10 mV under Vth, from 1 Hz
+     - Input-referred density, and the band the comparator follows
    * - converter
-     - lr_converter in the conv_sweep fixture at 50 uA
-     - The transistor frequency that the model is judged against
+     - lr_converter in the conv_sweep fixture at 2, 10, 50 and 100 uA,
+       with conv_sweep's run length and step
+     - The transistor frequencies that the model is judged against
 
-The capacitance is read at 100 kHz, where the mirror's gate node follows
-the output through M7's gate-drain capacitance and M6's conductance. The
-charge that M7 returns that way is counted as capacitance, which is what the
-ramp sees over a period. C at tt is 25.2 pF with the mirror attached against
-24.8 pF fitted on the ramp of reset_loop with a bench source, so the
-mirror's output adds about 0.4 pF.
+Near 1/tr the port's admittance is no longer a capacitance: at 100 uA and
+10 MHz, w Rz Ctop is 0.78, and Im(Y) / w reads 15.9 pF at tt for a node of
+25.3 pF. C is therefore read with the top plate probed, not from the
+impedance: the current into the array is (Vport - Vtop) / Rz, with Rz from
+integrator_rz (the kit's res_high_po has no voltage coefficient, so its DC
+and small-signal values agree), Ctop = Im(Itop / Vtop) / w, and the rest of
+the port current gives the port's own capacitance, Cport = Im(Iport -
+Itop) / w, leaving the mirror's output conductance in the real part. On a
+ramp both nodes move together, so C = Cport + Ctop. The impedance,
+-1 / (w Im Z), reads 25.08 pF there, 0.7% low, because Cport sits across
+it. At tt Ctop is 24.76 pF at every input and level, and Cport 0.42 to
+0.50 pF, the part of the mirror's output that follows near 1/tr. C at 50 uA
+and 0.4 V is 25.261 pF against 25.204 pF read at 100 kHz before (+0.23%).
 
-The dead time is tabled against current, since the ramp restarts about 2 mV
-under ground and that offset costs a fixed charge of about 50 fC. td is
-5.5 ns at 100 uA and 26 to 38 ns at 2 uA over the corners. The model
-interpolates it in 1/I and continues it as a line in 1/I under 2 uA. The
-delay is interpolated in log slope and held at its end values outside the
-runs.
+The dead time is read with the mirror in the loop. After each release the
+mirror's n3 node returns a kick: at tt the top plate starts 1.5 times
+steeper than its later slope at 2 uA and 1.1 times at 50 uA, and settles
+within about 0.3 us and 15 ns. The
+bench current source of the earlier reset_loop missed it, and read td
+0.71 ns long at 50 uA, 7.5 ns at 10 uA and 51 ns at 2 uA (the same deck
+with the top plate saved, hand-run at tt). The raw td at tt is -18.1 ns at
+2 uA, 3.2 ns at 10 uA, 5.46 ns at 50 uA and 5.32 ns at 100 uA: at low input
+the kick and the restart offset (about -1 mV) add a charge of some tens of
+fC, which costs q / I. The model interpolates td in 1/I of the input and
+continues it as a line in 1/I under 2 uA. The delay is interpolated in log
+slope and held at its end values outside the runs.
+
+The parameter file (``model_params.json``) is checked on loading: shapes,
+ascending grids, finite numbers, positive capacitances and currents, a
+non-negative Rz and delay, Ctop no larger than C, a comparator band inside
+its noise run, and a dead time and an Rz Ctop each shorter than a period at
+the smallest input. ``tests/cases/model_params_garbled.json`` and
+``model_params_out_of_range.json`` must fail with the key named.
 
 Agreement
 ---------
 
-The first build of the model met the agreement row at every corner, so no
-term was added. The table below gives the model bench at each corner
-(``make model``, which runs ``signoff sim signoff/lissome_ramp.toml model``
-corner by corner). The transistor figure is the converter with the
-extracted mirror and the other blocks as schematics.
+The table below gives the model bench at each corner: tt from ``signoff
+sim signoff/lissome_ramp.toml model --corner tt --out build/model_runs/tt``,
+the other four from ``signoff sim signoff/lissome_ramp.toml model --corner
+ss_cold,ss_cold_lowrc,ss_hot,ff_hot -j 2 --out build/model_runs/corners``,
+both on this section's working copy. The transistor figure is the converter
+with the extracted mirror and the other blocks as schematics. Errors are
+the model's, signed, against the transistor frequency at the pin current
+measured in the converter run; f50_error_pct is the locked row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Vth, V
-     - Q, pC
-     - tc, ns
-     - td, ns
-     - Model, MHz
-     - Transistors, MHz
-     - Error
-   * - tt
-     - 0.3987
-     - 10.05
-     - 6.53
-     - 6.22
-     - 4.629
-     - 4.646
-     - -0.36%
-   * - ss_cold
-     - 0.3986
-     - 11.27
-     - 7.95
-     - 6.98
-     - 4.044
-     - 4.051
-     - -0.17%
-   * - ss_cold_lowrc
-     - 0.3981
-     - 8.89
-     - 7.46
-     - 6.93
-     - 5.051
-     - 5.062
-     - -0.22%
-   * - ss_hot
-     - 0.3986
-     - 11.27
-     - 7.61
-     - 6.31
-     - 4.126
-     - 4.133
-     - -0.18%
-   * - ff_hot
-     - 0.3992
-     - 8.91
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - Vth, V
+     - 0.39873
+     - 0.39851
+     - 0.39805
+     - 0.39857
+     - 0.39926
+   * - Q, pC
+     - 10.067
+     - 11.284
+     - 8.905
+     - 11.290
+     - 8.924
+   * - tc at 50 uA, ns
+     - 6.55
+     - 7.99
+     - 7.49
+     - 7.62
      - 5.49
-     - 6.28
-     - 5.278
-     - 5.292
-     - -0.25%
+   * - Raw td at 50 uA, ns
+     - 5.46
+     - 6.20
+     - 6.23
+     - 5.49
+     - 5.59
+   * - Rz, ohm
+     - 503.2
+     - 564.6
+     - 424.6
+     - 583.2
+     - 440.2
+   * - Rz Ctop, ns
+     - 12.46
+     - 15.70
+     - 9.29
+     - 16.22
+     - 9.63
+   * - Model at 50 uA, MHz
+     - 4.9213
+     - 4.3279
+     - 5.3107
+     - 4.4303
+     - 5.5705
+   * - Transistors at 50 uA, MHz
+     - 4.9156
+     - 4.3232
+     - 5.3053
+     - 4.4242
+     - 5.5646
+   * - Error at 2 uA, %
+     - +0.61
+     - +0.46
+     - +0.51
+     - +0.44
+     - +0.72
+   * - Error at 10 uA, %
+     - +0.19
+     - +0.16
+     - +0.19
+     - +0.15
+     - +0.19
+   * - Error at 50 uA, %
+     - +0.11
+     - +0.11
+     - +0.10
+     - +0.14
+     - +0.11
+   * - Error at 100 uA, %
+     - +0.17
+     - +0.18
+     - +0.11
+     - +0.18
+     - +0.14
 
-The model is slow by 0.17 to 0.36% at every corner. The sign is the same
-everywhere, so one small term is missing, but it was not traced, since the
-row holds with a margin of 1.6%. At the eight inputs of conv_sweep the model
-gives full scale within 0.2% of the transistors at tt (8.835 against
-8.847 MHz) and a nonlinearity of 1.30% at tt and 2.02% at ss_cold_lowrc,
-against 1.30% and 1.88% on the transistors.
+The model is fast at every input and corner. At 50 and 100 uA it stands
+within 0.18%, against the 2% row. The transistor reference now runs with
+conv_sweep's step (period / 2000, 0.106 ns at 50 uA) instead of a 0.5 ns
+cap, which alone moves it by -0.20% at tt (4.9156 against 4.9256 MHz).
+
+The error grows at low input, to 0.44 to 0.72% at 2 uA. The term missing
+there is the mirror's output in the first 0.1 V of each ramp. The DC table
+Iout(I, V) rises towards 0 V (at 2 uA and tt, 1.065 I at 0 V against
+0.988 I at 0.1 V), but on a ramp the mirror is recovering from its kick and
+delivers 0.5 to 1.6% less than that table between 20 and 80 mV. The model
+integrates the DC table from 0 V, while td was read from the line of the
+ramp over 30 to 120 mV, which already holds what the mirror actually
+delivered there, so the early part of the ramp is counted short. Read on
+the reset_loop tables at tt, anchoring the restart on the model's own ramp
+integral at 0.12 V instead of on the line moves td by +29.4 ns at 2 uA
+(0.58% of the period), +2.0 ns at 10 uA (0.20%) and 0.0 ns at 50 uA,
+which is nearly all of the excess at 2 and 10 uA. The anchor has not been
+applied: it is a change of how td is read, to be made with its own tests.
+The remaining +0.10 to +0.14% at 50 uA, the same sign at every corner, has
+not been traced.
 
 Jitter estimate
 ---------------
@@ -1068,19 +1152,87 @@ has two terms,
 
 * sigma_Q^2 = integral of S_I(f) (sin(pi f tr) / (pi f))^2 df, the mirror's
   output current noise over one ramp, from 100 Hz (the longest gate of the
-  dynamic-range record) up,
+  dynamic-range record) up, S_I being the one-sided density,
 * vn / s, the comparator's rms input noise over the ramp slope at the trip,
 
 and sigma_T^2 = (sigma_Q / Ibar)^2 + (vn / s)^2. The reset's sampled noise,
-sqrt(kT / C) = 14 uV at 70 C, is left out, since it is twenty times under
-the comparator's. The comparator term dominates. vn is 278 to 376 uV over the
-corners and gives 0.075 to 0.099% of the period at 10 uA, against the 0.3%
-stretch goal.
+sqrt(kT / C) = 14 uV at 70 C, is left out, and so is Rz's own 2.9
+nV/sqrt(Hz) at the port, 2% of the comparator's power in its band.
 
-The model bench checks that the poly resistors make noise in .noise. At
-1 MHz and 10 uA, R0 and the bulk-drive strips give 6.4 to 9.0% of the
-mirror's output noise power, and the preamplifier's load and well resistors
-9.6 to 10.3% of the comparator's. A share of zero fails the bench.
+vn was first the comparator's output noise across the second stage's loads,
+integrated to 10 GHz and referred to the input. About two thirds of that
+power lies above 100 MHz, where the comparator no longer follows its
+input. vn is now integrated over the band the comparator follows: the
+-3 dB frequency of the noise run's own gain (output over input-referred
+density, the comparator's small-signal response from its input to the
+second stage's loads at the run's bias), log-interpolated between points,
+and the input-referred density is integrated from 100 Hz to it. The band is
+70 to 100 MHz over the corners (83 MHz at tt). A decision that integrates
+its input over the delay tc has a noise bandwidth of 1 / (2 tc), 60 to
+86 MHz at tt from 2 to 100 uA, which agrees. The old figure is still printed as an upper
+bound (comparator_noise_10g_uv, jitter10_bound_pct).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench)
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - Comparator band, MHz
+     - 83.1
+     - 72.0
+     - 93.2
+     - 69.7
+     - 99.9
+   * - vn over the band, uV
+     - 185
+     - 170
+     - 213
+     - 190
+     - 219
+   * - vn to 10 GHz (bound), uV
+     - 308
+     - 278
+     - 343
+     - 320
+     - 376
+   * - Jitter at 10 uA, % of period
+     - 0.057
+     - 0.053
+     - 0.063
+     - 0.057
+     - 0.065
+   * - Bound at 10 uA, % of period
+     - 0.084
+     - 0.077
+     - 0.092
+     - 0.087
+     - 0.101
+
+At 10 uA the comparator term is 0.043 to 0.055% of the period and the
+mirror's 0.031 to 0.034% (the same parameter files). The model bench
+checks that the poly resistors make noise in .noise: at 1 MHz and 10 uA,
+R0 and the bulk-drive strips give 6.4 to 8.9% of the mirror's output noise
+power, and the preamplifier's load and well resistors 9.6 to 10.3% of the
+comparator's. A share of zero fails the bench. The mirror's density above
+about 13 MHz, 5.8 pA/sqrt(Hz), is Rz's thermal noise driven through the
+array into the held port; in the converter that noise stands at the port
+instead, and its weight in sigma_Q is under 0.003% of the period.
+
+A count over a gate Tg is not a sum of independent periods when the noise
+is 1/f. The dynamic-range record (``lissome_ramp/records.py``) takes the
+mirror's current noise through the gate's window, sigma_I^2 = integral of
+S_I(f) sinc^2(pi f Tg) df from 1 Hz, and the comparator's density above its
+white floor (its flicker) the same way as a slow error of the trip level;
+vn over its band is new at each trip and adds as a random walk. For white
+noise the window gives the random walk of the ramps (a unit test), but the
+mirror's and the comparator's flicker each leave about 3 nA rms at 100 uA
+through a 10 ms gate. The worst resolution at 10 ms is 4.7 to 5.3 nA over
+the corners, where the random walk of whole-period jitter read 0.34 nA at
+tt on the same parameter files (datasheet, section Long records).
 
 Planted fault
 -------------
@@ -1088,11 +1240,12 @@ Planted fault
 ``tests/faults/cmp_wire_in_pf.patch`` types the comparator output's wire
 load in lr_converter as 10 pF instead of 10 fF. The block runs load cmp
 with their own 10 fF estimate, so only the transistor converter slows.
-Applied by hand to a copy and run at tt (``signoff sim`` of the model
-bench), it gives 4.005 MHz against the model's 4.629 MHz, an error of
-15.6%. signoff's fault check applies it at every corner and reads 12.1 to
-32.7% (``signoff run signoff/lissome_ramp.toml``), so every corner catches
-it.
+Applied by hand to a copy of this section's working copy and run at tt
+(``signoff sim signoff/lissome_ramp.toml model --corner tt``), it gives
+4.208 MHz at 50 uA against the model's 4.921 MHz, an error of 17.0%, and
+34.2% at 100 uA. The earlier model read 15.6% there, and signoff's fault
+check read 12.1 to 32.7% over the corners before this change
+(``signoff run signoff/lissome_ramp.toml``); it has not been rerun since.
 
 12 Simulation time
 ==================

@@ -140,22 +140,47 @@ def current_table(tables):
     return np.array(sorted(by_level)), grid, np.array(rows)
 
 
-def capacitance_table(path):
-    """Capacitance against ramp level and input from `input level cap` lines."""
+def capacitance_table(path, rz):
+    """Capacitance against ramp level and input, from the port admittance with
+    the array's top plate probed.
+
+    Each line holds input, level, frequency, the port current's real and
+    imaginary parts and the top plate's voltage's, for 1 V on the port. Rz
+    lies between port and top plate, so the current into the array is
+    (1 - Vtop) / Rz, and the array's capacitance Ctop = Im(Itop / Vtop) / w.
+    The rest of the port current feeds the port's own capacitance (mirror,
+    comparator, wiring), Cport = Im(Iport - Itop) / w, whose real part, the
+    mirror's output conductance, is left out. On a ramp both nodes move
+    together, so C = Cport + Ctop.
+
+    Returns levels, inputs, the table of C and the table of Ctop.
+    """
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path}: missing")
+    if not rz > 0:
+        raise ExtractError(f"Rz of {rz} ohm: the top plate's current needs a positive Rz")
     entries = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 3:
-            raise ExtractError(f"{path}:{number}: expected input, level and capacitance")
-        current, level, cap = (si_number(field) for field in fields)
-        if not np.isfinite(cap) or cap <= 0:
-            raise ExtractError(f"{path}:{number}: capacitance {cap} is not positive")
-        entries[(round(level, 9), current)] = cap
+        if len(fields) != 7:
+            raise ExtractError(f"{path}:{number}: expected input, level, frequency, port current and top plate voltage")
+        current, level, frequency, real, imag, top_real, top_imag = (si_number(field) for field in fields)
+        if not frequency > 0:
+            raise ExtractError(f"{path}:{number}: frequency {frequency} is not positive")
+        omega = 2 * np.pi * frequency
+        top = complex(top_real, top_imag)
+        if top == 0:
+            raise ExtractError(f"{path}:{number}: the top plate does not move")
+        into_top = (1.0 - top) / rz
+        top_cap = (into_top / top).imag / omega
+        cap = (complex(real, imag) - into_top).imag / omega + top_cap
+        for name, value in (("capacitance", cap), ("top-plate capacitance", top_cap)):
+            if not np.isfinite(value) or value <= 0:
+                raise ExtractError(f"{path}:{number}: {name} {value} is not positive")
+        entries[(round(level, 9), current)] = (cap, top_cap)
     levels = sorted({key[0] for key in entries})
     inputs = sorted({key[1] for key in entries})
     try:
@@ -164,7 +189,29 @@ def capacitance_table(path):
         raise ExtractError(f"{path}: no capacitance at {missing}") from None
     if len(levels) < 2 or len(inputs) < 2:
         raise ExtractError(f"{path}: needs two levels and two inputs or more")
-    return np.array(levels), np.array(inputs), table
+    return np.array(levels), np.array(inputs), table[:, :, 0], table[:, :, 1]
+
+
+def named_values(path, names):
+    """Values of `name number` lines, such as those echoed by a deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ExtractError(f"{path}:{number}: expected a name and a number")
+        values[fields[0]] = si_number(fields[1])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ExtractError(f"{path}: no {', '.join(missing)}")
+    for name in names:
+        if not np.isfinite(values[name]):
+            raise ExtractError(f"{path}: {name} is not finite")
+    return {name: values[name] for name in names}
 
 
 # ----------------------------------------------------------------------------
@@ -183,6 +230,25 @@ def input_noise_rms(frequency, output, input_density, low_frequency):
         raise ExtractError("the noise run does not reach past the low frequency")
     gain = output[band][0] / input_density[band][0]
     return np.sqrt(trapezoid(output[band] ** 2, frequency[band])) / gain
+
+
+def follow_band(frequency, output, input_density):
+    """-3 dB frequency of a noise run's own gain, output / input, against its
+    value at the lowest frequency; log-interpolated between points."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(output, dtype=float) / np.asarray(input_density, dtype=float)
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise ExtractError("the noise run's gain is not positive")
+    under = np.nonzero(gain < gain[0] / np.sqrt(2))[0]
+    if under.size == 0:
+        raise ExtractError("the noise run's gain never falls 3 dB, no band")
+    high = under[0]
+    if high == 0:
+        raise ExtractError("the noise run's gain falls 3 dB at its first point")
+    low = high - 1
+    fraction = ((np.log(gain[0] / np.sqrt(2)) - np.log(gain[low]))
+                / (np.log(gain[high]) - np.log(gain[low])))
+    return float(np.exp(np.log(frequency[low]) + fraction * np.log(frequency[high] / frequency[low])))
 
 
 def resistor_noise_share(header, row, prefix):

@@ -4,6 +4,7 @@
 import json
 import math
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,11 @@ from scipy.integrate import trapezoid
 # The jitter integral starts at the inverse of the longest gate time of the
 # dynamic-range record (10 ms), since slower drift is not period jitter.
 LOW_FREQUENCY_HZ = 100.0
+
+# A gate's count is judged against drift over records of up to 1 s, so the
+# mirror's noise through a gate is integrated from 1 Hz; slower drift is an
+# offset of the record, not an error of one gate.
+RECORD_LOW_FREQUENCY_HZ = 1.0
 
 # points of the ramp-level integrals
 LEVEL_POINTS = 401
@@ -43,10 +49,14 @@ SCHEMA = {
     "delay_s":                  ("vector", "s"),
     "dead_current_a":           ("vector", "A"),
     "dead_time_s":              ("vector", "s"),
+    "rz_ohm":                   ("scalar", "ohm"),
+    "top_capacitance_f":        ("scalar", "F"),
     "noise_input_a":            ("vector", "A"),
     "noise_frequency_hz":       ("vector", "Hz"),
     "mirror_noise_a_rthz":      ("table", "A/sqrt(Hz)"),
-    "comparator_noise_v":       ("scalar", "V rms"),
+    "comparator_frequency_hz":  ("vector", "Hz"),
+    "comparator_input_v_rthz":  ("vector", "V/sqrt(Hz)"),
+    "comparator_band_hz":       ("scalar", "Hz"),
 }
 
 
@@ -91,8 +101,8 @@ def check_parameters(raw):
         else:
             params[key] = _number_array(key, raw[key], 1 if shape == "vector" else 2)
 
-    for key in ("ramp_level_v", "ramp_input_a", "cap_level_v", "cap_input_a",
-                "delay_slope_v_per_s", "dead_current_a", "noise_input_a", "noise_frequency_hz"):
+    for key in ("ramp_level_v", "ramp_input_a", "cap_level_v", "cap_input_a", "delay_slope_v_per_s",
+                "dead_current_a", "noise_input_a", "noise_frequency_hz", "comparator_frequency_hz"):
         _ascending(key, params[key])
     for table, rows, columns in (("ramp_current_a", "ramp_level_v", "ramp_input_a"),
                                  ("capacitance_f", "cap_level_v", "cap_input_a"),
@@ -100,21 +110,43 @@ def check_parameters(raw):
         expected = (params[rows].size, params[columns].size)
         if params[table].shape != expected:
             raise ParameterError(f"{table}: shape {params[table].shape}, expected {expected} ({rows} by {columns})")
-    for vector, scale in (("delay_s", "delay_slope_v_per_s"), ("dead_time_s", "dead_current_a")):
+    for vector, scale in (("delay_s", "delay_slope_v_per_s"), ("dead_time_s", "dead_current_a"),
+                          ("comparator_input_v_rthz", "comparator_frequency_hz")):
         if params[vector].size != params[scale].size:
             raise ParameterError(f"{vector}: {params[vector].size} values for {params[scale].size} points of {scale}")
 
-    positive = ("trip_level_v", "ramp_input_a", "cap_input_a", "capacitance_f", "delay_slope_v_per_s",
-                "dead_current_a", "noise_input_a", "noise_frequency_hz", "comparator_noise_v")
+    positive = ("trip_level_v", "ramp_input_a", "cap_input_a", "capacitance_f", "top_capacitance_f",
+                "delay_slope_v_per_s", "dead_current_a", "noise_input_a", "noise_frequency_hz",
+                "comparator_frequency_hz", "comparator_input_v_rthz", "comparator_band_hz")
     for key in positive:
         if np.any(np.asarray(params[key]) <= 0):
             raise ParameterError(f"{key}: every value must be positive")
+    if np.any(params["delay_s"] < 0):
+        raise ParameterError("delay_s: a comparator delay cannot be negative")
+    if params["rz_ohm"] < 0:
+        raise ParameterError("rz_ohm: a resistance cannot be negative")
     if np.any(params["mirror_noise_a_rthz"] < 0):
         raise ParameterError("mirror_noise_a_rthz: a density cannot be negative")
     if not params["ramp_level_v"][0] <= 0 < params["trip_level_v"] <= params["ramp_level_v"][-1]:
         raise ParameterError("ramp_level_v must span 0 V to the trip level")
     if not params["cap_level_v"][0] <= 0 < params["trip_level_v"] <= params["cap_level_v"][-1] + 0.05:
         raise ParameterError("cap_level_v must span 0 V to within 50 mV of the trip level")
+    if not params["comparator_frequency_hz"][0] <= LOW_FREQUENCY_HZ < params["comparator_band_hz"] \
+            <= params["comparator_frequency_hz"][-1]:
+        raise ParameterError(f"comparator_band_hz: must lie above {LOW_FREQUENCY_HZ:g} Hz and within "
+                             "the comparator's noise run")
+    if params["top_capacitance_f"] > np.max(params["capacitance_f"]):
+        raise ParameterError("top_capacitance_f: the array behind Rz exceeds the whole ramp node")
+
+    # Every time term must be small against a period at the smallest input,
+    # whose ramp alone takes at least C Vth / I.
+    shortest = np.min(params["capacitance_f"]) * params["trip_level_v"] / params["dead_current_a"][0]
+    if np.abs(params["dead_time_s"][0]) >= shortest:
+        raise ParameterError(f"dead_time_s: {params['dead_time_s'][0] * 1e9:.4g} ns at "
+                             f"{params['dead_current_a'][0] * 1e6:.4g} uA is not shorter than a period "
+                             f"({shortest * 1e9:.4g} ns)")
+    if params["rz_ohm"] * params["top_capacitance_f"] >= shortest:
+        raise ParameterError("rz_ohm: Rz C is not shorter than a period at the smallest input")
     return params
 
 
@@ -148,8 +180,9 @@ class Period:
     ramp_s: float           # tr, the ramp time
     mean_current_a: float   # Q / tr, the ramp-averaged output current
     slope_v_per_s: float    # ramp slope at Vth
-    delay_s: float          # comparator delay at that slope
-    dead_s: float           # reset dead time
+    delay_s: float          # tc, comparator delay at that slope
+    dead_s: float           # td, raw reset dead time on the array's top plate
+    rz_c_s: float           # Rz Ctop, the trip's lead from the I Rz step
     period_s: float
 
     @property
@@ -189,10 +222,11 @@ class Converter:
         return np.interp(np.log(slope), np.log(self.params["delay_slope_v_per_s"]), self.params["delay_s"])
 
     def dead_time(self, current):
-        """Reset dead time against ramp current, linear in 1/I.
+        """Raw reset dead time on the top plate against the input current, linear in 1/I.
 
-        The restart offset costs q/I, so the table is interpolated in 1/I and
-        continued as a straight line in 1/I under the lowest current run.
+        The restart offset and the mirror's kick each cost a charge q over the
+        ramp current, so the table is interpolated in 1/I and continued as a
+        straight line in 1/I under the lowest current run.
         """
         inverse = 1.0 / self.params["dead_current_a"][::-1]
         dead = self.params["dead_time_s"][::-1]
@@ -201,6 +235,11 @@ class Converter:
             gradient = (dead[-1] - dead[-2]) / (inverse[-1] - inverse[-2])
             return dead[-1] + gradient * (x - inverse[-1])
         return float(np.interp(x, inverse, dead))
+
+    @property
+    def rz_c(self):
+        """Rz Ctop, Rz times the array's capacitance behind it (the top plate)."""
+        return self.params["rz_ohm"] * self.params["top_capacitance_f"]
 
     def period(self, current):
         levels = self.levels
@@ -215,11 +254,16 @@ class Converter:
         ramp = trapezoid(cap / out, levels)
         # slope at the trip level, Iout(I, Vth) / C(Vth)
         slope = out[-1] / cap[-1]
-        # T = tr + tc(slope) + td(Q / tr)
         mean_current = charge / ramp
         delay = float(self.delay(slope))
-        dead = self.dead_time(mean_current)
-        return Period(current, charge, ramp, mean_current, slope, delay, dead, ramp + delay + dead)
+        dead = self.dead_time(current)
+        # T = tr + tc(s) + td(I) - Rz Ctop
+        # td is the raw dead time, read on the top plate, so it holds no Rz
+        # term. The port leads the top plate by Rz Ctop s on the ramp, so the
+        # comparator, which looks at the port, trips Rz Ctop early.
+        rz_c = self.rz_c
+        return Period(current, charge, ramp, mean_current, slope, delay, dead, rz_c,
+                      ramp + delay + dead - rz_c)
 
     def frequency(self, current):
         return self.period(current).frequency_hz
@@ -264,9 +308,58 @@ class Converter:
         sigma_T^2 = (sigma_Q / Ibar)^2 + (vn / slope)^2: the mirror's charge
         error over one ramp, and the comparator's input noise at one trip.
         """
-        charge_term = self.charge_noise(period.input_a, period.ramp_s, low_frequency) / period.mean_current_a
-        comparator_term = self.params["comparator_noise_v"] / period.slope_v_per_s
-        return math.hypot(charge_term, comparator_term)
+        return math.hypot(self.mirror_jitter(period, low_frequency), self.comparator_jitter(period))
+
+    def mirror_jitter(self, period, low_frequency=LOW_FREQUENCY_HZ):
+        """The mirror's share of one period's jitter, sigma_Q / Ibar, in s."""
+        return self.charge_noise(period.input_a, period.ramp_s, low_frequency) / period.mean_current_a
+
+    def comparator_jitter(self, period):
+        """The comparator's share of one period's jitter, vn / s, in s."""
+        return self.comparator_noise_v / period.slope_v_per_s
+
+    def _comparator_density(self, frequency):
+        """One-sided input-referred density of the comparator, V^2/Hz, log-log
+        between the noise run's points."""
+        table = self.params["comparator_frequency_hz"]
+        density = self.params["comparator_input_v_rthz"]
+        return np.exp(2 * np.interp(np.log(frequency), np.log(table), np.log(density)))
+
+    def _comparator_grid(self, low_frequency):
+        table = self.params["comparator_frequency_hz"]
+        band = self.params["comparator_band_hz"]
+        inside = table[(table > low_frequency) & (table < band)]
+        return np.unique(np.concatenate(([low_frequency], np.geomspace(low_frequency, band, 400), inside, [band])))
+
+    @cached_property
+    def comparator_noise_v(self):
+        """vn, the comparator's rms input noise over the band it follows.
+
+        vn^2 = integral of Sv(f) df from LOW_FREQUENCY_HZ to comparator_band_hz,
+        the -3 dB frequency of the comparator's own response in its noise run.
+        """
+        frequency = self._comparator_grid(LOW_FREQUENCY_HZ)
+        return math.sqrt(trapezoid(self._comparator_density(frequency), frequency))
+
+    @cached_property
+    def comparator_floor(self):
+        """The comparator's white floor, the least of its density in the band, V^2/Hz."""
+        return float(np.min(self._comparator_density(self._comparator_grid(LOW_FREQUENCY_HZ))))
+
+    def comparator_flicker_gate(self, gate_time, low_frequency=RECORD_LOW_FREQUENCY_HZ):
+        """rms of the comparator's noise above its white floor averaged over one gate, in V.
+
+        Flicker noise moves the trip level slowly, so it is the same at
+        neighbouring trips and is carried like the mirror's, through the
+        gate's window: integral of (Sv(f) - floor) sinc^2(pi f Tg) df.
+        """
+        table = self.params["comparator_frequency_hz"]
+        if low_frequency < table[0] * (1 - 1e-9):
+            raise ParameterError(f"the comparator noise run starts at {table[0]:g} Hz, above the "
+                                 f"record's {low_frequency:g} Hz")
+        frequency = _window_grid(low_frequency, self.params["comparator_band_hz"], gate_time)
+        excess = np.maximum(self._comparator_density(frequency) - self.comparator_floor, 0.0)
+        return math.sqrt(trapezoid(excess * _window(frequency, gate_time), frequency))
 
     def jitter(self, current, low_frequency=LOW_FREQUENCY_HZ):
         return self.period_jitter(self.period(current), low_frequency)
@@ -274,6 +367,35 @@ class Converter:
     def jitter_pct(self, current, low_frequency=LOW_FREQUENCY_HZ):
         period = self.period(current)
         return 100.0 * self.period_jitter(period, low_frequency) / period.period_s
+
+    def gate_current_noise(self, current, gate_time, low_frequency=RECORD_LOW_FREQUENCY_HZ):
+        """rms of the mirror's output current averaged over one gate, in A.
+
+        sigma_I^2 = integral of S_I(f) sinc^2(pi f Tg) df, sinc(x) = sin(x) / x,
+        with S_I the one-sided density. A white S_I gives S_I / (2 Tg); 1/f
+        noise is carried by the window, not by a sum of independent periods.
+        """
+        low, high = self.params["noise_frequency_hz"][[0, -1]]
+        if low_frequency < low * (1 - 1e-9):
+            raise ParameterError(f"the mirror noise runs start at {low:g} Hz, above the "
+                                 f"record's {low_frequency:g} Hz")
+        frequency = _window_grid(low_frequency, high, gate_time)
+        density = self.mirror_noise(current, frequency) ** 2
+        return math.sqrt(trapezoid(density * _window(frequency, gate_time), frequency))
+
+
+def _window_grid(low, high, gate_time):
+    """Frequencies for a gate's window: 16 points a lobe over its first 64
+    lobes, and 400 log-spaced points over the whole span."""
+    fine_top = min(high, 64.0 / gate_time)
+    fine = np.arange(low, fine_top, 1.0 / (16.0 * gate_time)) if fine_top > low else np.array([])
+    return np.unique(np.concatenate((np.geomspace(low, high, 400), fine, [high])))
+
+
+def _window(frequency, gate_time):
+    """sinc^2(pi f Tg); past 64 lobes its mean, 1 / (2 (pi f Tg)^2)."""
+    x = np.pi * frequency * gate_time
+    return np.where(frequency <= 64.0 / gate_time, np.sinc(frequency * gate_time) ** 2, 0.5 / x ** 2)
 
 
 def gain_and_offset(converter, currents):

@@ -7,6 +7,7 @@ Each PARAMS is the model_params.json of one corner's model bench run. The
 record is printed and written to OUTPUT as a table; linearity also writes
 OUTPUT with .csv for its 1000-point residual curves.
 """
+import math
 import sys
 from pathlib import Path
 
@@ -41,36 +42,59 @@ def linearity(converter, points=LINEARITY_POINTS):
 # ----------------------------------------------------------------------------
 # Dynamic range
 # ----------------------------------------------------------------------------
-def count_noise(count, jitter_fraction):
+def count_noise(count, jitter_fraction, correlated=0.0):
     """rms error of a pulse count over one gate, in counts.
 
-    Quantisation adds 1/sqrt(12). The period errors add as a random walk, so
-    the last pulse before the gate edge moves by sqrt(N) sigma_T.
+    Quantisation adds 1/sqrt(12). Errors that are new at each period (the
+    comparator's noise at each trip, jitter_fraction of a period each) add as a
+    random walk, so the last pulse before the gate edge moves by sqrt(N)
+    sigma_T. Slow noise that is shared by neighbouring periods (the mirror's
+    current noise and the comparator's flicker) moves the rate itself, and
+    `correlated` is its error in counts over the gate.
     """
-    return np.sqrt(1.0 / 12.0 + count * jitter_fraction ** 2)
+    return np.sqrt(1.0 / 12.0 + count * jitter_fraction ** 2 + correlated ** 2)
 
 
 def count_terms(converter, currents):
-    """Frequency, its slope df/dI and the period jitter as a share of the
-    period at each input; none of them depends on the gate time."""
-    frequency, gain, fraction = [], [], []
+    """Per input: frequency, its slope df/dI, the comparator's jitter vn / s
+    as a share of the period, the rate's slope against the ramp-averaged
+    output current, df/dIbar = f^2 tr / Ibar, and against the trip level,
+    df/dVth = -f^2 / s. None of them depends on the gate time.
+
+    vn over its band is taken as new at each trip. Its flicker share is
+    counted again through the gate's window, so the comparator is, if
+    anything, counted high."""
+    trip_noise = converter.comparator_noise_v
+    frequency, gain, fraction, rate_current, rate_level = [], [], [], [], []
     for current in currents:
         step = 1e-3 * current
         period = converter.period(current)
-        frequency.append(period.frequency_hz)
+        f = period.frequency_hz
+        frequency.append(f)
         gain.append((converter.frequency(current + step) - converter.frequency(current - step)) / (2 * step))
-        fraction.append(converter.period_jitter(period) / period.period_s)
-    return np.array(frequency), np.array(gain), np.array(fraction)
+        fraction.append(trip_noise / period.slope_v_per_s / period.period_s)
+        rate_current.append(f ** 2 * period.ramp_s / period.mean_current_a)
+        rate_level.append(f ** 2 / period.slope_v_per_s)
+    return tuple(np.array(column) for column in (frequency, gain, fraction, rate_current, rate_level))
 
 
-def resolution(terms, gate_time):
-    """rms input error of a count over one gate at each input, in A."""
-    frequency, gain, fraction = terms
-    return count_noise(frequency * gate_time, fraction) / (gain * gate_time)
+def resolution(converter, currents, terms, gate_time):
+    """rms input error of a count over one gate at each input, in A.
+
+    The mirror's output current noise seen through the gate's window,
+    sigma_I^2 = integral of S_I(f) sinc^2(pi f Tg) df, moves the count by
+    Tg df/dIbar sigma_I; the comparator's flicker through the same window
+    moves it by Tg df/dVth sigma_v.
+    """
+    frequency, gain, fraction, rate_current, rate_level = terms
+    flicker = converter.comparator_flicker_gate(gate_time)
+    mirror = np.array([converter.gate_current_noise(current, gate_time) for current in currents])
+    correlated = gate_time * np.hypot(rate_current * mirror, rate_level * flicker)
+    return count_noise(frequency * gate_time, fraction, correlated) / (gain * gate_time)
 
 
 def input_resolution(converter, currents, gate_time):
-    return resolution(count_terms(converter, currents), gate_time)
+    return resolution(converter, currents, count_terms(converter, currents), gate_time)
 
 
 def lowest_tracking_input(converter, tolerance=FI_TOLERANCE, points=400):
@@ -94,11 +118,12 @@ def _tracks(converter, current, reference, tolerance):
 
 
 def dynamic_range(converter):
-    terms = count_terms(converter, np.geomspace(*SPAN_A, RANGE_POINTS))
+    currents = np.geomspace(*SPAN_A, RANGE_POINTS)
+    terms = count_terms(converter, currents)
     full_scale = converter.frequency(SPAN_A[1])
     rows = []
     for gate in GATE_TIMES_S:
-        worst = np.max(resolution(terms, gate))
+        worst = np.max(resolution(converter, currents, terms, gate))
         rows.append((gate, full_scale * gate, worst,
                      20.0 * np.log10((SPAN_A[1] - SPAN_A[0]) / worst)))
     return rows
@@ -128,7 +153,9 @@ def write_linearity(converters, output):
 
 def write_dynamic_range(converters, output):
     lines = [GENERATED.format("make dynamic-range"),
-             "# resolution: worst rms input error of one gate's count, quantisation and jitter estimate from .noise",
+             "# resolution: worst rms input error of one gate's count: quantisation, the comparator's noise as",
+             "# independent trips, and the mirror's current noise and the comparator's flicker through the gate's",
+             "# sinc^2 window from 1 Hz (.noise densities)",
              "# lowest_fi10_ua: smallest input from which f/I stays within 10% of its 20 uA value",
              "corner          gate_s    fs_count    resolution_na  range_db  lowest_fi10_ua"]
     for corner, converter in converters:

@@ -126,32 +126,90 @@ def test_current_table_short_sweep_fails():
         extract.current_table([full, short])
 
 
-def test_capacitance_table(tmp_path):
+RZ = 500.0
+
+
+def cap_line(current, level, frequency, top, port, rz=RZ, conductance=0.0):
+    """One ramp_cap.txt line for a port capacitance and an array behind Rz,
+    1 V on the port, from the circuit's own admittances."""
+    omega = 2 * np.pi * frequency
+    vtop = 1.0 / (1.0 + 1j * omega * rz * top)
+    iport = conductance + 1j * omega * port + 1j * omega * top * vtop
+    fields = (iport.real, iport.imag, vtop.real, vtop.imag)
+    return f"{current:g} {level:g} {frequency:g} " + " ".join(f"{value:.12e}" for value in fields) + "\n"
+
+
+def test_capacitance_table_splits_port_and_top_plate(tmp_path):
+    # near 1/tr, w Rz Ctop reaches 0.8, where the port's admittance alone
+    # reads 60% of C, and a mirror conductance must not count as capacitance
     path = tmp_path / "ramp_cap.txt"
-    path.write_text("2e-06 0 2.50E-11\n2e-06 0.2 2.52E-11\n5e-05 0 2.51E-11\n5e-05 0.2 2.53E-11\n")
-    levels, inputs, caps = extract.capacitance_table(path)
+    lines = [cap_line(2e-6, 0.0, 2e5, 24.8e-12, 0.45e-12), cap_line(2e-6, 0.2, 2e5, 24.7e-12, 0.40e-12),
+             cap_line(1e-4, 0.0, 1e7, 24.8e-12, 0.50e-12, conductance=5e-6),
+             cap_line(1e-4, 0.2, 1e7, 24.7e-12, 0.48e-12, conductance=5e-6)]
+    path.write_text("".join(lines))
+    levels, inputs, caps, tops = extract.capacitance_table(path, RZ)
     assert list(levels) == [0.0, 0.2]
-    assert list(inputs) == [2e-6, 5e-5]
-    assert caps[1][0] == pytest.approx(2.52e-11)
-    assert caps[0][1] == pytest.approx(2.51e-11)
+    assert list(inputs) == [2e-6, 1e-4]
+    assert caps[0][0] == pytest.approx(25.25e-12, rel=1e-9)
+    assert caps[1][1] == pytest.approx(25.18e-12, rel=1e-9)
+    assert tops[1][1] == pytest.approx(24.7e-12, rel=1e-9)
+    assert tops[0][1] == pytest.approx(24.8e-12, rel=1e-9)
+
+
+def test_capacitance_table_without_rz_in_the_cell(tmp_path):
+    # Rz of 1 mOhm: the top plate follows the port, C is the whole admittance
+    path = tmp_path / "ramp_cap.txt"
+    path.write_text("".join(cap_line(current, level, 1e5, 25e-12, 0.5e-12, rz=1e-3)
+                            for current in (2e-6, 5e-5) for level in (0.0, 0.2)))
+    _, _, caps, _ = extract.capacitance_table(path, 1e-3)
+    assert caps == pytest.approx(np.full((2, 2), 25.5e-12), rel=1e-6)
 
 
 @pytest.mark.parametrize("text, message", [
-    ("2e-06 0 2.50E-11\n2e-06 0.2\n", "expected input, level and capacitance"),
-    ("2e-06 0 2.50E-11\n2e-06 0.2 x\n", "not a number"),
-    ("2e-06 0 2.50E-11\n2e-06 0.2 -1e-12\n", "not positive"),
-    ("2e-06 0 2.5E-11\n2e-06 0.2 2.5E-11\n5e-05 0 2.5E-11\n", "no capacitance"),
+    ("2e-06 0 1e5 0 1.6e-5 1 -0.004\n2e-06 0.2 1e5 0 1.6e-5\n", "expected input, level, frequency"),
+    ("2e-06 0 1e5 0 1.6e-5 1 -0.004\n2e-06 0.2 1e5 0 x 1 -0.004\n", "not a number"),
+    ("2e-06 0 1e5 0 -1.6e-5 1 0.004\n", "not positive"),
+    ("2e-06 0 0 0 1.6e-5 1 -0.004\n", "frequency 0.0 is not positive"),
 ])
 def test_garbled_capacitance_table_fails(tmp_path, text, message):
     path = tmp_path / "ramp_cap.txt"
     path.write_text(text)
     with pytest.raises(ExtractError, match=message):
-        extract.capacitance_table(path)
+        extract.capacitance_table(path, RZ)
+
+
+def test_capacitance_table_with_a_hole_fails(tmp_path):
+    path = tmp_path / "ramp_cap.txt"
+    path.write_text(cap_line(2e-6, 0.0, 2e5, 25e-12, 0.4e-12) + cap_line(2e-6, 0.2, 2e5, 25e-12, 0.4e-12)
+                    + cap_line(5e-5, 0.0, 5e6, 25e-12, 0.4e-12))
+    with pytest.raises(ExtractError, match="no capacitance"):
+        extract.capacitance_table(path, RZ)
+
+
+def test_capacitance_table_needs_a_positive_rz(tmp_path):
+    path = tmp_path / "ramp_cap.txt"
+    path.write_text(cap_line(2e-6, 0.0, 2e5, 25e-12, 0.4e-12))
+    with pytest.raises(ExtractError, match="positive Rz"):
+        extract.capacitance_table(path, 0.0)
 
 
 def test_missing_capacitance_table_fails(tmp_path):
     with pytest.raises(ExtractError, match="missing"):
-        extract.capacitance_table(tmp_path / "ramp_cap.txt")
+        extract.capacitance_table(tmp_path / "ramp_cap.txt", RZ)
+
+
+def test_named_values(tmp_path):
+    path = tmp_path / "integrator_rz.txt"
+    path.write_text("rz_ohm 503.237\nron_ohm 11.6\n")
+    assert extract.named_values(path, ("rz_ohm",)) == {"rz_ohm": pytest.approx(503.237)}
+    with pytest.raises(ExtractError, match="no roff_ohm"):
+        extract.named_values(path, ("rz_ohm", "roff_ohm"))
+    path.write_text("rz_ohm 503 ohm\n")
+    with pytest.raises(ExtractError, match="a name and a number"):
+        extract.named_values(path, ("rz_ohm",))
+    path.write_text("rz_ohm nan\n")
+    with pytest.raises(ExtractError, match="not a number"):
+        extract.named_values(path, ("rz_ohm",))
 
 
 # ----------------------------------------------------------------------------
@@ -177,3 +235,23 @@ def test_silent_resistors_are_reported_as_zero_and_absent_ones_fail():
     assert extract.resistor_noise_share(header, [1e6, 5e-12, 0.0], "onoise_r.xmir.") == 0.0
     with pytest.raises(ExtractError, match="no resistor noise sources"):
         extract.resistor_noise_share(header, [1e6, 5e-12, 0.0], "onoise_r.xcmp.")
+
+
+# ----------------------------------------------------------------------------
+# Comparator band
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("pole", [3e6, 83e6, 1.7e9])
+def test_follow_band_of_a_single_pole(pole):
+    frequency = np.geomspace(1.0, 1e10, 101)
+    gain = 3.9 / np.sqrt(1 + (frequency / pole) ** 2)
+    density = np.full_like(frequency, 2e-8)
+    band = extract.follow_band(frequency, gain * density, density)
+    # log interpolation over a tenth of a decade
+    assert band == pytest.approx(pole, rel=0.01)
+
+
+def test_follow_band_needs_a_falling_gain():
+    frequency = np.geomspace(1.0, 1e10, 101)
+    density = np.full_like(frequency, 2e-8)
+    with pytest.raises(ExtractError, match="never falls"):
+        extract.follow_band(frequency, 3.9 * density, density)

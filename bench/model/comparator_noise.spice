@@ -5,7 +5,9 @@
 * The input sits 10 mV under the rising threshold, where the preamplifier is
 * linear and the output is still low. The noise is read across the second
 * stage's diode loads, so the second pair's own noise counts, and is referred
-* to the input by the run's own gain.
+* to the input by the run's own gain. That gain, output / input, is also the
+* comparator's small-signal response: lissome_ramp.model_bench integrates
+* the input-referred density up to its -3 dB frequency.
 .param level = 0.39
 
 vdd    vdd    0      {vdd}
@@ -29,7 +31,7 @@ ccmp   cmp    0      10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(xcmp.drain2, xcmp.drain1) vin dec 10 10 10g 1
+noise v(xcmp.drain2, xcmp.drain1) vin dec 10 1 10g 1
 setplot noise1
 let output = onoise_spectrum
 let input = inoise_spectrum

@@ -1,6 +1,6 @@
-* converter.spice    transistor converter at 50 uA for the model
+* converter.spice    transistor converter at 2, 10, 50 and 100 uA for the model
 * ----------------------------------------------------------------------------
-* converter.spice    transistor converter at 50 uA for the model
+* converter.spice    transistor converter at 2, 10, 50 and 100 uA for the model
 * ----------------------------------------------------------------------------
 .include bench/conv_fixture.spice
 vdd vdd 0 {vdd}
@@ -14,15 +14,28 @@ set wr_singlescale
 set wr_vecnames
 save fout vdd vmeas#branch
 
-alter iin dc = 50u
-let period = 10.25e-12 / 50u + 7e-9
-let stop = 3.2e-12 / 50u + 2.7 * period
-let step = period / 2000
-tran $&step $&stop 0 0.5n
+* The inputs are CONVERTER_UA of lissome_ramp.model_bench; 50 uA is judged
+* by the model_agreement row.
+let index = 0
+foreach level 2u 10u 50u 100u
+  let index = index + 1
+  alter iin dc = $level
 
-let fout = v(fout)
-let iin = i(vmeas)
-let supply = v(vdd)
-wrdata converter.dat fout iin supply
+  * conv_sweep's run length and step
+  let period = 10.25e-12 / $level + 7e-9
+  let stop = 3.2e-12 / $level + 2.7 * period
+  let step = period / 2000
+  let limit = step
+  if limit > 0.5n
+    let limit = 0.5n
+  end
+  tran $&step $&stop 0 $&limit
+
+  let fout = v(fout)
+  let iin = i(vmeas)
+  let supply = v(vdd)
+  wrdata converter_{$&index}.dat fout iin supply
+  destroy all
+end
 .endc
 .end

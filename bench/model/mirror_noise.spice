@@ -3,7 +3,8 @@
 * mirror_noise.spice    output current noise of the mirror on the ramp
 * ----------------------------------------------------------------------------
 * hsense turns the current into vramp into a noiseless 1 V/A output, so the
-* output density reads in A/sqrt(Hz).
+* output density reads in A/sqrt(Hz). The runs start at 1 Hz, the low end of
+* the dynamic-range record's gate integral.
 .include bench/model/ramp_fixture.spice
 hsense nout   0      vramp  1
 
@@ -17,7 +18,7 @@ foreach current 2u 10u 50u 100u
   let index = index + 1
   alter iin dc = $current
   alter iin acmag = 1
-  noise v(nout) iin dec 10 10 1g 1
+  noise v(nout) iin dec 10 1 1g 1
   setplot noise1
   let density = onoise_spectrum
   let input = 0 * density + $current

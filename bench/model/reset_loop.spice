@@ -1,9 +1,11 @@
-* reset_loop.spice    comparator delay and reset dead time on a current ramp
+* reset_loop.spice    comparator delay and reset dead time of the converter's loop
 * ----------------------------------------------------------------------------
-* reset_loop.spice    comparator delay and reset dead time on a current ramp
+* reset_loop.spice    comparator delay and reset dead time of the converter's loop
 * ----------------------------------------------------------------------------
-* The converter's loop with the mirror replaced by a bench current source,
-* so the delay and the dead time are read at a known ramp slope.
+* The converter's loop, with the mirror and lr_bias fed as in conv_fixture,
+* so the dead time carries the mirror's kick on n3 at each reset. The delay
+* is read on the ramp port, where the comparator looks, and the dead time on
+* the array's top plate (xint.top), where Rz carries no I Rz step.
 vdd    vdd    0      {vdd}
 
 * bias reference, 1 MOhm and 1 pF source impedance
@@ -12,9 +14,12 @@ rbias  ibias  0      1meg
 cbias  ibias  0      1p
 xbias  vdd 0 ibias vbp vbib lr_bias
 
-* ramp current, 1 GOhm source impedance
-iramp  0      ramp   dc 50u
-rramp  ramp   0      1g
+* input, 1 GOhm and 1 pF source impedance, sensed at the pin
+iin    0      isrc   dc 50u
+rin    isrc   0      1g
+cin    isrc   0      1p
+vin    isrc   iin    0
+xmir   vdd 0 iin ramp vbib lr_mirror
 
 * trip level through 1 kOhm
 vtrip  vtsrc  0      0.4
@@ -30,6 +35,7 @@ cload  fout   0      1p
 cwramp ramp   0      30f
 cwrst  rst    0      40f
 cwcmp  cmp    0      10f
+cwiin  iin    0      20f
 cwtrip vtrip  0      20f
 cwbias ibias  0      30f
 cwvbp  vbp    0      20f
@@ -38,24 +44,26 @@ cwfout fout   0      20f
 
 * Each run starts 30 mV under the trip level, fires once, ramps from the
 * reset and crosses again, so the second crossing follows a real reset.
-.ic v(ramp)=0.37
+.ic v(ramp)=0.37 v(xint.top)=0.37
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save ramp cmp rst vdd
+save ramp xint.top cmp rst vdd vin#branch
 
 let index = 0
 foreach level 0.5u 2u 5u 10u 20u 35u 50u 75u 100u
   let index = index + 1
-  alter iramp dc = $level
+  alter iin dc = $level
   * 12.5 pC a period covers the capacitor's high corner with margin
   let period = 12.5e-12 / $level + 10e-9
   let stop = 1.2e-12 / $level + period + 40e-9
+  * the first run only fires once, after 30 mV of a high-corner ramp
   if $level lt 1u
-    let stop = 1.75e-12 / $level
+    let stop = 1.2e-12 / $level
   end
+  * conv_sweep's step
   let step = period / 2000
   let limit = step
   if limit gt 0.5n
@@ -63,8 +71,10 @@ foreach level 0.5u 2u 5u 10u 20u 35u 50u 75u 100u
   end
   tran $&step $&stop 0 $&limit
 
+  let top = v(xint.top)
+  let iin = i(vin)
   let supply = v(vdd)
-  wrdata reset_loop_{$&index}.dat ramp cmp rst supply
+  wrdata reset_loop_{$&index}.dat ramp cmp rst supply top iin
   destroy all
 end
 .endc
