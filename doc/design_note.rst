@@ -1006,9 +1006,7 @@ The locked corners pair ss with high resistors and capacitors and ff with low
 ones. ``make crossings`` runs each block's shortest bench once at the other
 crossings that the specification's ranges allow, from
 crossings/lissome_ramp_crossings.toml, which lies outside signoff/ so that CI
-does not run it. The figures of this section were run before Rz was added
-to the integrator and have not been repeated with it. The crossings are
-listed below.
+does not run it. The crossings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1046,7 +1044,11 @@ listed below.
 
 Every block works and every row holds at every crossing. The only miss is
 the stretch goal of 40 MHz of mirror bandwidth. The figures are listed below
-(mirror extracted, other blocks schematic).
+(``make crossings`` with Rz in place, mirror extracted, other blocks
+schematic). Fast transistors with high resistors and capacitors
+(x_ff_hot_15_rchigh) give the largest Rz C against the shortest raw dead
+time, so the bow turns over there, at 0.85% of full scale, still within the
+1% budget of the cancellation.
 
 .. list-table::
    :header-rows: 1
@@ -1101,21 +1103,26 @@ the stretch goal of 40 MHz of mirror bandwidth. The figures are listed below
      - 0.34
      - 0.32
      - 0.36
+   * - Rz C, ns (integrator_reset)
+     - 12.29
+     - 12.74
+     - 16.27
+     - 9.59
    * - Full scale, MHz (conv_sweep)
-     - 8.52
-     - 8.90
-     - 8.08
-     - 9.76
-   * - Nonlinearity, % FS (conv_sweep)
-     - 1.63
-     - 1.28
-     - 1.18
-     - 1.61
+     - 9.50
+     - 10.02
+     - 9.29
+     - 10.75
+   * - Nonlinearity, % FS (conv_sweep, 15 inputs)
+     - 0.18
+     - 0.41
+     - 0.85
+     - 0.38
    * - f/I against 20 uA, % (conv_sweep)
-     - 2.06
-     - 2.12
-     - 2.65
-     - 2.87
+     - 0.23
+     - 0.18
+     - 0.08
+     - 0.92
 
 At sf and fs, 27 C and 1.4 V the mirror gives 1.51% and 1.12% of copy
 error, 0.27% and 0.10% of flatness and 35.2 and 35.4 MHz of bandwidth.
