@@ -1470,12 +1470,12 @@ place, with two other workers' simulations sharing the machine. The whole
 supply sweep at two temperatures a corner, the power and start-up benches and
 the planted fault.
 
-The model bench simulates its six block decks and the converter at 50 uA
-once a corner. It took 22.0 s of user time at tt in its first run, before
-it joined the sign-off, and 20.7 s of user and 1.2 s of system time on an
-otherwise idle machine (``/usr/bin/time signoff sim
-signoff/lissome_ramp.toml model --corner tt``). About half of it is
-reset_loop, whose 2 uA run spans 6 us. The first whole ``signoff run`` of
+The model bench simulates its seven block decks and the converter at 2,
+10, 50 and 100 uA once a corner. It takes 89.0 s of user and 1.5 s of
+system time at tt (``signoff sim signoff/lissome_ramp.toml model --corner
+tt``), against 20.7 s before the reset loop took the extracted mirror and
+the reference took conv_sweep's step. The four converter runs take about
+43 s, most of it the 2 uA run, and reset_loop about 40 s. The first whole ``signoff run`` of
 the converter with the model and its planted fault took 10.6 min of wall
 time and 78 min of CPU time, with a spec check of 589 s and a fault check
 of 48 s, in a working copy with the datasheet being written beside it.
@@ -1619,6 +1619,34 @@ Each failure met so far is listed in the table below with its cause and fix.
      - Each run's stop time assumed 10.25 pC a period, and the high
        capacitor corner needs about 11.3 pC.
      - The stop time assumes 12.5 pC a period.
+   * - With Rz in place, the model's dead time read on the ramp port was
+       about 0.7 ns wrong at 100 uA.
+     - The port's I Rz step (about 50 mV at 100 uA) falls inside the 30 to
+       120 mV band to which the restart line is fitted.
+     - The raw dead time is read on the array's top plate, and Rz Ctop is a
+       term of its own (section 11). A test with a known I Rz step at the
+       port checks that a port-read dead time is never combined with it.
+   * - The ramp node's capacitance from the port admittance read 15.9 pF of
+       25.3 pF at 10 MHz.
+     - Rz lies in series with the array, and the port's own capacitance
+       sits across the pair, so the admittance is no longer a capacitance.
+     - C is measured on the top plate and split at Rz: the array's current
+       is the voltage across Rz over Rz, the rest is the port's share.
+   * - The model's dead time was 0.71 ns long at 50 uA and 51 ns long at
+       2 uA.
+     - reset_loop drove the integrator from an ideal source, which misses
+       the mirror's kick on n3 at each reset.
+     - The mirror and lr_bias are in reset_loop, fed as in conv_fixture,
+       and the dead time is tabled against the measured pin current.
+   * - The transistor reference of the model bench read 0.20% fast at tt.
+     - Its step was capped at 0.5 ns, where conv_sweep takes period / 2000.
+     - The reference takes conv_sweep's step.
+   * - The dynamic-range record overstated the 10 ms resolution about 14
+       times.
+     - The mirror's 1/f noise was summed as independent period errors, a
+       random walk, although it is the same in neighbouring periods.
+     - A gate's count takes the mirror's current noise through the gate's
+       sinc squared window, and the comparator's flicker the same way.
 
 14 Limits not yet met
 =====================
