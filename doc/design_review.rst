@@ -218,6 +218,31 @@ and the bench or run that covers it.
      - Row nonlinearity (conv_sweep) at every corner, 0.71% at worst
        (ss_cold_lowrc). ``make nl-grid`` adds the 14 midpoints and prints the
        change in the nonlinearity (design note, dead time).
+   * - DR19
+     - The model's agreement at 50 uA hid two errors that cancel there. Its
+       reset run drove the integrator from an ideal source and missed the
+       mirror's kick on n3 (dead time 0.76 ns long at 50 uA, tt), its
+       capacitance was read at 100 kHz (0.24% low near 1/t_r), and its
+       transistor reference capped the step at 0.5 ns where conv_sweep
+       uses period/2000.
+     - Serious for the model
+     - The reset run holds the mirror, C is read near 1/t_r on the top
+       plate, the reference takes conv_sweep's step, and the model bench
+       prints its signed error at 2, 10 and 100 uA beside the locked
+       50 uA row.
+     - Row model_agreement at every corner (0.10 to 0.14% at 50 uA, model
+       bench), and the printed errors: +0.44 to +0.72% at 2 uA, +0.15 to
+       +0.19% at 10 uA and +0.11 to +0.18% at 100 uA (design note, model).
+   * - DR22
+     - Fitted on the ramp port, the dead time already carries -Rz C, so
+       adding the planned I Rz term would have put the model 4.2 to 6.4%
+       off.
+     - Serious for the model
+     - The model reads the raw dead time on the array's top plate and holds
+       Rz Ctop as its own term, T = tr + tc + td - Rz Ctop.
+     - Row model_agreement at every corner; tests/test_rz.py, in which a
+       waveform with a known I Rz step at the port gives the raw dead time
+       less Rz C within 0.1 ns and the period within 0.1%.
    * - DR23
      - With Rz C matched to the tt dead time, the effective dead time over
        50 to 100 uA is 5.69 ns at ss_cold_lowrc, over the 4 ns budget.
