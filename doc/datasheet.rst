@@ -868,33 +868,35 @@ figures are listed below (model).
      - Nonlinearity, % FS
      - f/I deviation, 2 to 20 uA, %
    * - tt
-     - 8.837
-     - 1.64
-     - 2.16
+     - 9.944
+     - 0.40
+     - 0.66
    * - ss_cold
-     - 7.661
-     - 1.86
-     - 1.82
+     - 8.755
+     - 0.42
+     - 0.37
    * - ss_cold_lowrc
-     - 9.409
-     - 2.41
-     - 2.32
+     - 10.383
+     - 0.76
+     - 1.14
    * - ss_hot
-     - 7.869
-     - 1.66
-     - 2.24
+     - 9.040
+     - 0.70
+     - 0.26
    * - ff_hot
-     - 10.039
-     - 1.80
-     - 2.99
+     - 11.124
+     - 0.15
+     - 1.84
 
 All corners stay within the specification's 2.5% of nonlinearity and 10%
-of f/I deviation, but ss_cold_lowrc keeps only 0.09% of margin on
-nonlinearity. The nonlinearity row itself is judged on transistors at the
-eight inputs of conv_sweep (1.30 to 1.88%, section 3). A least-squares line
-depends on where its inputs lie, and the record's figure is not the same
-measure. The residual curves are plotted below
-(``make linearity``, model).
+of f/I deviation, and within the 1% of nonlinearity that the dead-time
+cancellation is budgeted for. The nonlinearity row itself is judged on
+transistors at the 15 evenly spaced inputs of conv_sweep (0.14 to 0.71%,
+section 3), which the model's 1000 points exceed by 0.01 to 0.07% of full
+scale. The f/I deviation of the record exceeds the transistors' at tt and
+ff_hot (0.66% and 1.84% against 0.27% and 1.13%), because the model reads
+0.44 to 0.72% fast at 2 uA (section 5.3). The residual curves are plotted
+below (``make linearity``, model).
 
 .. image:: model_residual.png
 
