@@ -39,8 +39,8 @@ The main features are listed below.
   of bandwidth at worst.
 * Drawn mirror of 14,197 um2 that passes DRC and LVS on its own
   (section 8).
-* Python model of the period and its jitter, within 0.36% of the
-  transistor converter at 50 uA.
+* Python model of the period and its jitter, within 0.14% of the
+  transistor converter at 50 uA and within 0.72% at 2, 10 and 100 uA.
 
 Each figure in the list is taken from section 3 or 8, where its run and
 netlist are named.

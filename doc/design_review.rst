@@ -195,7 +195,8 @@ and the bench or run that covers it.
        with its five attempts, and the model carries the measured dead time
        at each corner.
      - Row nonlinearity at every corner (1.88% worst, ss_cold_lowrc, signoff
-       run with the extracted mirror), and
+       run with the extracted mirror, before Rz; DR18 and DR23 give the
+       figures with it), and
        the pending comparator_delay row.
    * - DR17
      - With the converter's time step at period/400 (6.3 ns at 5 uA) the
