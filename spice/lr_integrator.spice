@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------
-* lr_integrator.spice    ramp capacitor array and reset switch
+* lr_integrator.spice    ramp capacitor array, Rz and reset switch
 * ----------------------------------------------------------------------------
 .subckt lr_integrator ramp rst vss
 
 * dead-time cancellation
 * The comparator sees the array plus I Rz, so each trip comes Rz C early.
-xrz   ramp  top   vss   sky130_fd_pr__res_high_po_5p73 l=7.6       $ 500 ohm, splits the effective dead time evenly over the corners
+xrz   ramp  top   vss   sky130_fd_pr__res_high_po_5p73 l=7.6       $ 503 ohm, splits the effective dead time evenly over the corners
 
 * capacitor array, 20 units of 1.25 pF
 * 25.0 pF typical, 28.3 pF at the high corner, 21.8 pF at the low corner
