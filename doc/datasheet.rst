@@ -1002,10 +1002,11 @@ section Mirror layout. The other five cells are not drawn.
 9.1 Verdicts
 ------------
 
-Both configurations were run by CI (``.ci/run``) on a clean clone with an
-empty HOME, and their verdicts are listed below. The figures of section 3
-are those of this run, which gave the same values as the earlier sign-off
-run that the tables were first taken from.
+Both configurations were run with ``signoff run`` in the working copy, with
+Rz in place and the repaired model, and their verdicts are listed below.
+The figures of section 3 are those of this run. CI (``.ci/run``) runs the
+same two configurations on a clean clone, and its time is recorded in the
+design note.
 
 .. list-table::
    :header-rows: 1
@@ -1015,12 +1016,14 @@ run that the tables were first taken from.
      - Verdict
      - Detail
    * - ``signoff/lissome_ramp.toml``
-     - SIGNOFF PASS
-     - The spec check passed 14 of 14 items and the fault check 2 of 2
-       (the Ib diode fault caught by mirror gain flatness, the cmp wire
-       fault by model agreement). Every row of the specification is met.
-       The stretch rows give 30.0 MHz of mirror bandwidth against 40 MHz
-       (missed) and a jitter estimate of 0.099% against 0.3% (met).
+     - SIGNOFF OPEN
+     - The spec check passed 14 of 19 items. The five that fail are the
+       gated counter's rows, which are not built yet and stand in the
+       pending list. The fault check passed 2 of 2 (the Ib diode fault
+       caught by mirror gain flatness, the cmp wire fault by model
+       agreement). Every row that is built is met. The stretch rows give
+       30.0 MHz of mirror bandwidth against 40 MHz (missed) and a jitter
+       estimate of 0.065% against 0.3% (met).
    * - ``signoff/lr_mirror.toml``
      - SIGNOFF PASS
      - No DRC error in KLayout or Magic, an LVS match, extraction, the
@@ -1031,13 +1034,24 @@ run that the tables were first taken from.
 ----------------
 
 ``signoff/pending`` holds every row and cell that is not met or not built,
-with its reason, and CI prints it after the sign-off. It holds one row, a
-budget of the design and not a row of the specification. Its text is
-quoted below.
+with its reason, and CI prints it after the sign-off. It holds the gated
+counter's five rows and its cell, the integrator and comparator as cells
+not drawn yet, and two budgets of the design that are not rows of the
+specification: the comparator delay and the effective dead time. Its text
+is quoted below.
 
 ::
 
-   comparator_delay                         5.40 ns at tt and 4.77 to 6.31 ns over the corners against the 1.5 ns dead-time budget of the plan; five attempts and the analysis of what the budget serves are recorded in the design note, best kept; a regenerative second stage is the next candidate
+   lissome_ramp:spec:counter_function       the gated counter lr_counter is not built yet; its RTL, self-checking bench and reset test come with it
+   lissome_ramp:spec:counter_slack_slow     the gated counter lr_counter is not built yet; its stock-flow script and timing come with it
+   lissome_ramp:spec:counter_slack_fast     the gated counter lr_counter is not built yet; its stock-flow script and timing come with it
+   lissome_ramp:spec:counter_routing        the gated counter lr_counter is not built yet; its routed layout comes with it
+   lissome_ramp:spec:counter_code           the gated counter lr_counter is not built yet; its co-simulation with the transistor converter comes with it
+   lr_counter                               cell not built yet: the gated counter of frequency to code, with its planted logic fault
+   lr_integrator                            cell not drawn yet: the array, Rz and switch are schematic with estimated wire loads; its layout script and configuration of its own come next
+   lr_comparator                            cell not drawn yet: schematic with estimated wire loads; its layout script and configuration of its own come next
+   comparator_delay                         5.40 ns at tt and 4.77 to 6.31 ns over the corners against the 1.5 ns budget of the plan, so the raw dead time is 10.5 ns at tt against 7 ns; Rz cancels it to an effective -1.9 ns at tt; five attempts and the analysis are recorded in the design note, best kept
+   dead_time_effective                      4.36 ns at ss_cold_lowrc and -4.32 ns at ss_hot (conv_sweep, fitted over 51 to 100 uA) against the plan budget of 4 ns; three recorded attempts at Rz, and the design note shows that no single res_high_po Rz meets it, since Rz C follows the resistor and capacitor corners (0.75 to 1.30 of tt) while the raw dead time follows the transistors; the nonlinearity it serves is 0.71% at worst against 1%
 
 9.3 Unmet figures and runs not made
 -----------------------------------
@@ -1046,6 +1060,10 @@ The figures below are missed or were not run. The 40 MHz bandwidth is a
 stretch row of the specification, and the others are budgets of the design
 or runs outside the sign-off.
 
+* The effective dead time is 4.36 ns at ss_cold_lowrc and -4.32 ns at
+  ss_hot against the 4 ns budget of the dead-time cancellation, after three
+  attempts at Rz (section 3.3). No single Rz meets it, and the nonlinearity
+  that it serves holds within 1% at every corner.
 * The comparator delay is 5.40 ns at tt and 4.77 to 6.31 ns over the
   corners (comparator_delay at a 4 mV/ns ramp, ``make blocks``, schematic)
   against its 1.5 ns share of the 7 ns dead-time budget (design note,
@@ -1063,9 +1081,11 @@ or runs outside the sign-off.
   schematic). Both are recorded in the design note, section Limits not yet
   met.
 * The sign-off run does not run the block benches mirror_bias,
-  comparator_delay, comparator_well, oneshot_pulse and integrator_reset,
-  because no row uses them. CI runs them after the sign-off (``make blocks``,
-  ``make mirror-bias``, ``make comparator-well``), on schematics.
+  comparator_delay, comparator_well, oneshot_pulse, integrator_reset and
+  conv_reset, nor conv_sweep_mid, because no row uses them. CI runs the
+  block benches after the sign-off (``make blocks``, ``make mirror-bias``,
+  ``make comparator-well``). conv_sweep_mid runs only in ``make nl-grid``,
+  outside CI.
 * In the converter's sign-off, mismatch is simulated in conv_low only. The
   full-scale spread of section 3 comes from a separate conv_sweep run with
   ``--samples 20``, and the mirror's separate sign-off simulates no mismatch.
