@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks mirror-bias comparator-well crossings layout model linearity dynamic-range pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks mirror-bias comparator-well crossings layout model linearity dynamic-range mirror-nets pytest signoff test corners clean
 
 all: test
 
@@ -102,6 +102,16 @@ dynamic-range: model
 	$(PYTHON) -m lissome_ramp.records dynamic-range build/records/dynamic_range.txt $(MODEL_PARAMS)
 	mkdir -p doc/records
 	cp build/records/dynamic_range.txt doc/records/dynamic_range.txt
+
+# Mirror bandwidth with each extracted net's capacitance removed in turn, at
+# every corner, outside CI
+NETS_RUN := build/signoff/lissome_ramp.sim.mirror_nets/spec/mirror_nets
+
+mirror-nets: layout
+	signoff sim $(CONFIG) mirror_nets --corner $(CORNER_LIST) -j 2
+	for corner in $(CORNERS); do \
+	    echo "mirror_nets $$corner"; cat $(NETS_RUN)/$$corner/command.log || exit 1; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
