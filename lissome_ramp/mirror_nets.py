@@ -8,7 +8,8 @@ with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set. Runs
 bench/mirror_ac.spice on the extracted mirror, on its schematic, without the
 n-well capacitor of vb and with each net's capacitors removed in turn, and
 prints bw_mhz of each. bench/mirror_nets_op.spice then reads the gate
-capacitance and gm at each gate node of the schematic.
+capacitance and gm at each gate node of the schematic, and the wells'
+body capacitance on vb.
 """
 import os
 import re
@@ -21,7 +22,7 @@ from .model_bench import BenchError, inline, run_deck, spiceinit
 CELL = "lr_mirror"
 DECK = Path("bench") / "mirror_ac.spice"
 GATE_DECK = Path("bench") / "mirror_nets_op.spice"
-GATE_FIGURES = ("gate_iin_pf", "gate_n3_pf", "gm_m0_us", "gm_m6_us")
+GATE_FIGURES = ("gate_iin_pf", "gate_n3_pf", "gm_m0_us", "gm_m6_us", "body_vb_pf")
 SCHEMATIC = Path("spice") / "lr_mirror.spice"
 WELL = ("vb", "vss")
 
@@ -150,7 +151,7 @@ def run(folder, root, header, netlist):
         run_deck(deck, folder)
         results[case] = bandwidth(deck.with_suffix(".log"))
 
-    # gate capacitance by device name, on the schematic
+    # device capacitance by name, on the schematic
     deck = assemble(GATE_DECK, folder, "mirror_nets_op", header, folder / "cells_schematic.spice", root)
     run_deck(deck, folder)
     gates = {name: figure(deck.with_suffix(".log"), name) for name in GATE_FIGURES}
