@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks mirror-bias comparator-well crossings layout model linearity dynamic-range mirror-nets pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets pytest signoff test corners clean
 
 all: test
 
@@ -102,6 +102,16 @@ dynamic-range: model
 	$(PYTHON) -m lissome_ramp.records dynamic-range build/records/dynamic_range.txt $(MODEL_PARAMS)
 	mkdir -p doc/records
 	cp build/records/dynamic_range.txt doc/records/dynamic_range.txt
+
+# Step response between 2 and 100 uA at every corner, outside CI; each
+# corner's figures are kept in build/step
+step: layout
+	mkdir -p build/step
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) conv_step --corner $$corner > build/step/$$corner.txt 2>&1; \
+	    status=$$?; cat build/step/$$corner.txt; [ $$status -eq 0 ] || exit 1; \
+	    cat build/signoff/lissome_ramp.sim.conv_step/spec/conv_step/$$corner/post.log >> build/step/$$corner.txt || exit 1; \
+	done
 
 # Mirror bandwidth with each extracted net's capacitance removed in turn, at
 # every corner, outside CI
