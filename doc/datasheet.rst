@@ -430,8 +430,9 @@ without ``--schematic`` (``make plots``).
 
 The stretch goal of 40 MHz is missed at all five corners. The extracted
 mirror gives 30.0 to 37.1 MHz and its schematic 32.9 to 40.0 MHz (mirror_ac
-with ``--schematic``). The layout loses about 3 MHz, mostly to the 0.3 pF of
-n-well on vb (design note, section Changes from the published mirror).
+with ``--schematic``). The layout loses 2.8 to 3.0 MHz to wiring spread over
+iin, n3 and vb, and the 0.3 pF of n-well on vb accounts for 0.6 MHz of it
+(``make mirror-nets``, design note, section Extracted figures).
 
 5 Transfer function and model
 =============================
@@ -632,6 +633,77 @@ The row is guarded by a planted fault (``tests/faults/cmp_wire_in_pf.patch``)
 that types the wire load on cmp in lr_converter as 10 pF instead of 10 fF.
 Only the transistor converter sees that load, and the fault check of the
 sign-off run of section 3 found the row failing with the patch applied.
+
+5.4 Step response
+-----------------
+
+After a step of the input, the first period holds the charge that the
+mirror's gate nodes give up or take, about 1 pC, and the periods after it
+return to within 0.2% of the steady period in at most six periods. The
+figures below come from ``make step``, which runs ``signoff sim
+signoff/lissome_ramp.toml conv_step`` at each corner on transistors, with
+the mirror extracted and the other cells as schematics. The input steps
+between 100 and 2 uA in 10 ns, and each step starts as the comparator
+trips, which puts the whole transient into the first period after it. Each
+period is given as its error against the steady period at the new input.
+The settling is the number of periods after the step until every later
+period lies within 0.2% of the steady one.
+
+The step response at every corner is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - 100 to 2 uA, first period, %
+     - -9.98
+     - -6.90
+     - -11.97
+     - -9.41
+     - -13.96
+   * - 100 to 2 uA, second period, %
+     - -0.00
+     - +0.06
+     - -0.07
+     - +0.03
+     - +0.10
+   * - 100 to 2 uA, settling, periods
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - 2 to 100 uA, first period, %
+     - +12.17
+     - +11.21
+     - +14.20
+     - +11.99
+     - +16.38
+   * - 2 to 100 uA, second period, %
+     - -0.53
+     - +0.88
+     - +0.61
+     - -0.31
+     - -0.59
+   * - 2 to 100 uA, settling, periods
+     - 6
+     - 5
+     - 4
+     - 4
+     - 6
+
+A step inside a ramp puts the transient into the ramp under way. With the
+step half a nominal period after the trip at ff_hot (``conv_step`` with
+``--at step_phase=0.5``), the first whole period is off by +0.28% after the
+step down and by -0.70% after the step up. The tail after a step up follows
+the wells' bias node vb, which settles through the 120 kOhm bulk resistor
+in about 0.3 us. A pulse count over a gate sees each step as about 0.1 of a
+count. The causes are traced in the design note, section Step response.
 
 6 Period jitter
 ===============

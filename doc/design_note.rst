@@ -168,8 +168,9 @@ schematic only (``make mirror-bias``).
      - 0.14
      - 0.10
 
-The extracted mirror loses 3 MHz of bandwidth, mostly to the 0.3 pF of
-n-well on vb. The stretch goal of 40 MHz is missed at every corner.
+The extracted mirror loses 2.8 to 3.0 MHz of bandwidth to wiring spread over
+iin, n3 and vb, and the 0.3 pF of n-well on vb accounts for 0.6 MHz of it
+(section 4.5). The stretch goal of 40 MHz is missed at every corner.
 
 3 Mirror gain flatness
 ======================
@@ -350,12 +351,114 @@ Nets that carry only Ib, the bulk current or a gate use 0.5 um tracks and
 ---------------------
 
 The cell measures 167.63 by 84.69 um (14,197 um2) and has 847 fF of wiring
-capacitance (``signoff run signoff/lr_mirror.toml``). About 0.3 pF of it is
-the n-well area on vb against the substrate, which meets the 120 kOhm bulk
-resistor in a time constant of about 36 ns. The extracted figures at every
-corner are in the table of section 2. The ports vdd, vss, iin, out and vbib
-and the inner nets vb, n3, g0 and n2 are labelled on metal, so benches probe
-the forward bias as v(xdut.vb).
+capacitance (``signoff run signoff/lr_mirror.toml``). The ports vdd, vss,
+iin, out and vbib and the inner nets vb, n3, g0 and n2 are labelled on
+metal, so benches probe the forward bias as v(xdut.vb). The extracted
+figures at every corner are in the table of section 2.
+
+The extracted mirror is 2.8 to 3.0 MHz slower than its schematic. The
+bench ``mirror_nets`` (``lissome_ramp/mirror_nets.py``, ``make
+mirror-nets``) runs mirror_ac on the extracted mirror, on its schematic and
+on the extraction with one net's capacitors removed at a time, and reads
+the device capacitance of the schematic at 50 uA by name. The bandwidth
+gained by each removal is listed below at every corner, with the
+capacitance that each net carries in the extraction. A capacitor between
+two nets is removed with either of them, so the gains add up to more than
+the whole loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Removed
+     - Extracted, fF
+     - tt, MHz
+     - ss_cold, MHz
+     - ss_cold_lowrc, MHz
+     - ss_hot, MHz
+     - ff_hot, MHz
+   * - nothing (bandwidth)
+     - 847
+     - 35.34
+     - 37.12
+     - 31.48
+     - 32.76
+     - 30.00
+   * - every capacitor (schematic)
+     - 847
+     - +3.02
+     - +2.89
+     - +2.77
+     - +2.86
+     - +2.85
+   * - iin
+     - 126
+     - +1.23
+     - +1.24
+     - +1.00
+     - +1.16
+     - +1.04
+   * - n3
+     - 220
+     - +1.00
+     - +0.90
+     - +0.95
+     - +0.94
+     - +1.00
+   * - vb
+     - 438
+     - +0.89
+     - +0.82
+     - +0.88
+     - +0.84
+     - +0.90
+   * - the n-well of vb alone
+     - 300
+     - +0.61
+     - +0.57
+     - +0.61
+     - +0.57
+     - +0.62
+   * - vdd
+     - 178
+     - +0.46
+     - +0.42
+     - +0.44
+     - +0.43
+     - +0.45
+   * - out
+     - 126
+     - +0.18
+     - +0.16
+     - +0.18
+     - +0.16
+     - +0.18
+   * - g0
+     - 66
+     - +0.15
+     - +0.20
+     - +0.05
+     - +0.15
+     - +0.07
+   * - every capacitor to vss
+     - 494
+     - +1.38
+     - +1.32
+     - +1.27
+     - +1.30
+     - +1.32
+
+No one net holds the loss. The input node iin costs the most, about 1.2 MHz
+for 126 fF, and per femtofarad it costs twice as much as n3 and five times
+as much as vb. The 300 fF of n-well on vb accounts for only 0.6 MHz. The
+schematic's own bandwidth is set by the devices on the two gate nodes. At
+50 uA the gates of M0, M1 and M8 put 5.3 to 5.6 pF on iin and g0, and those
+of M6 and M7 put 5.0 to 5.3 pF on n3, against 0.1 to 0.2 pF of wiring on
+each.
+
+The wells add 2.4 to 2.5 pF of body and junction capacitance on vb (M4 to
+M7 at 50 uA, schematic). With the extracted 438 fF and the 120 kOhm bulk
+resistor, vb settles in about 0.3 us rather than the 36 ns that the n-well
+alone would give, which sets the tail of the step response (section 13).
 
 5 Well forward bias at 70 C
 ===========================
@@ -654,7 +757,7 @@ threshold stays on the trip level and only the lower threshold moves.
 
 The first comparator, a short pair (12/0.15) with diode loads and small
 mirrors, had a trip-level offset of about 22 mV sigma, and that offset was
-the converter's gain spread (section 14). Its small second-stage mirrors
+the converter's gain spread (section 15). Its small second-stage mirrors
 contributed most of it, because the diode-loaded first stage had a gain near
 1 to 3. With the comparator's mismatch switched off in a hand-run converter
 deck, f at 20 uA spread by 0.67% sigma, which is the mirror's share.
@@ -726,7 +829,7 @@ threshold over 30 mismatch samples (``--samples 30``).
 Every tail follows the vbp line of lr_bias, so the comparator current spreads
 with a sigma of about 2 uA over mismatch. At ff_hot the 30 samples span 29.6
 to 36.9 uA, so some exceed the 35 uA budget, while the converter's supply row
-at tt keeps its margin (section 14).
+at tt keeps its margin (section 15).
 
 The attempts on offset and delay are recorded below (comparator_delay at tt,
 schematic, unless noted). Attempts 1 and 2 ran in hand-run decks without the
@@ -1148,7 +1251,142 @@ also holds the drawn mirror's own sign-off (DRC, LVS and extraction in
 about 10 s), the block benches and the schematic-only mirror and comparator
 benches. Both stay under the 30 minute aim.
 
-13 Design failures
+13 Step response
+================
+
+The bench ``conv_step`` (``bench/conv_step.spice``, figures from
+``lissome_ramp/step.py``, ``make step``) steps the input of the converter
+fixture between 100 and 2 uA with a 10 ns edge. The step down follows at
+least eight periods at 100 uA and is followed by at least three periods at
+2 uA. The step up follows at least two whole periods at 2 uA and is
+followed by at least ten periods at 100 uA. Each step starts as the
+comparator trips, so the whole of the first period after it carries the
+mirror's transient, which is the worst case for that period. The parameter
+step_phase delays the step by a share of a nominal period. Each period is
+judged against the steady period of the other run, which is the mean of the
+five periods at 100 uA or the one period at 2 uA that come before the
+period holding the step. The settling is the number of periods after the
+step until every later one lies within 0.2% of the steady period.
+
+ngspice keeps one maximum step for a whole transient, while conv_sweep's
+rule needs steps under 55 ps at 100 uA and under 0.5 ns at 2 uA. The bench
+therefore caps the step at 0.5 ns and adds an isolated 1 pF capacitor
+driven by a sine whose frequency follows the input, 4 GHz at 100 uA. Its
+truncation error holds the steps at 100 uA under 55 ps (at most 54 ps after
+the step up at ff_hot) and lets them grow to 0.5 ns at 2 uA. Each corner
+takes about 3.5 min of CPU time (107 s and 103 s of analysis for the two
+runs at ff_hot).
+
+The table below gives the step response at every corner (``make step``,
+mirror extracted, other cells schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_lowrc
+     - ss_hot
+     - ff_hot
+   * - 100 to 2 uA, first period, %
+     - -9.98
+     - -6.90
+     - -11.97
+     - -9.41
+     - -13.96
+   * - 100 to 2 uA, second period, %
+     - -0.00
+     - +0.06
+     - -0.07
+     - +0.03
+     - +0.10
+   * - 100 to 2 uA, settling, periods
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - 100 to 2 uA, charge from the mirror, pC
+     - 0.81
+     - 0.62
+     - 0.92
+     - 0.85
+     - 0.99
+   * - 2 to 100 uA, first period, %
+     - +12.17
+     - +11.21
+     - +14.20
+     - +11.99
+     - +16.38
+   * - 2 to 100 uA, second period, %
+     - -0.53
+     - +0.88
+     - +0.61
+     - -0.31
+     - -0.59
+   * - 2 to 100 uA, settling, periods
+     - 6
+     - 5
+     - 4
+     - 4
+     - 6
+   * - 2 to 100 uA, charge from the mirror, pC
+     - -1.00
+     - -1.09
+     - -1.19
+     - -1.10
+     - -1.22
+
+The charge from the mirror is the charge of a steady period less what
+entered the pin during the first period, since every period ends at the
+same charge on the array. The input's own 10 ns edge falls in the first
+period and brings its mean pin current to 2.03 to 2.06 uA after the step
+down, which accounts for about 0.2 pC of what that period lacks. The rest
+comes from the mirror.
+
+That charge is the gate charge of the mirror. Going from 100 to 2 uA at
+ff_hot, the input diode's gate (g0 and iin) falls by 0.25 V and the gate of
+M6 and M7 (n3) rises by 0.17 V, on about 5 pF each (section 4.5), and for
+the first 50 ns the mirror's output is five to seven times its input. A
+scratch deck of the mirror alone, output held at 0.2 V and input stepped
+in 10 ns (extracted mirror, run through ``signoff sim`` and not kept),
+gave 1.27 pC at tt and 1.51 pC at ff_hot on the step down, 90% of it within
+43 and 59 ns, and -1.21 and -1.42 pC on the step up, within 20 ns. No bias
+line is involved. Averaged over the first period after the step down
+(conv_step), vb is 10 to 18 mV under its steady level at 2 uA, n2, n3, g0
+and the pin are 1 to 6 mV over theirs and the comparator's well 0.5 mV,
+while vbp, vbib, ibias, vtrip and the one-shot's pbias are within 0.04 mV.
+Over the second period every probed net is within 0.002 mV.
+
+The slow node is vb. On the step up it falls by about 0.26 V through the
+120 kOhm bulk resistor onto the 300 fF of n-well, the 138 fF of other
+wiring and 2.4 pF of body capacitance of M4 to M7, a time constant of about
+0.3 us, or three to four periods at 100 uA. n3 and n2 follow it. At the
+middle of the second period vb is still 74 to 128 mV over its level at
+100 uA, n3 21 to 41 mV under it and n2 26 to 42 mV under it, while g0 and
+the pin are within 0.1 mV, the bias lines vbp, vbib and pbias within 0.2 mV
+and the comparator's well within 1.7 mV. The period error decays at the
+rate of vb. It is negative at tt, ss_hot and ff_hot and positive at
+ss_cold and ss_cold_lowrc. On the step down vb settles within the first
+2 uA period.
+
+A step inside a ramp puts the charge into the ramp under way instead. With
+step_phase of 0.5 at ff_hot (``signoff sim signoff/lissome_ramp.toml
+conv_step --corner ff_hot --at step_phase=0.5``) the first whole period is
++0.28% off after the step down and -0.70% after the step up, the second
+-0.03% and -0.54%, and the step up settles in six periods as before.
+
+No circuit change was made. The gate charge follows from the gate area
+that matching needs (section 2), and no smaller mirror was tried. The tail
+after a step up would shorten with a smaller bulk resistor and a larger M8
+at the same forward bias, at the cost of supply current and a new layout,
+and was left as it is since it stays under 0.9% after the first period.
+A counter sees the gate charge as about 0.1 of a count for each step.
+Mismatch samples, the range crossings and the schematic mirror were not
+run on this bench.
+
+14 Design failures
 ==================
 
 Each failure met so far is listed in the table below with its cause and fix.
@@ -1254,7 +1492,7 @@ Each failure met so far is listed in the table below with its cause and fix.
        capacitor corner needs about 11.3 pC.
      - The stop time assumes 12.5 pC a period.
 
-14 Limits not yet met
+15 Limits not yet met
 =====================
 
 Every row of the specification holds at every corner with the extracted
