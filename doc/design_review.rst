@@ -26,7 +26,10 @@ A fourth review read the landed converter, the drawn mirror and the model,
 with runs on the extracted converter, and worked through the plan for the
 dead-time cancellation, the drawn integrator and comparator and the gated
 counter (DR18 to DR25). DR21 concerns the mirror's layout and DR25 the
-counter, and both are left for the work on those parts.
+counter, and both are left for the work on those parts, except that the
+documents' account of the mirror's bandwidth is corrected (DR21
+(documents)). The review's findings on the jitter band and on the model's
+tests carry no number and are listed under those names.
 
 2 Findings
 ==========
@@ -234,6 +237,32 @@ and the bench or run that covers it.
      - Row model_agreement at every corner (0.10 to 0.14% at 50 uA, model
        bench), and the printed errors: +0.44 to +0.72% at 2 uA, +0.15 to
        +0.19% at 10 uA and +0.11 to +0.18% at 100 uA (design note, model).
+   * - DR20
+     - After a step from 100 to 2 uA the first 2 uA period was 6.1% short
+       at ff_hot with the pin current already at 2.02 uA.
+     - Minor
+     - No circuit change. conv_step places the step at a comparator trip,
+       the worst case for the first period, and traces the cause: the
+       first period after a step down takes 0.6 to 1.0 pC of gate charge
+       that the mirror's matched gates (about 5 pF each on g0 and n3) give
+       up, and after a step up the wells' bias node vb settles through the
+       120 kOhm bulk resistor in about 0.3 us. A smaller gate area would
+       cost the mismatch rows, and a smaller bulk resistor supply current
+       and a new layout.
+     - ``make step`` at every corner (design note, step response;
+       datasheet, step response): first period -6.9 to -14.0% after the
+       step down and +11.2 to +16.4% after the step up, second period
+       within 0.10% and 0.88%, settled within 0.2% in one and four to six
+       periods. Not in CI.
+   * - DR21 (documents)
+     - The documents put the extracted mirror's lost bandwidth on the vb
+       wells. Removing the 300 fF of n-well on vb gains 0.6 MHz at tt.
+     - Minor
+     - The documents are corrected from a per-net run; the layout repair
+       of DR21 is left for the drawing of the mirror.
+     - ``make mirror-nets`` at every corner (design note, mirror layout):
+       removing iin, n3 or vb gains 1.0 to 1.2, 0.9 to 1.0 and 0.8 to
+       0.9 MHz against a loss of 2.8 to 3.0 MHz. Not in CI.
    * - DR22
      - Fitted on the ramp port, the dead time already carries -Rz C, so
        adding the planned I Rz term would have put the model 4.2 to 6.4%
@@ -264,3 +293,23 @@ and the bench or run that covers it.
        array's top plate and prints Rz and Rz C on their own.
      - integrator_reset (``make blocks``, in CI) at every corner: Ron C
        0.25 to 0.46 ns, Rz C 9.28 to 16.21 ns, restart within 0.42 mV.
+   * - Jitter band
+     - The comparator's noise was integrated to 10 GHz, about two thirds of
+       it above the band that the comparator follows, and the
+       dynamic-range record treated 1/f noise as a random walk.
+     - Minor
+     - vn is integrated to the comparator's -3 dB band, read from its own
+       noise run; the 10 GHz figure is printed as an upper bound, and the
+       datasheet states the 1/f treatment through the gate window.
+     - Model bench at every corner (``make model``): 0.053 to 0.065% of the
+       period at 10 uA over 70 to 100 MHz, 0.077 to 0.101% as the upper
+       bound; tests/test_model.py (gate-window and band integrals).
+   * - Model tests
+     - collect(), the deck arithmetic, the factor of 2 between one-sided
+       and two-sided densities and the range checks on the parameter file
+       had no test.
+     - Minor
+     - Tests with known answers, and parameter files in tests/cases/ that
+       are garbled or out of range and must fail.
+     - tests/test_model.py and tests/test_model_bench.py (``make test``,
+       in CI).
