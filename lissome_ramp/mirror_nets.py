@@ -11,13 +11,12 @@ prints bw_mhz of each. bench/mirror_nets_op.spice then reads the gate
 capacitance and gm at each gate node of the schematic, and the wells'
 body capacitance on vb.
 """
-import os
 import re
 import sys
 from pathlib import Path
 
 from .extract import ExtractError, si_number
-from .model_bench import BenchError, inline, run_deck, spiceinit
+from .model_bench import BenchError, command_bench_paths, inline, run_deck, spiceinit
 
 CELL = "lr_mirror"
 DECK = Path("bench") / "mirror_ac.spice"
@@ -171,16 +170,14 @@ def run(folder, root, header, netlist):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = command_bench_paths()
     except KeyError as missing:
         print(f"mirror_nets: {missing.args[0]} is not set", file=sys.stderr)
         return 2
+    except BenchError as error:
+        print(f"mirror_nets: {error}", file=sys.stderr)
+        return 1
     try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise BenchError(f"{path}: missing")
         run(folder, Path.cwd(), header, netlist)
     except (BenchError, OSError) as error:
         print(f"mirror_nets: {error}", file=sys.stderr)

@@ -326,19 +326,32 @@ def run(folder, root, header, netlist, corner):
     _print("jitter10_bound_pct", 100.0 * bound_jitter / at10.period_s)
 
 
+def command_bench_paths():
+    """The run folder, header and netlist that signoff gives a command bench.
+
+    Raises KeyError naming an unset variable and BenchError for a header or
+    netlist that is not a file.
+    """
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: missing")
+    return folder, header, netlist
+
+
 def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = command_bench_paths()
     except KeyError as missing:
         print(f"model_bench: {missing.args[0]} is not set", file=sys.stderr)
         return 2
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    except BenchError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
     try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise BenchError(f"{path}: missing")
         run(folder, Path.cwd(), header, netlist, corner)
     except (BenchError, ExtractError, ParameterError, WaveformError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

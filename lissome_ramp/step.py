@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .extract import falling_edges
-from .waveform import WaveformError, read_columns, rising_edges, window_mean
+from .waveform import WaveformError, read_table, rising_edges, window_mean
 
 COLUMNS = ("time", "fout", "iin", "supply")
 
@@ -46,13 +46,8 @@ def _print(name, value):
 # Tables
 # ----------------------------------------------------------------------------
 def read_step(path):
-    header, data = read_columns(path)
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)} in header {header}")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    """The columns of COLUMNS and NETS; a table without one of them fails."""
+    return read_table(path, COLUMNS + NETS)
 
 
 def step_start(time, current):
@@ -171,8 +166,6 @@ def print_direction(name, step, steady, reference, least):
 
     # each net's mean over the first two periods against its steady mean
     for net in NETS:
-        if net not in step.table or net not in source.table:
-            continue
         final = source.mean(net, *window)
         _print(f"{name}_{net}_first_mv", (step.mean(net, *first) - final) * 1e3)
         _print(f"{name}_{net}_second_mv", (step.mean(net, *second) - final) * 1e3)

@@ -22,7 +22,8 @@ def write_train(path, periods, step_at, old, new, supply=1.4, nets=None):
     """Output pulses of 5 ns at the start of each period, and a pin current
     that moves from old to new in 10 ns from step_at.
 
-    nets: name -> function of time, written as extra columns.
+    nets: name -> function of time for some of step.NETS; the others are
+    written at a constant 0.5 V.
     """
     starts = np.concatenate(([20 * NS], 20 * NS + np.cumsum(periods)))
     times = [0.0]
@@ -37,8 +38,9 @@ def write_train(path, periods, step_at, old, new, supply=1.4, nets=None):
     share = np.clip((times - step_at) / EDGE, 0.0, 1.0)
     columns = {"time": times, "fout": fout, "iin": old + (new - old) * share,
                "supply": np.full_like(times, supply)}
-    for name, function in (nets or {}).items():
-        columns[name] = function(times)
+    for name in step.NETS:
+        function = (nets or {}).get(name)
+        columns[name] = np.full_like(times, 0.5) if function is None else function(times)
     names = list(columns)
     rows = [" ".join(names)] + [" ".join(f"{columns[name][k]:.15e}" for name in names)
                                 for k in range(times.size)]
@@ -132,7 +134,7 @@ def test_net_levels_against_the_other_run(tmp_path, capsys):
     found = figures(capsys)
     assert found["step_up_vb_first_mv"] > found["step_up_vb_second_mv"] > 100
     assert found["step_down_vb_first_mv"] == pytest.approx(-260.0, abs=1e-6)
-    assert "step_up_n3_first_mv" not in found
+    assert found["step_up_n3_first_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_missing_table_fails(tmp_path, capsys):
@@ -191,3 +193,14 @@ def test_settling_count():
     assert step.settle_periods(np.array([16.0, -0.3, 0.1, -0.25, 0.1, 0.0])) == 4
     with pytest.raises(step.StepError, match="not settled"):
         step.settle_periods(np.array([16.0, -0.3]))
+
+
+def test_table_without_a_net_fails(tmp_path, capsys):
+    write_runs(tmp_path, [LOW] * 4, [HIGH] * 12)
+    path = tmp_path / "step_up.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if name != "vb"]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n")
+    assert step.main([str(tmp_path)]) == 1
+    assert "no column vb" in capsys.readouterr().err
