@@ -1077,8 +1077,10 @@ section Mirror layout. The other five cells are not drawn.
 Both configurations were run with ``signoff run`` in the working copy, with
 Rz in place and the repaired model, and their verdicts are listed below.
 The figures of section 3 are those of this run. CI (``.ci/run``) runs the
-same two configurations on a clean clone, and its time is recorded in the
-design note.
+same two configurations on a clean clone. On a clone of commit 0e1646e with
+an empty HOME it gave the same verdicts and item counts in 20.0 min of wall
+time on 8 cores; its time is recorded in the design note, section
+Simulation time.
 
 .. list-table::
    :header-rows: 1

@@ -1609,13 +1609,29 @@ HOME on 8 cores, with other simulations of the project running beside it.
      - 12.5 min
      - 70 min
      - 492 s
+   * - The same with Rz, conv_sweep on 16 inputs, the repaired model and
+       the block run conv_reset
+     - 20.0 min
+     - 100 min
+     - 690 s
 
-The last run is ``.ci/run`` on a clone of commit 67a660c, in which both
+The fourth run is ``.ci/run`` on a clone of commit 67a660c, in which both
 configurations end SIGNOFF PASS. It had the machine to itself, which the run
-before it did not, and its fault check took 38 s. Each of the last two runs
-also holds the drawn mirror's own sign-off (DRC, LVS and extraction in
-about 10 s), the block benches and the schematic-only mirror and comparator
-benches. Both stay under the 30 minute aim.
+before it did not, and its fault check took 38 s. The last run is
+``.ci/run`` on a clone of commit 0e1646e with an empty HOME, timed by
+``/usr/bin/time -v`` (19 min 58 s of wall time, 5936 s of user and 53 s of
+system time, 499% of a CPU on average). It had the machine to itself. The
+converter ends SIGNOFF OPEN with 14 of 19 spec items, the five that fail
+being the gated counter's rows in the pending list, and its fault check
+took 175 s; the mirror ends SIGNOFF PASS. The growth over the fourth run
+comes from the 16-input conv_sweep, the model bench's reset run with the
+extracted mirror and its reference at conv_sweep's step, which the fault
+check repeats, since its planted fault on the cmp wire reruns model
+agreement at every corner. Each
+of the last three runs also holds the drawn mirror's own sign-off (DRC,
+LVS and extraction in about 10 s), the block benches and the
+schematic-only mirror and comparator benches. All stay under the 30 minute
+aim. The step response and the per-net mirror run are outside CI.
 
 13 Step response
 ================
