@@ -285,9 +285,8 @@ def run(folder, root, header, netlist, corner):
         if share <= 0:
             raise BenchError(f"the {name}'s poly resistors add no noise in .noise")
 
-    errors = {}
-    for nominal, measured, current in points:
-        errors[nominal] = 100.0 * (converter.frequency(current) / measured - 1.0)
+    model = {nominal: converter.frequency(current) for nominal, _, current in points}
+    errors = {nominal: 100.0 * (model[nominal] / measured - 1.0) for nominal, measured, _ in points}
     _, measured50, current50 = points[CONVERTER_UA.index(50)]
     at50 = converter.period(current50)
 
@@ -306,10 +305,10 @@ def run(folder, root, header, netlist, corner):
     _print("f50_model_mhz", at50.frequency_hz / 1e6)
     _print("f50_signed_error_pct", errors[50])
     _print("f50_error_pct", abs(errors[50]))
-    for nominal, measured, current in points:
+    for nominal, measured, _ in points:
         if nominal != 50:
             _print(f"f{nominal}_transistor_mhz", measured / 1e6)
-            _print(f"f{nominal}_model_mhz", converter.frequency(current) / 1e6)
+            _print(f"f{nominal}_model_mhz", model[nominal] / 1e6)
             _print(f"f{nominal}_error_pct", errors[nominal])
     _print("comparator_band_mhz", converter.params["comparator_band_hz"] / 1e6)
     _print("comparator_noise_uv", converter.comparator_noise_v * 1e6)
