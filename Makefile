@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets counter-bench counter-cases pytest signoff test corners clean
 
 all: test
 
@@ -136,6 +136,20 @@ mirror-nets: layout
 	signoff sim $(CONFIG) mirror_nets --corner $(CORNER_LIST) -j 2
 	for corner in $(CORNERS); do \
 	    echo "mirror_nets $$corner"; cat $(NETS_RUN)/$$corner/command.log || exit 1; \
+	done
+
+# Counter's testbench and reset test in Icarus, on the model's pulse trains
+counter-bench:
+	signoff sim $(CONFIG) counter_bench --corner tt
+
+# The model's parameter files behind counter-bench's pulse trains, from the
+# model bench at tt, ss_cold and ff_hot; generated, and committed as such
+COUNTER_CORNERS := tt ss_cold ff_hot
+
+counter-cases: layout
+	for corner in $(COUNTER_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	    cp $(MODEL_RUN)/$$corner/model_params.json tests/cases/counter_model_$$corner.json || exit 1; \
 	done
 
 pytest:
