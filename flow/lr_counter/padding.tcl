@@ -1,0 +1,6 @@
+# ----------------------------------------------------------------------------
+# padding.tcl    spacing around tie cells before legalisation
+# ----------------------------------------------------------------------------
+# A conb_1 placed against some cells breaks the deck's npc.2 rule, so each
+# legalisation keeps one site free on either side of it.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
