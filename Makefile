@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets counter-flow pytest signoff test corners clean
 
 all: test
 
@@ -137,6 +137,14 @@ mirror-nets: layout
 	for corner in $(CORNERS); do \
 	    echo "mirror_nets $$corner"; cat $(NETS_RUN)/$$corner/command.log || exit 1; \
 	done
+
+# Gated counter through the stock flow outside the sign-off, then
+# doc/lr_counter_layout.png from its 6_final.gds (scripts/counter_layout.py)
+COUNTER_GDS := build/counter_flow/results/sky130hd/lr_counter/base/6_final.gds
+
+counter-flow:
+	$(PYTHON) -m lissome_ramp.counter_flow
+	$(PYTHON_EXE) scripts/counter_layout.py $(COUNTER_GDS) doc/lr_counter_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -99,9 +99,18 @@ def make_command(work, *targets):
             f"NUM_CORES={NUM_CORES}", *targets]
 
 
-def run(command, log, **options):
+def flow_environment(**settings):
+    # A make that calls this script passes its flags down; the flow must not see them.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment.update(settings)
+    return environment
+
+
+def run(command, log, **settings):
     with open(log, "w") as handle:
-        status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, **options).returncode
+        status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT,
+                                env=flow_environment(**settings)).returncode
     if status:
         raise FlowError(f"{' '.join(command[:3])} ... exited {status}; see {log}")
 
@@ -109,7 +118,7 @@ def run(command, log, **options):
 def liberty(work, corner):
     variable = f"{corner.upper()}_LIB_FILES"
     output = subprocess.run(make_command(work, "-s", f"print-{variable}"), capture_output=True,
-                            text=True).stdout
+                            text=True, env=flow_environment()).stdout
     files = re.findall(rf"^{variable}: (.*)$", output, re.MULTILINE)
     if len(files) != 1 or len(files[0].split()) != 1:
         raise FlowError(f"config.mk gives no single {variable}")
@@ -118,9 +127,9 @@ def liberty(work, corner):
 
 def time_corner(work, corner, odb, spef):
     log = work / f"timing_{corner}.log"
-    environment = dict(os.environ, COUNTER_LIBERTY=str(liberty(work, corner)), COUNTER_ODB=str(odb),
-                       COUNTER_SPEF=str(spef) if spef else "", COUNTER_SDC=str(DESIGN / "constraint.sdc"))
-    run(["openroad", "-no_init", "-no_splash", "-exit", str(DESIGN / "timing.tcl")], log, env=environment)
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(DESIGN / "timing.tcl")], log,
+        COUNTER_LIBERTY=str(liberty(work, corner)), COUNTER_ODB=str(odb),
+        COUNTER_SPEF=str(spef) if spef else "", COUNTER_SDC=str(DESIGN / "constraint.sdc"))
     return timing_figures(read(log), log)
 
 
