@@ -36,8 +36,9 @@ set outputs [get_ports {code[*] valid}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The neighbours are registers of the digitiser on the same clk, so a
-# fifth of the period covers their clock-to-output time and the wire.
+# The ports meet registers of the digitiser on the same clk a short wire
+# away. A fifth of the period (4 ns) on each side covers their clock to
+# output or setup time and the wire at the slow corner.
 set io_fraction 0.2
 set outside [at_mean_arrival clk]
 

@@ -16,6 +16,9 @@ if {$::env(COUNTER_SPEF) ne ""} {
 set ::clock_tree_built 1
 source $::env(COUNTER_SDC)
 set_propagated_clock [all_clocks]
+
+# The SDC sets the same derate for the flow's repair. It is set again here so
+# that these figures never go without it.
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
