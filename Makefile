@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets counter-bench counter-cases pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets counter-bench counter-cases counter-flow pytest signoff test corners clean
 
 all: test
 
@@ -151,6 +151,14 @@ counter-cases: layout
 	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 	    cp $(MODEL_RUN)/$$corner/model_params.json tests/cases/counter_model_$$corner.json || exit 1; \
 	done
+
+# Gated counter through the stock flow outside the sign-off, then
+# doc/lr_counter_layout.png from its 6_final.gds (scripts/counter_layout.py)
+COUNTER_GDS := build/counter_flow/results/sky130hd/lr_counter/base/6_final.gds
+
+counter-flow:
+	$(PYTHON) -m lissome_ramp.counter_flow
+	$(PYTHON_EXE) scripts/counter_layout.py $(COUNTER_GDS) doc/lr_counter_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
