@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout counter cosim model linearity dynamic-range step mirror-nets pytest signoff test corners clean
 
 all: test
 
@@ -93,6 +93,19 @@ layout:
 comparator-well:
 	$(call sims,$(CONFIG),comparator_well,$(CORNERS),--schematic)
 
+# Compiled counter RTL, which conv_counter runs in Icarus through d_cosim
+COUNTER_VVP := build/counter/lr_counter.vvp
+
+$(COUNTER_VVP): rtl/lr_counter.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+counter: $(COUNTER_VVP)
+
+# Transistor converter with the counter's RTL at every corner, one after another
+cosim: layout $(COUNTER_VVP)
+	$(call sims,$(CONFIG),conv_counter,$(CORNERS))
+
 # Model bench at every corner, keeping each corner's figures and parameter file
 MODEL_RUN    := build/signoff/lissome_ramp.sim.model/spec/model
 MODEL_PARAMS := $(CORNERS:%=build/model/%.json)
@@ -144,7 +157,7 @@ pytest:
 # Every configuration in signoff/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout $(COUNTER_VVP)
 	for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
