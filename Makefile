@@ -102,9 +102,18 @@ $(COUNTER_VVP): rtl/lr_counter.sv
 
 counter: $(COUNTER_VVP)
 
-# Transistor converter with the counter's RTL at every corner, one after another
+# Transistor converter with the counter's RTL at every corner, one after
+# another; each corner's figures and ngspice's CPU time are kept in build/cosim
+COSIM_RUN := build/signoff/lissome_ramp.sim.conv_counter/spec/conv_counter
+
 cosim: layout $(COUNTER_VVP)
-	$(call sims,$(CONFIG),conv_counter,$(CORNERS))
+	mkdir -p build/cosim
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) conv_counter --corner $$corner > build/cosim/$$corner.txt 2>&1; \
+	    status=$$?; \
+	    grep -h 'Total analysis time' $(COSIM_RUN)/$$corner/run.log >> build/cosim/$$corner.txt; \
+	    cat build/cosim/$$corner.txt; [ $$status -eq 0 ] || exit 1; \
+	done
 
 # Model bench at every corner, keeping each corner's figures and parameter file
 MODEL_RUN    := build/signoff/lissome_ramp.sim.model/spec/model

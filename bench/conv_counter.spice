@@ -28,17 +28,23 @@ vgate0  gate0   0  {vdd}
 * Bridges and RTL
 * ----------------------------------------------------------------------------
 * The bridges default to 1 ns of delay. Both clk and fout get the same 10 ps,
-* so their order at the counter is the order of their half-supply crossings.
+* so their order at the counter is that of their half-supply crossings.
 ain     [clk rst_n fout gate4 gate3 gate2 gate1 gate0]
 +       [clk_d rst_n_d fout_d gate4_d gate3_d gate2_d gate1_d gate0_d]  to_logic
 .model to_logic adc_bridge (in_low={0.5 * vdd} in_high={0.5 * vdd}
 +                           rise_delay=10p fall_delay=10p)
 
+* The vectors follow lr_counter's port order, each port's bits most
+* significant first, which is how ivlng assigns them.
 acounter [clk_d rst_n_d fout_d gate4_d gate3_d gate2_d gate1_d gate0_d]
 +        [code19_d code18_d code17_d code16_d code15_d code14_d code13_d
 +         code12_d code11_d code10_d code9_d code8_d code7_d code6_d code5_d
 +         code4_d code3_d code2_d code1_d code0_d valid_d]  lr_counter
-.model lr_counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/counter/lr_counter.vvp"]
+* d_cosim keeps an output delay over the 0.1 ns maximum step. With 10 ps it
+* cut steps short on each output change, and Icarus then reported a time
+* reversal, which voids the run. Nothing analog loads the outputs.
+.model lr_counter d_cosim (simulation="ivlng" delay=1n
++                          sim_args=["$ROOT/build/counter/lr_counter.vvp"])
 
 * an unknown bit is driven to mid-rail
 aout    [code19_d code18_d code17_d code16_d code15_d code14_d code13_d
