@@ -1,13 +1,6 @@
 # ----------------------------------------------------------------------------
 # counter.py    counter codes against fout pulses, from conv_counter
 # ----------------------------------------------------------------------------
-"""Usage: python3 -m lissome_ramp.counter [DIRECTORY]
-
-Reads counter.dat, written by bench/conv_counter.spice, from DIRECTORY or
-$SIGNOFF_DIR and prints each figure as `name = number`.
-"""
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -137,27 +130,3 @@ def report(directory):
     _print("code_error", abs(differences[worst]))
     _print("code_difference", differences[worst])
     _print("pulses", results[worst][1])
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m lissome_ramp.counter [DIRECTORY]", file=sys.stderr)
-        return 2
-    if argv:
-        directory = argv[0]
-    elif "SIGNOFF_DIR" in os.environ:
-        directory = os.environ["SIGNOFF_DIR"]
-    else:
-        print("counter: no directory given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        report(Path(directory))
-    except (WaveformError, CounterError) as error:
-        print(f"counter: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

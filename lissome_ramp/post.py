@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .counter import CounterError, report as conv_counter
 from .figures import FigureError, dead_time_s, fi_deviation_pct, nonlinearity_pct, supply_shift_pct
 from .waveform import WaveformError, frequency, read_table, rising_edges, window_mean
 
@@ -151,6 +152,7 @@ BENCHES = {
     "conv_supply": conv_supply,
     "conv_power": conv_power,
     "conv_start": conv_start,
+    "conv_counter": conv_counter,
 }
 
 
@@ -178,7 +180,7 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]](Path(directory))
-    except (WaveformError, FigureError, BenchError) as error:
+    except (WaveformError, FigureError, BenchError, CounterError) as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0

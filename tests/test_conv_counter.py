@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lissome_ramp import counter
+from lissome_ramp import counter, post
 from lissome_ramp.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -151,11 +151,11 @@ def test_one_code_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(WaveformError, match="missing"):
         counter.report(tmp_path)
-    assert counter.main([str(tmp_path)]) == 1
+    assert post.main(["conv_counter", str(tmp_path)]) == 1
 
 
 def test_garbled_table_fails(tmp_path):
     shutil.copy(CASES / "counter_garbled.dat", tmp_path / counter.TABLE)
     with pytest.raises(WaveformError, match="not a number"):
         counter.report(tmp_path)
-    assert counter.main([str(tmp_path)]) == 1
+    assert post.main(["conv_counter", str(tmp_path)]) == 1
