@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets counter-bench counter-cases counter-flow pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout counter cosim model linearity dynamic-range step mirror-nets counter-bench counter-cases counter-flow pytest signoff test corners clean
 
 all: test
 
@@ -93,6 +93,28 @@ layout:
 comparator-well:
 	$(call sims,$(CONFIG),comparator_well,$(CORNERS),--schematic)
 
+# Compiled counter RTL, which conv_counter runs in Icarus through d_cosim
+COUNTER_VVP := build/counter/lr_counter.vvp
+
+$(COUNTER_VVP): rtl/lr_counter.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+counter: $(COUNTER_VVP)
+
+# Transistor converter with the counter's RTL at every corner, one after
+# another; each corner's figures and ngspice's CPU time are kept in build/cosim
+COSIM_RUN := build/signoff/lissome_ramp.sim.conv_counter/spec/conv_counter
+
+cosim: layout $(COUNTER_VVP)
+	mkdir -p build/cosim
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) conv_counter --corner $$corner > build/cosim/$$corner.txt 2>&1; \
+	    status=$$?; \
+	    grep -h 'Total analysis time' $(COSIM_RUN)/$$corner/run.log >> build/cosim/$$corner.txt; \
+	    cat build/cosim/$$corner.txt; [ $$status -eq 0 ] || exit 1; \
+	done
+
 # Model bench at every corner, keeping each corner's figures and parameter file
 MODEL_RUN    := build/signoff/lissome_ramp.sim.model/spec/model
 MODEL_PARAMS := $(CORNERS:%=build/model/%.json)
@@ -166,7 +188,7 @@ pytest:
 # Every configuration in signoff/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout $(COUNTER_VVP)
 	for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
