@@ -334,6 +334,47 @@ only), and the other blocks are schematics with estimated wire loads.
      - at least 5
      - conv_start
      - transistors, extracted mirror, other blocks schematic
+   * - Counter failures
+     - Codes against the pulses of their gate on the model's pulse trains,
+       and the reset test
+     -
+     - 0
+     -
+     - at most 0
+     - counter_bench
+     - counter RTL in Icarus
+   * - Counter slack at ss_n40C_1v28, ns
+     - Worst of setup and hold at 50 MHz, 5% derate
+     -
+     - 0.422
+     -
+     - at least 0
+     - counter_flow
+     - routed counter, extracted parasitics
+   * - Counter slack at ff_n40C_1v56, ns
+     - Worst of setup and hold at 50 MHz, 5% derate
+     -
+     - 0.196
+     -
+     - at least 0
+     - counter_flow
+     - routed counter, extracted parasitics
+   * - Counter routing violations
+     - Routing DRC, antenna and KLayout DRC
+     -
+     - 0
+     -
+     - at most 0
+     - counter_flow
+     - routed counter
+   * - Counter code error, counts
+     - 100 uA, gate of 2^7 cycles, code against the fout pulses in its gate
+     - 0
+     - 0
+     - 0
+     - at most 1
+     - conv_counter
+     - transistors, extracted mirror, other blocks schematic, counter RTL
    * - Model against transistors, %
      - abs(f model / f transistors - 1) at 50 uA
      - 0.17
@@ -425,7 +466,7 @@ their sum.
 The plan allows 4 ns of effective dead time, and ss_cold_lowrc and ss_hot
 exceed it by about 0.35 ns. No single value of Rz meets it, since Rz C
 spreads from 0.75 to 1.30 times its tt value over the RC corners, and the
-figure stands in the pending list (section 9.2). During a reset the ramp
+figure stands in the pending list (section 10.2). During a reset the ramp
 node sits at I (Rz + Ron), 44 to 63 mV at 100 uA, far under the
 comparator's lower threshold, and the array is left within 0.74 mV of
 ground (conv_reset, ``make blocks``).
@@ -1063,16 +1104,244 @@ The cell measures 167.6 um by 84.7 um (14,197 um2) and carries 847 fF of
 extracted wiring capacitance. ``signoff run signoff/lr_mirror.toml`` judges
 it alone and ends SIGNOFF PASS, with no DRC error in KLayout's deck or
 in Magic, an LVS match and a copy error of 4.25% at worst on the extracted
-mirror (the CI run of section 9). Extraction holds
+mirror (the CI run of section 10). Extraction holds
 capacitance only, and wire resistance is not simulated. The floorplan,
 matching, wells and current densities are described in the design note,
 section Mirror layout. The other five cells are not drawn.
 
-9 Sign-off status
-=================
+9 Digitiser mode
+================
 
-9.1 Verdicts
+The gated counter lr_counter turns the pulse rate on fout into a code. It
+counts fout pulses over a gate of 2^gate_log2 cycles of a 50 MHz clock and
+presents each count on code, with valid high for one clock cycle. Gates
+follow each other with no gap, so each pulse is counted in exactly one
+code. The counter is one SystemVerilog module (``rtl/lr_counter.sv``),
+placed and routed on sky130_fd_sc_hd by the PDK's stock OpenROAD flow.
+
+9.1 Pins
+--------
+
+The ports of lr_counter are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 8 70
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - Reference clock, 50 MHz
+   * - rst_n
+     - input
+     - 1
+     - Reset, asserted low asynchronously and released on the second clk
+       edge after it rises
+   * - fout
+     - input
+     - 1
+     - Converter output, pulses of about 5 ns at up to 13 MHz, asynchronous
+       to clk
+   * - gate_log2
+     - input
+     - 5
+     - Gate of 2^gate_log2 clk cycles. Values under 7 are read as 7 and
+       values over 19 as 19.
+   * - code
+     - output
+     - 20
+     - fout pulses counted in the last gate
+   * - valid
+     - output
+     - 1
+     - High for one clk cycle when code is updated
+
+The counter runs from the converter's 1.3 to 1.5 V supply, so fout needs no
+level shifter. Its timing is closed at the PDK's ss_n40C_1v28 and
+ff_n40C_1v56 libraries, which bound that supply and the 0 to 70 C range
+(section 9.4).
+
+9.2 Code and timing
+-------------------
+
+fout clocks a toggle flip-flop, whose output is synchronised into clk by two
+flip-flops, and each toggle edge adds one to the count. A gate of Tg =
+2^gate_log2 / 50 MHz then gives
+
+.. code-block:: text
+
+   code = f Tg, within one count
+
+The count at either end of a gate can fall in this gate or the next,
+because a fout edge near a clk edge is decided by the synchroniser. The
+sum of the codes over many gates therefore counts every pulse.
+
+A gate_log2 change takes effect at the next gate. After reset the first
+gate starts on the clk edge that releases the counter, and its length is
+read from gate_log2 on the next edge. valid rises on the clk edge that ends
+each gate, together with the new code, and code then holds until the next
+valid. A fout edge is counted in the gate whose end comes at least two clk
+edges after the first clk edge that follows it, so the code is presented
+40 to 60 ns after the last fout edge that it holds. The first code after
+reset comes 2^gate_log2 + 1 to 2^gate_log2 + 2 cycles after rst_n rises.
+
+The table below gives the code at 2 and 100 uA for a set of gates, from
+the conv_sweep run at tt (0.196 and 9.93 MHz, section 5.1, extracted
+mirror), and the input step that one count stands for, from f/I at 100 uA
+(9.93 MHz per 100 uA). The resolution that the converter's noise allows
+through each gate is given in section 7.2 (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate_log2
+     - Gate time
+     - Code at 2 uA
+     - Code at 100 uA
+     - One count
+   * - 7
+     - 2.56 us
+     - 0.5
+     - 25.4
+     - 3.93 uA
+   * - 10
+     - 20.5 us
+     - 4.0
+     - 203
+     - 492 nA
+   * - 13
+     - 164 us
+     - 32.1
+     - 1,627
+     - 61.5 nA
+   * - 16
+     - 1.31 ms
+     - 257
+     - 13,015
+     - 7.68 nA
+   * - 19
+     - 10.5 ms
+     - 2,055
+     - 104,124
+     - 0.96 nA
+
+The largest code, at 13 MHz over 2^19 cycles, is 136,314, which 20 bits
+hold. Even one pulse in every clk cycle gives at most 2^19 counts, so the
+code cannot overflow.
+
+9.3 Function
 ------------
+
+The command bench counter_bench (``make counter-bench``) runs the
+counter's testbench and its reset test in Icarus. The testbench drives fout
+with 5 ns pulses whose periods are the model's at 2, 10, 50 and 100 uA at
+tt, ss_cold and ff_hot, each with the model's rms jitter drawn from a fixed
+seed, and checks every code against the pulses whose fout edge fell in its
+gate. It also covers gate_log2 of 0, 7, 19 and 31, a change of gate_log2
+in the middle of a gate, a reset in the middle of a gate, valid high for
+exactly one cycle, and a code of 136,314 at 13 MHz over 2^19 cycles. The
+reset test fails on any unknown or floating output after reset.
+
+The run of ``signoff sim signoff/lissome_ramp.toml counter_bench --corner
+tt`` checked 64 codes in 18 cases with none differing, no unknown output and
+no failure, and the reset test read five codes with no failure (row
+counter_function).
+
+The transistor converter was run at 100 uA with the counter's RTL in
+co-simulation (conv_counter, ngspice's d_cosim with Icarus, ``make
+cosim``), with gate_log2 of 7. The clock is a 50 MHz source with 150 ps
+edges, and fout enters the counter through a bridge with its threshold at
+half the supply. The codes of the first two gates after reset and the fout
+pulses that ngspice counted in the same gates are listed below (extracted
+mirror, other blocks schematic, counter RTL).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First code
+     - Pulses
+     - Second code
+     - Pulses
+     - Code error
+   * - tt
+     - 25
+     - 25
+     - 25
+     - 25
+     - 0
+   * - ss_cold
+     - 22
+     - 22
+     - 22
+     - 22
+     - 0
+   * - ss_cold_lowrc
+     - 26
+     - 26
+     - 26
+     - 26
+     - 0
+   * - ss_hot
+     - 23
+     - 23
+     - 23
+     - 23
+     - 0
+   * - ff_hot
+     - 28
+     - 28
+     - 28
+     - 28
+     - 0
+
+The row counter_code allows one count.
+
+9.4 Layout and timing
+---------------------
+
+The counter is synthesised by Yosys and placed and routed on the
+sky130hd platform by the stock OpenROAD flow, driven by
+``lissome_ramp/counter_flow.py`` with the settings in
+``flow/lr_counter/``. Its clock is 50 MHz. fout is a clock of its own,
+asynchronous to clk, so the path from the toggle flip-flop into the
+synchroniser is not timed. The routed design is timed at each library with
+the flow's extracted parasitics and a derate of 5% (early 0.95, late 1.05).
+Setup includes recovery and hold includes removal. The figures below come
+from ``signoff sim signoff/lissome_ramp.toml counter_flow --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Core area
+     - 8,763 um2 (die 9,500 um2)
+   * - Cells, without fill and taps
+     - 418
+   * - Flip-flops
+     - 72
+   * - Setup and hold slack at ss_n40C_1v28
+     - 0.752 ns and 0.422 ns
+   * - Setup and hold slack at ff_n40C_1v56
+     - 14.745 ns and 0.196 ns
+   * - Routing DRC, antenna and KLayout DRC violations
+     - 0
+
+The routed counter is shown below. It is generated by
+``scripts/counter_layout.py`` from the flow's GDS (``make counter-flow``).
+
+.. image:: lr_counter_layout.png
+
+10 Sign-off status
+==================
+
+10.1 Verdicts
+-------------
 
 Both configurations were run with ``signoff run`` in the working copy, with
 Rz in place and the repaired model, and their verdicts are listed below.
@@ -1104,8 +1373,8 @@ Simulation time.
        copy error of 4.25% at worst on the extracted mirror (section 8),
        and its layout fault caught by LVS.
 
-9.2 Pending list
-----------------
+10.2 Pending list
+-----------------
 
 ``signoff/pending`` holds every row and cell that is not met or not built,
 with its reason, and CI prints it after the sign-off. It holds the gated
@@ -1127,8 +1396,8 @@ is quoted below.
    comparator_delay                         5.40 ns at tt and 4.77 to 6.31 ns over the corners against the 1.5 ns budget of the plan, so the raw dead time is 10.5 ns at tt against 7 ns; Rz cancels it to an effective -1.9 ns at tt; five attempts and the analysis are recorded in the design note, best kept
    dead_time_effective                      4.36 ns at ss_cold_lowrc and -4.32 ns at ss_hot (conv_sweep, fitted over 51 to 100 uA) against the plan budget of 4 ns; three recorded attempts at Rz, and the design note shows that no single res_high_po Rz meets it, since Rz C follows the resistor and capacitor corners (0.75 to 1.30 of tt) while the raw dead time follows the transistors; the nonlinearity it serves is 0.71% at worst against 1%
 
-9.3 Unmet figures and runs not made
------------------------------------
+10.3 Unmet figures and runs not made
+------------------------------------
 
 The figures below are missed or were not run. The 40 MHz bandwidth is a
 stretch row of the specification, and the others are budgets of the design

@@ -25,11 +25,13 @@ DR17). That review found no fault that makes a row fail.
 A fourth review read the landed converter, the drawn mirror and the model,
 with runs on the extracted converter, and worked through the plan for the
 dead-time cancellation, the drawn integrator and comparator and the gated
-counter (DR18 to DR25). DR21 concerns the mirror's layout and DR25 the
-counter, and both are left for the work on those parts, except that the
-documents' account of the mirror's bandwidth is corrected (DR21
-(documents)). The review's findings on the jitter band and on the model's
-tests carry no number and are listed under those names.
+counter (DR18 to DR25). DR21 concerns the mirror's layout and is left for
+the work on that part, except that the documents' account of the mirror's
+bandwidth is corrected (DR21 (documents)). DR25 was fixed when the counter
+was built. The review's findings on the jitter band and on the model's
+tests carry no number and are listed under those names. A fifth review read
+the landed dead-time cancellation with runs on the extracted converter and
+found DR26.
 
 2 Findings
 ==========
@@ -293,6 +295,35 @@ and the bench or run that covers it.
        array's top plate and prints Rz and Rz C on their own.
      - integrator_reset (``make blocks``, in CI) at every corner: Ron C
        0.25 to 0.46 ns, Rz C 9.28 to 16.21 ns, restart within 0.42 mV.
+   * - DR25
+     - In a trial counter under d_cosim with Icarus, a module without a
+       timescale never toggled over 3.5 us of fout edges, and ngspice
+       printed no error. A sim_args file that does not open gives only a
+       warning on the input count, with every output at 0.
+     - Minor
+     - lr_counter carries a timescale of 1 ns / 1 ps. conv_counter fails
+       when valid never rises, when fewer than two codes are read or when
+       a code bit is unknown, and signoff stops the run when the compiled
+       counter is missing.
+     - Row counter_code (conv_counter) at every corner: 25, 22, 26, 23 and
+       28 counts in each of two gates at tt, ss_cold, ss_cold_lowrc, ss_hot
+       and ff_hot, with no error (``make cosim``);
+       tests/test_conv_counter.py.
+   * - DR26
+     - With Rz of 503 ohm the effective dead time is -1.92, -2.42, 4.36,
+       -4.32 and 0.38 ns at tt, ss_cold, ss_cold_lowrc, ss_hot and ff_hot.
+       Rz C moves from 0.75 to 1.30 of its tt value with the resistor and
+       capacitor corners while the raw dead time (10.5 ns at tt) moves with
+       the transistors, so the residue spans 8.7 ns, more than the 8 ns
+       that the 4 ns budget allows.
+     - Minor
+     - None in the plan. The budget stands in the pending list with its best
+       figure after three recorded attempts at Rz. The nonlinearity that it
+       serves is met with margin, 0.71% of full scale at worst against the
+       1% budget. A smaller residue needs a dead time that tracks Rz C, or
+       a reset with no dead time.
+     - conv_sweep's ``dead_eff_ns`` and row nonlinearity at every corner;
+       the pending dead_time_effective row.
    * - Jitter band
      - The comparator's noise was integrated to 10 GHz, about two thirds of
        it above the band that the comparator follows, and the
