@@ -2,7 +2,7 @@
 
 lissome-ramp is a current-to-frequency converter IP for SKY130 sensor-interface chips. It turns an input current of 2 to 100 uA into a pulse train whose frequency is linear in that current, about 10 MHz at full scale (9.93 MHz in conv_sweep at tt, extracted mirror). It runs from 1.3 to 1.5 V (1.4 V nominal) at 0 to 70 C. A bulk-driven PMOS low-voltage current mirror with resistive bandwidth compensation copies the input onto a 25 pF MIM capacitor. A comparator, a latching one-shot and an NMOS switch of 12 ohm (integrator_reset at tt, schematic) reset the capacitor each time the ramp reaches the 0.4 V trip level. A 503 ohm res_high_po resistor between the ramp node and the capacitor's top plate makes each trip come Rz C early, which cancels most of the reset dead time and the bow that it puts into the transfer curve.
 
-Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The mirror is drawn by a klayout.db script (`layout/lr_mirror.py`), and every mirror and converter bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. A Python model of errors and noise, fed by block runs at each corner, agrees with the transistors within 0.14% at 50 uA and within 0.72% at 2, 10 and 100 uA at every corner (model bench in `signoff run signoff/lissome_ramp.toml`, extracted mirror) and runs the long linearity and dynamic-range records. The datasheet is `doc/datasheet.rst`.
+Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The mirror is drawn by a klayout.db script (`layout/lr_mirror.py`), and every mirror and converter bench simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads. A Python model of errors and noise, fed by block runs at each corner, agrees with the transistors within 0.14% at 50 uA and within 0.72% at 2, 10 and 100 uA at every corner (model bench in `signoff run signoff/lissome_ramp.toml`, extracted mirror) and runs the long linearity and dynamic-range records. A gated counter in SystemVerilog (`rtl/lr_counter.sv`), placed and routed by the PDK's stock OpenROAD flow, turns the pulse rate into a code over a gate of 2^7 to 2^19 cycles of a 50 MHz clock. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -14,6 +14,9 @@ Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po
                   |       lr_integrator <------------|---------------------|------------+ (reset gate)
                   |                                vtrip (0.4 V)           |
  ibias -->  lr_bias  --- Ib line to M4/M5, bias lines to comparator and one-shot ---+
+
+ fout ------> lr_counter (toggle, 2-flop synchroniser, gate of 2^gate_log2 clk cycles) --> code[19:0], valid
+ clk (50 MHz), rst_n, gate_log2[4:0] --^
 ```
 
 The top cell `lr_converter` holds only the six leaf cells and the estimated wire loads between them. Its ports are listed below.
@@ -27,9 +30,20 @@ The top cell `lr_converter` holds only the six leaf cells and the estimated wire
 | vtrip | input     | 0.4 V | source through 1 kOhm |
 | fout  | output    | CMOS pulse, about 5 ns wide | 1 pF |
 
+The counter `lr_counter` is a separate module with the ports below. It runs from the converter's supply, and its code is the count of fout pulses in the last gate, within one count at the gate's ends.
+
+| Port      | Direction | Width | Function |
+|-----------|-----------|-------|----------|
+| clk       | input     | 1  | reference clock, 50 MHz |
+| rst_n     | input     | 1  | reset, asserted low asynchronously, released on clk |
+| fout      | input     | 1  | converter output, asynchronous to clk |
+| gate_log2 | input     | 5  | gate of 2^gate_log2 clk cycles, read as 7 to 19 |
+| code      | output    | 20 | fout pulses counted in the last gate |
+| valid     | output    | 1  | high for one clk cycle when code is updated |
+
 ## 2 Results
 
-The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run, with Rz in place. That run ends SIGNOFF OPEN, because the gated counter's rows are not built yet and stand in `signoff/pending`; every other row is met. The model figures are model bench figures against the transistor converter at 50 uA.
+The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run, with Rz in place. That run ends SIGNOFF PASS with every row met. The model figures are model bench figures against the transistor converter at 50 uA. The counter's function and flow rows are judged once, by command benches that set their own conditions: its testbench runs the RTL in Icarus, and its flow times the routed counter at the PDK's ss_n40C_1v28 and ff_n40C_1v56 libraries with a 5% derate. Its co-simulation with the transistor converter runs at every corner.
 
 | Row | Limit | Worst (where) | Range over corners | Bench | Status |
 |-----|-------|---------------|--------------------|-------|--------|
@@ -46,10 +60,19 @@ The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_col
 | Supply current at 100 uA, less the input's copy | at most 200 uA | 156 uA (tt) | | conv_power | met |
 | Pulses in 3 us after a 1 us supply ramp | at least 5 | 13 (ss_cold) | 13 to 16 | conv_start | met |
 | Model against transistors at 50 uA | at most 2% | 0.14% (ss_hot) | 0.10 to 0.14% | model | met |
+| Counter codes against the pulses of their gate, and reset test | 0 failures | 0 (64 codes, 18 cases) | | counter_bench | met |
+| Counter slack at ss_n40C_1v28, worst of setup and hold | at least 0 ns | 0.422 ns (hold; setup 0.752 ns) | | counter_flow | met |
+| Counter slack at ff_n40C_1v56, worst of setup and hold | at least 0 ns | 0.196 ns (hold) | | counter_flow | met |
+| Counter routing and DRC violations | 0 | 0 | | counter_flow | met |
+| Co-simulated code against fout pulses at 100 uA, gate of 2^7 cycles | at most 1 count | 0 | 0 at every corner | conv_counter | met |
 
 The drawn mirror is judged on its own by `signoff run signoff/lr_mirror.toml`, which ends SIGNOFF PASS: no DRC error in KLayout's deck or in Magic, an LVS match, and a copy error of 4.25% at worst on the extracted mirror. The cell is 167.6 um by 84.7 um (14,197 um2) with 847 fF of extracted wiring. The layout below is generated by `layout/lr_mirror.py` (`make layout`).
 
 ![lr_mirror layout](doc/lr_mirror_layout.png)
+
+The routed counter is 8,763 um2 of core with 418 cells and 72 flip-flops (`make counter-flow`, the flow run of counter_flow). The picture below is generated by `scripts/counter_layout.py` from the flow's GDS.
+
+![lr_counter layout](doc/lr_counter_layout.png)
 
 At tt the transfer runs from 0.196 MHz at 2 uA to 9.93 MHz at 100 uA, with 0.34% of full scale nonlinearity (conv_sweep at tt, `make sweep`, extracted mirror). The plot below shows that run. It is generated by `scripts/plot_sweep.py` (`make plot`, and `make plots` from its tt run).
 
@@ -78,7 +101,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the pytest suite of the measurement package, draws the mirror (`make layout`), and then runs `signoff run` on every configuration in `signoff/`: the converter at every corner and the drawn mirror on its own. CI (`.ci/run`) installs what it uses, runs the same command, then prints the block benches at every corner (`make blocks`), the mirror's Ib and well currents (`make mirror-bias`) and the comparator's headroom and well bias (`make comparator-well`), and the pending list.
+`make test` runs the pytest suite of the measurement package, draws the mirror (`make layout`), compiles the counter's RTL for the co-simulation (`make counter`), and then runs `signoff run` on every configuration in `signoff/`: the converter at every corner with the counter's testbench, flow and co-simulation, and the drawn mirror on its own. CI (`.ci/run`) installs what it uses, runs the same command, then prints the block benches at every corner (`make blocks`), the mirror's Ib and well currents (`make mirror-bias`) and the comparator's headroom and well bias (`make comparator-well`), and the pending list.
 
 Other targets are listed below.
 
@@ -97,6 +120,11 @@ Other targets are listed below.
 | `make dynamic-range` | the input resolution of a pulse count over gate times of 10 us to 10 ms at every corner, `doc/records/dynamic_range.txt` (outside CI) |
 | `make step` | the step response between 2 and 100 uA (conv_step) at every corner, each corner's figures in `build/step/` (outside CI) |
 | `make mirror-nets` | mirror_ac on the extracted mirror with each net's capacitance removed in turn, at every corner (outside CI) |
+| `make counter` | `build/counter/lr_counter.vvp`, the counter's RTL compiled by Icarus for d_cosim |
+| `make counter-bench` | the counter's testbench and reset test in Icarus (counter_bench) |
+| `make counter-cases` | the model bench at tt, ss_cold and ff_hot, and its parameter files copied into `tests/cases/` for counter_bench |
+| `make counter-flow` | the counter through the stock OpenROAD flow, its timing at both Liberty corners and `doc/lr_counter_layout.png` |
+| `make cosim` | the transistor converter at 100 uA with the counter's RTL (conv_counter) at every corner, each corner's figures in `build/cosim/` |
 
 ## 4 Tools
 
@@ -107,7 +135,10 @@ The project needs the tools below.
 | signoff | the project's sign-off. It simulates every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending. |
 | ngspice 45 | every simulation |
 | Magic and netgen | extraction and LVS of the drawn mirror, run by signoff |
-| KLayout | DRC of the drawn mirror, run by signoff |
+| KLayout | DRC of the drawn mirror, run by signoff, and of the routed counter, run by the flow |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the counter's testbench and reset test, and its RTL in ngspice's d_cosim (`ivlng.so`, `libvvp.so` in ngspice's library folder) |
+| Yosys with read_slang | the counter's synthesis, run by the flow |
+| OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, sky130hd platform | the counter's placement, routing and timing (`flow/lr_counter/`) |
 | sky130A PDK under `$PDK_ROOT` | device models and layout rules |
 | Python with the klayout module (`$PYTHON_EXE`) | the layout script `layout/lr_mirror.py` |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | the figures package `lissome_ramp`, its tests and the plots (`requirements.txt`) |
@@ -115,7 +146,7 @@ The project needs the tools below.
 
 ## 5 Open items
 
-Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason, and CI prints that list after the sign-off. The gated counter (lr_counter) and its five rows are not built yet. lr_integrator and lr_comparator are not drawn yet. Two budgets of the plan are missed, neither of them a row of the specification: the comparator delay, with five attempts, and the effective dead time of 4 ns, 4.36 ns at ss_cold_lowrc after three attempts at Rz. Their analysis is in the design note.
+Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason, and CI prints that list after the sign-off. lr_integrator and lr_comparator are not drawn yet. Two budgets of the plan are missed, neither of them a row of the specification: the comparator delay, with five attempts, and the effective dead time of 4 ns, 4.36 ns at ss_cold_lowrc after three attempts at Rz. Their analysis is in the design note.
 
 ## 6 Files
 
@@ -124,14 +155,16 @@ The repository holds the folders and documents below.
 | Path | Contents |
 |------|----------|
 | `spice/` | one hand-written subcircuit a leaf cell, and the top `lr_converter` |
+| `rtl/` | the gated counter `lr_counter` in SystemVerilog |
+| `flow/` | the counter's settings and constraints for the stock OpenROAD flow |
 | `layout/` | the klayout.db script that draws `lr_mirror` |
-| `bench/` | ngspice testbenches, one a figure group; `bench/model/` holds the model bench's block decks |
-| `lissome_ramp/` | the Python package that turns converter waveforms into figures, and the model of errors and noise with its bench and records |
+| `bench/` | ngspice testbenches, one a figure group; `bench/model/` holds the model bench's block decks and `bench/counter/` the counter's Icarus testbench and reset test |
+| `lissome_ramp/` | the Python package that turns converter waveforms into figures, the model of errors and noise with its bench and records, and the counter's bench and flow drivers |
 | `tests/` | pytest suite, its input cases and the planted faults |
-| `scripts/` | the plot generators |
+| `scripts/` | the plot generators and the counter's layout picture |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the range crossings, run outside CI |
 | `doc/datasheet.rst` | the datasheet |
 | `doc/records/` | the long records of the model, written by `make linearity` and `make dynamic-range` |
-| `doc/design_note.rst` | design note: changes from the published mirror, flatness, layout, well forward bias, dead time, one-shot, comparator, wire loads, crossings, the model, design failures |
+| `doc/design_note.rst` | design note: changes from the published mirror, flatness, layout, well forward bias, dead time, one-shot, comparator, wire loads, crossings, the model, step response, the gated counter, design failures |
 | `doc/design_review.rst` | findings of the plan reviews and the benches that cover them |
