@@ -111,26 +111,37 @@ def _known(line):
     return line.startswith("FAIL ") or re.match(r"\S+:\d+: \$finish called at", line) or not line.strip()
 
 
-def parse_testbench(output, names):
-    """Case and summary lines of the testbench; every line must be one of them or a FAIL."""
-    cases, codes, summary = [], [], None
+def _summary(output, pattern, names, what, lines=()):
+    """The one summary line of a run as a dict of names; every other line is
+    a FAIL, vvp's $finish line or one that a (pattern, handler) of lines takes."""
+    summaries = []
     for line in output.splitlines():
-        if match := CODE_PATTERN.match(line):
-            codes.append(int(match.group(2)))
-        elif match := CASE_PATTERN.match(line):
-            cases.append((match.group(1), *map(int, match.groups()[1:])))
-        elif match := TESTBENCH_SUMMARY.match(line):
-            if summary is not None:
-                raise CounterError("the testbench printed two summaries")
-            summary = tuple(map(int, match.groups()))
-        elif not _known(line):
-            raise CounterError(f"unread testbench line: {line!r}")
-    if summary is None:
-        raise CounterError("the testbench printed no summary")
+        for line_pattern, handler in lines:
+            if match := line_pattern.match(line):
+                handler(match)
+                break
+        else:
+            if match := pattern.match(line):
+                summaries.append(tuple(map(int, match.groups())))
+            elif not _known(line):
+                raise CounterError(f"unread {what} line: {line!r}")
+    if not summaries:
+        raise CounterError(f"the {what} printed no summary")
+    if len(summaries) > 1:
+        raise CounterError(f"the {what} printed {len(summaries)} summaries")
+    return dict(zip(names, summaries[0]))
+
+
+def parse_testbench(output, names):
+    """Case lines, code lines and the summary of the testbench."""
+    cases, codes = [], []
+    figures = _summary(output, TESTBENCH_SUMMARY, ("codes", "differ", "unknown", "failures"), "testbench", (
+        (CODE_PATTERN, lambda match: codes.append(int(match.group(2)))),
+        (CASE_PATTERN, lambda match: cases.append((match.group(1), *map(int, match.groups()[1:])))),
+    ))
     ran = [case[0] for case in cases]
     if ran != list(names):
         raise CounterError(f"the testbench ran cases {ran}, not {list(names)}")
-    figures = dict(zip(("codes", "differ", "unknown", "failures"), summary))
     if len(codes) != figures["codes"]:
         raise CounterError(f"the testbench printed {len(codes)} codes and counted {figures['codes']}")
     figures["largest"] = max(codes, default=0)
@@ -138,17 +149,7 @@ def parse_testbench(output, names):
 
 
 def parse_reset(output):
-    summary = None
-    for line in output.splitlines():
-        if match := RESET_SUMMARY.match(line):
-            if summary is not None:
-                raise CounterError("the reset test printed two summaries")
-            summary = tuple(map(int, match.groups()))
-        elif not _known(line):
-            raise CounterError(f"unread reset test line: {line!r}")
-    if summary is None:
-        raise CounterError("the reset test printed no summary")
-    return dict(zip(("codes", "unknown", "failures"), summary))
+    return _summary(output, RESET_SUMMARY, ("codes", "unknown", "failures"), "reset test")
 
 
 def run(folder, root=Path(".")):
