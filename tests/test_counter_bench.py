@@ -110,6 +110,8 @@ def test_parse_reset():
         counter_bench.parse_reset("FAIL at 220.000 ns: unknown output\n")
     with pytest.raises(CounterError, match="unread"):
         counter_bench.parse_reset("summary codes 5 unknown x failures 3\n")
+    with pytest.raises(CounterError, match="2 summaries"):
+        counter_bench.parse_reset("summary codes 5 unknown 0 failures 0\n" * 2)
 
 
 # ----------------------------------------------------------------------------
