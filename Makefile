@@ -14,7 +14,7 @@ sims = for bench in $(2); do \
 	    done; \
 	done
 
-.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets pytest signoff test corners clean
+.PHONY: all sweep plot plots blocks nl-grid mirror-bias comparator-well crossings layout model linearity dynamic-range step mirror-nets spread drift drift-causes pytest signoff test corners clean
 
 all: test
 
@@ -137,6 +137,34 @@ mirror-nets: layout
 	for corner in $(CORNERS); do \
 	    echo "mirror_nets $$corner"; cat $(NETS_RUN)/$$corner/command.log || exit 1; \
 	done
+
+# Full scale at 100, 50 and 20 uA over 20 mismatch samples at ss_cold and
+# ff_hot, with Rz and with Rz bypassed in the same samples, and the spread
+# of each period term (outside CI)
+SPREAD_RUN   := build/signoff/lissome_ramp.sim.conv_spread/spec/conv_spread
+SPREAD_CORES ?= 3
+
+spread: layout
+	signoff sim $(CONFIG) conv_spread --corner ss_cold,ff_hot --samples 20 -j $(SPREAD_CORES)
+	$(PYTHON) -m lissome_ramp.spread --terms $(SPREAD_RUN)
+
+# Gain drift from 0 to 70 C at 1.4 V for the tt, ss_cold and ff_hot
+# processes, and its causes at tt from the model and block benches (outside CI)
+DRIFT_RUNS     := build/drift
+DRIFT_CORES    ?= 3
+DRIFT_AT       := --at temp=0,27,70 --at vdd=1.4
+DRIFT_MODEL    := $(DRIFT_RUNS)/model/spec/model
+DRIFT_SETTINGS := tt_temp_0.0_vdd_1.4 tt_temp_27.0_vdd_1.4 tt_temp_70.0_vdd_1.4
+
+drift: layout
+	signoff sim $(CONFIG) conv_sweep --corner tt,ss_cold,ff_hot $(DRIFT_AT) -j $(DRIFT_CORES) --out $(DRIFT_RUNS)/sweep
+	$(PYTHON) -m lissome_ramp.drift sweep $(DRIFT_RUNS)/sweep/spec/conv_sweep
+
+drift-causes: layout
+	signoff sim $(CONFIG) model --corner tt $(DRIFT_AT) -j $(DRIFT_CORES) --out $(DRIFT_RUNS)/model
+	signoff sim $(CONFIG) integrator_reset comparator_delay mirror_dc --corner tt $(DRIFT_AT) -j $(DRIFT_CORES) \
+	    --out $(DRIFT_RUNS)/blocks
+	$(PYTHON) -m lissome_ramp.drift model $(DRIFT_SETTINGS:%=$(DRIFT_MODEL)/%/model_params.json)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from .extract import ExtractError
 from .figures import FigureError, dead_time_s, fi_deviation_pct, nonlinearity_pct, supply_shift_pct
+from .spread import CASES, SPREAD_UA, period_terms
 from .waveform import WaveformError, frequency, read_table, rising_edges, window_mean
 
 # conv_sweep: 15 inputs evenly spaced for the best-fit line, then the f/I
@@ -108,6 +110,22 @@ def conv_low(directory):
     _print("fi_dev_pct", fi_deviation_pct(currents, frequencies))
 
 
+def conv_spread(directory):
+    """f at each input with Rz and with Rz bypassed, and the period's terms."""
+    index = 0
+    for case in CASES:
+        for nominal in SPREAD_UA:
+            index += 1
+            path = directory / f"spread_{index}.dat"
+            count, freq, _, _ = sweep_point(path)
+            if count < 2:
+                raise BenchError(f"{nominal} uA{case.replace('_', ' ')} gave {count} pulses")
+            _print(f"f_{nominal}u{case}_mhz", freq / 1e6)
+            table = read_table(path, ("time", "supply", "ramp", "top", "cmp", "rst"))
+            for name, value in period_terms(table).items():
+                _print(f"{name}_{nominal}u{case}", value)
+
+
 def conv_supply(directory):
     supplies, frequencies = [], []
     for index, _ in enumerate(SUPPLY_V, start=1):
@@ -148,6 +166,7 @@ def conv_start(directory):
 BENCHES = {
     "conv_sweep": conv_sweep,
     "conv_low": conv_low,
+    "conv_spread": conv_spread,
     "conv_supply": conv_supply,
     "conv_power": conv_power,
     "conv_start": conv_start,
@@ -178,7 +197,7 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]](Path(directory))
-    except (WaveformError, FigureError, BenchError) as error:
+    except (WaveformError, FigureError, ExtractError, BenchError) as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0
