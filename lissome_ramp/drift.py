@@ -13,6 +13,7 @@ from .spread import SpreadError, read_figures
 TEMPERATURES_C = (0, 27, 70)
 DRIFT_UA = (2, 50, 100)
 SWEEP_GRID_UA = tuple(range(2, 101, 7))
+CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 
 
 class DriftError(ValueError):
@@ -67,8 +68,10 @@ def sweep_drift(runs):
     for name, figures in runs.items():
         corner, temperature = split_run(name)
         corners.setdefault(corner, {})[temperature] = figures
+    order = [corner for corner in CORNER_ORDER if corner in corners] + sorted(set(corners) - set(CORNER_ORDER))
     table = {}
-    for corner, by_temperature in corners.items():
+    for corner in order:
+        by_temperature = corners[corner]
         missing = [temperature for temperature in TEMPERATURES_C if temperature not in by_temperature]
         if missing:
             raise DriftError(f"{corner} has no run at {', '.join(str(value) for value in missing)} C")
