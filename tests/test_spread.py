@@ -16,7 +16,7 @@ def loop_table(slope=4e6, step=0.05, trip=0.42, dead=5.5 * NS, pulse=5 * NS, tri
     the top plate restarts `dead` after each trip."""
     ramp_time = (trip - step) / slope
     period = ramp_time + dead
-    time = np.arange(0.0, trips * period + tail * period, 0.02 * NS)
+    time = np.arange(0.0, (trips + tail) * period, period / 5000)
     phase = np.mod(time, period)
     rising = phase < ramp_time
     top = np.where(rising, slope * phase, 0.0)
@@ -125,3 +125,22 @@ def test_shares_add_up_to_one():
     shares = dict((name, share) for name, _, share in parts)
     assert shares["comparator"] > shares["mirror"] > 0
     assert abs(shares["rest"]) < 0.01
+
+
+def test_post_prints_f_and_terms_of_each_run(tmp_path, capsys):
+    from lissome_ramp import post
+
+    index = 0
+    for step in (0.05, 0.0):
+        for current in spread.SPREAD_UA:
+            index += 1
+            table, _ = loop_table(slope=4e6 * current / 100, step=step * current / 100)
+            table["fout"], table["iin"] = table["rst"], table["time"] * 0 + current * 1e-6
+            names = ("time", "fout", "iin", "supply", "ramp", "top", "cmp", "rst")
+            rows = np.column_stack([table[name] for name in names])
+            np.savetxt(tmp_path / f"spread_{index}.dat", rows, header=" ".join(names), comments="")
+    assert post.main(["conv_spread", str(tmp_path)]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["rzc_ns_20u"]) == pytest.approx(12.5, rel=1e-3)
+    assert float(found["step_mv_100u_bypass"]) == pytest.approx(0, abs=1e-6)
+    assert float(found["f_100u_mhz"]) == pytest.approx(1e3 / float(found["period_ns_100u"]), rel=1e-3)
