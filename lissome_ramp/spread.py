@@ -18,9 +18,6 @@ RESTART_BAND_V = (0.03, 0.12)
 # share of each ramp before the trip that the trip lines are fitted over
 TRIP_WINDOW = 0.2
 
-TERM_NAMES = ("period_ns", "trip_mv", "step_mv", "slope_v_per_us", "rzc_ns", "dead_ns", "oneshot_ns",
-              "restart_ns")
-
 
 class SpreadError(ValueError):
     pass
