@@ -41,12 +41,16 @@ The main features are listed below.
   (section 8).
 * Python model of the period and its jitter, within 0.14% of the
   transistor converter at 50 uA and within 0.72% at 2, 10 and 100 uA.
+* Gated counter that gives a 20-bit code over gates of 2.56 us to
+  10.5 ms of a 50 MHz clock, routed on sky130_fd_sc_hd in 8,763 um2 of
+  core (section 9).
 
-Each figure in the list is taken from section 3 or 8, where its run and
+Each figure in the list is taken from section 3, 8 or 9, where its run and
 netlist are named.
 
 The block diagram is shown below. The top cell lr_converter holds the six
-leaf cells and the estimated wire loads between them.
+leaf cells and the estimated wire loads between them. The gated counter
+lr_counter is a separate module (section 9).
 
 ::
 
@@ -57,6 +61,9 @@ leaf cells and the estimated wire loads between them.
                     |       lr_integrator <------------|---------------------|------------+ (reset gate)
                     |                                vtrip (0.4 V)           |
    ibias -->  lr_bias  --- Ib line to M4/M5, bias lines to comparator and one-shot ---+
+
+   fout ------> lr_counter (toggle, 2-flop synchroniser, gate of 2^gate_log2 clk cycles) --> code[19:0], valid
+   clk (50 MHz), rst_n, gate_log2[4:0] --^
 
 The leaf cells are listed in the table below.
 
@@ -396,11 +403,9 @@ The row oscillates_typical, the same pulse count at tt alone, gives 3. The
 worst f/I deviation in mismatch is sample 8 at ff_hot, and the worst supply
 sensitivity is at ss_cold_lowrc and 0 C. The supply sensitivity bench sets
 the supply and temperature itself, and ss_cold and ss_hot therefore give
-the same figures. The mismatch row does not run ss_cold_lowrc. Over 20
-mismatch samples, full scale spreads by 0.80% sigma at ss_cold and 0.77% at
-ff_hot (``signoff sim signoff/lissome_ramp.toml conv_sweep --samples 20``,
-extracted mirror, design note, section Limits not yet met). That run was made
-before Rz was added and has not been repeated with it.
+the same figures. The mismatch row does not run ss_cold_lowrc. The spread of
+full scale over mismatch is given in section 3.4 and the drift over
+temperature in section 3.5.
 
 3.3 Dead-time cancellation
 --------------------------
@@ -470,6 +475,174 @@ figure stands in the pending list (section 10.2). During a reset the ramp
 node sits at I (Rz + Ron), 44 to 63 mV at 100 uA, far under the
 comparator's lower threshold, and the array is left within 0.74 mV of
 ground (conv_reset, ``make blocks``).
+
+3.4 Spread over mismatch
+------------------------
+
+Full scale and two lower inputs are run in 20 mismatch samples at ss_cold
+and ff_hot by ``make spread``, which runs ``signoff sim
+signoff/lissome_ramp.toml conv_spread --corner ss_cold,ff_hot --samples
+20`` with signoff's fixed seeds (extracted mirror, other blocks schematic).
+The frequency over the samples is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input, uA
+     - Mean, MHz
+     - Sigma, % of mean
+     - Least, MHz
+     - Largest, MHz
+   * - ss_cold
+     - 100
+     - 8.747
+     - 1.12
+     - 8.551
+     - 8.967
+   * - ss_cold
+     - 50
+     - 4.325
+     - 1.09
+     - 4.234
+     - 4.428
+   * - ss_cold
+     - 20
+     - 1.722
+     - 1.13
+     - 1.686
+     - 1.764
+   * - ff_hot
+     - 100
+     - 11.124
+     - 1.11
+     - 10.874
+     - 11.377
+   * - ff_hot
+     - 50
+     - 5.570
+     - 1.09
+     - 5.454
+     - 5.693
+   * - ff_hot
+     - 20
+     - 2.245
+     - 1.14
+     - 2.198
+     - 2.295
+
+The same runs split each period into the trip level at the comparator's
+input, the ramp slope on the array's top plate, Rz C, the one-shot's pulse
+and the switch's restart. The share of the period's variance that each
+term carries is given in the table below, in % for the comparator, the
+mirror, the one-shot, Rz and the restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - ss_cold
+     - ff_hot
+   * - 100 uA
+     - 60, 24, 11, 4, 1
+     - 68, 19, 9, 3, 1
+   * - 50 uA
+     - 59, 36, 2, 3, 0
+     - 71, 27, 1, 2, 0
+   * - 20 uA
+     - 55, 44, 0, 1, 0
+     - 67, 33, -1, 1, 0
+
+The comparator's input offset leads, with a trip level that spreads by 3.4
+to 4.0 mV. The mirror's copy is second, since the MIM array's own mismatch
+is about 0.004% of its capacitance. With Rz bypassed in the same samples
+the sigma at 100 uA is 0.98% at ss_cold and 0.99% at ff_hot. The period
+spreads by 1.28 ns with Rz and 1.26 ns without it at ss_cold and 100 uA,
+and the share in % grows mostly because the period is shorter by Rz C.
+
+3.5 Gain drift over temperature
+-------------------------------
+
+The gain drift is (f70 - f0) / (f27 x 70 C), from conv_sweep at 0, 27 and
+70 C with the supply at 1.4 V, run by the commands of ``make drift``
+(extracted mirror, other blocks schematic). ss and ff carry the high and low
+resistors and capacitors of ss_cold and ff_hot. f at 50 uA is read on the
+line between the 44 and 51 uA points. The drift is given in the table
+below, in ppm/C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - 2 uA
+     - 50 uA
+     - 100 uA
+   * - tt
+     - 307
+     - 214
+     - 239
+   * - ss, high R and C
+     - 317
+     - 244
+     - 288
+   * - ff, low R and C
+     - 317
+     - 181
+     - 184
+
+At tt the drift is split by the model, fed by the model bench at each
+temperature (``make drift-causes``). Each cause's part is its change of the
+period from 0 to 70 C over the period at 27 C and 70 C, and the ramp time is
+split into the trip level, the ramp's capacitance and the mirror's copy
+gain. The split is given in the table below, in ppm/C. The model agrees with
+the transistors within 4 ppm/C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - 2 uA
+     - 50 uA
+     - 100 uA
+   * - Mirror copy gain
+     - +325.5
+     - +167.7
+     - +150.7
+   * - Rz C
+     - +1.1
+     - +28.6
+     - +57.7
+   * - Comparator delay
+     - +2.7
+     - +19.9
+     - +22.1
+   * - Raw dead time
+     - -1.1
+     - +13.8
+     - +20.5
+   * - Trip level
+     - -8.9
+     - -8.9
+     - -9.0
+   * - Ramp capacitance
+     - -8.4
+     - -7.3
+     - -7.6
+   * - Model, total
+     - 311.0
+     - 214.1
+     - 234.8
+   * - Transistors
+     - 307.4
+     - 213.6
+     - 238.9
+
+The mirror's copy gain rises by 1.0 to 2.3% from 0 to 70 C. Rz C grows by
+0.41 ns with the resistor's temperature coefficient, while the raw dead time
+and the comparator delay each fall by 0.15 to 0.28 ns, and all three shorten
+the period at high input. The PDK's MIM model has no temperature
+coefficient, so the array adds no drift of its own. Only tt was split by
+cause.
 
 4 Current mirror
 ================
@@ -1434,5 +1607,7 @@ or runs outside the sign-off.
   trip at every corner and half a period later at ff_hot only, without
   mismatch and with the mirror extracted only.
 * In the converter's sign-off, mismatch is simulated in conv_low only. The
-  full-scale spread of section 3 comes from a separate conv_sweep run with
-  ``--samples 20``, and the mirror's separate sign-off simulates no mismatch.
+  full-scale spread of section 3.4 comes from a separate conv_spread run
+  with ``--samples 20`` (``make spread``), and the mirror's separate
+  sign-off simulates no mismatch.
+* The drift of section 3.5 was split by cause at tt only.

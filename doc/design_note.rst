@@ -1980,7 +1980,7 @@ delays, so clk and fout reach the counter in the order of their
 half-supply crossings. The outputs pass a dac_bridge with 0 V and the
 supply as its levels, 100 ps edges and half the supply for an unknown bit,
 so an unknown bit shows in the table. d_cosim keeps its 1 ns output delay
-(section 15).
+(section 16).
 
 The counter leaves reset at 425 ns and presents its codes after 128 and
 256 clk cycles. The post script finds each valid rise and the clk edge
@@ -1993,7 +1993,94 @@ their gate at every corner, 25, 22, 26, 23 and 28 at tt, ss_cold,
 ss_cold_lowrc, ss_hot and ff_hot (``make cosim``). One run takes 64 to 71 s
 of ngspice CPU time.
 
-15 Design failures
+15 Spread over mismatch and drift over temperature
+==================================================
+
+15.1 Spread over mismatch
+-------------------------
+
+The bench conv_spread (``bench/conv_spread.spice``, figures from
+``lissome_ramp.post conv_spread`` and ``lissome_ramp/spread.py``, ``make
+spread``) runs the converter at 100, 50 and 20 uA, then at the same three
+inputs with Rz bypassed, in one run. The bypass is a resistor from the ramp
+node to the array's top plate, 1 TOhm for the first three inputs and
+1 mOhm for the last three, so every mismatch draw of the sample stays the
+same. Each period is split exactly into the trip level on the port, the
+I Rz step at the trip, the mean slope on the top plate, the one-shot's
+pulse (cmp edge to the fall of rst) and the switch's restart, so that
+
+.. code-block:: text
+
+   T = (Vtrip - I Rz) / slope + tpulse + trestart
+
+``make spread`` (20 samples at ss_cold and ff_hot, seeds 1 to 20, three
+workers) took 10.9 min of wall time and 30.9 min of CPU time. Its figures are
+in the datasheet, section 3.4. At ss_cold and 100 uA the period spreads by
+1.280 ns with Rz and by 1.263 ns with it bypassed, and at ff_hot by 0.994
+and 0.983 ns, so Rz barely changes the spread in time. The share in % grows
+because the mean period is shorter by Rz C (129.9 against 114.3 ns at
+ss_cold). Rz C itself spreads by 0.061 ns at ss_cold and 0.037 ns at ff_hot
+(0.39%), which is 3 to 4% of the variance at 100 uA.
+
+The comparator's trip level carries 55 to 71% of the variance, with a sigma
+of 3.4 to 4.0 mV. The trip levels at 20 and 100 uA of one sample correlate
+at 0.98 and their difference spreads by only 0.7 to 0.8 mV, so the term is
+the comparator's input offset, not its delay. comparator_delay in 20
+samples gives a trip-level sigma of 3.47 mV at ss_cold and 3.93 mV at
+ff_hot on a slow ramp (``signoff sim signoff/lissome_ramp.toml
+comparator_delay oneshot_pulse --corner ss_cold,ff_hot --samples 20``). How
+this offset divides between the preamplifier pair, its loads and the second
+stage was not run. The mirror's copy is second, at 19 to 44%, with a slope
+that spreads by 0.44 to 0.73%. The kit's MIM mismatch gives about 0.004% for
+the 20-unit array, so the slope term is the mirror's. The one-shot carries
+9 to 11% at 100 uA and nothing at 20 uA (0.49 ns of pulse spread at ss_cold
+and 0.38 ns at ff_hot, against 0.505 and 0.414 ns from oneshot_pulse alone
+in the 20-sample run above), and the switch's restart about 1%.
+
+The figures of 0.80% at ss_cold and 0.77% at ff_hot came from the converter
+before Rz. The same bench, without the bypass, was run on a copy of that
+tree (commit e60b4aa) with seeds 1 to 20 and gave 0.796% and 0.786% at
+100 uA, figures computed outside signoff with the present post code. The
+mirror's slope in those samples equals the bypassed slope of the present
+runs sample by sample (correlation 1.000, within 0.056%). The trip level
+(correlation 0.20) and the one-shot (0.10) do not match, because Rz's
+resistor draws come before the comparator and the one-shot in the netlist,
+so for the same seed those two cells get new mismatch samples. At ss_cold
+and 100 uA the step from 0.80 to 1.12% therefore splits into the redraw
+(period sigma 1.024 to 1.263 ns), Rz's own mismatch (to 1.280 ns) and the
+shorter period (a factor of 1.136). A sigma over 20 samples carries about
+16% uncertainty of its own. Note that an instance added ahead of a cell
+redraws that cell's mismatch for the same seed, so spreads from two
+netlists are compared only as statistics, or with a bypass in one netlist.
+
+15.2 Drift over temperature
+---------------------------
+
+The gain drift is (f70 - f0) / (f27 x 70 C). ``make drift`` runs conv_sweep
+at tt, ss_cold and ff_hot with ``--at temp=0,27,70 --at vdd=1.4`` and
+``lissome_ramp/drift.py`` reads the frequencies, taking f at 50 uA on the
+line between the 44 and 51 uA points. Its two commands were run by hand
+before the target was written, in 5.7 min of wall time and 16.8 min of CPU
+time on three workers, and the target was not rerun. The figures are in the
+datasheet, section 3.5: 307, 214 and 239 ppm/C at 2, 50 and 100 uA at tt,
+that is 2.15, 1.50 and 1.67% over 0 to 70 C.
+
+``make drift-causes`` runs the model bench and integrator_reset,
+comparator_delay and mirror_dc at tt at 0, 27 and 70 C (2.1 min of wall and
+6.0 min of CPU time) and splits the model's period into its terms. The
+model bench's own transistor runs give 307.9, 212.7 and 239.0 ppm/C, and
+the model 311.0, 214.1 and 234.8 ppm/C. The mirror's copy gain leads (Q/tr
+over I goes from 0.978 to 1.001 at 2 uA and from 0.983 to 0.994 at 100 uA,
+with the fitted offset growing from 14 to 104 nA). mirror_dc's copy error
+falls from 1.93 to 1.27 and 0.69%, which fits a gain rising towards 1. Rz
+goes from 497.5 to 503.2 and 513.9 ohm, so Rz C grows from 12.32 to
+12.72 ns, and integrator_reset gives the same Rz. At 50 uA the raw dead time
+falls from 5.59 to 5.39 ns and the comparator delay from 6.66 to 6.38 ns
+(comparator_delay alone 5.43, 5.40 and 5.35 ns). The array reads 24.745
+and 24.747 pF, since the kit's MIM model has no temperature coefficient.
+The differences at ss and ff were not split by cause.
+
+16 Design failures
 ==================
 
 Each failure met so far is listed in the table below with its cause and fix.
@@ -2153,8 +2240,25 @@ Each failure met so far is listed in the table below with its cause and fix.
      - The output delay stays at its 1 ns default, over the 0.1 ns largest
        step. Only the output bridge loads the outputs, so the delay changes
        no count.
+   * - conv_spread's first run at tt stopped with "bad type given for
+       option bypass".
+     - A control variable named bypass clashes with ngspice's own option of
+       that name.
+     - The variable is named shunt.
+   * - In conv_spread's first 20-sample run, 15 of 20 samples at ss_cold
+       and 11 of 20 at ff_hot failed in the post script with "rst does not
+       fall after trip N".
+     - Those runs end inside the last reset, so its fall or the restart is
+       not in the table.
+     - The post script drops only a last trip that has no whole reset and
+       restart, and any other gap still fails. The rerun gave the figures
+       of section 15.1.
+   * - The spread summary found no figures in signoff's values.csv.
+     - values.csv holds the figures of rows only, and conv_spread serves
+       no row.
+     - The summaries read each run's post.log.
 
-16 Limits not yet met
+17 Limits not yet met
 =====================
 
 Every row of the specification that is built holds at every corner with
@@ -2165,9 +2269,10 @@ missed (30.0 MHz at ff_hot, extracted). The jitter goal is met as an
 estimate from .noise, at 0.099% of the period at worst (ff_hot).
 
 The converter's gain spread in mismatch is closed. Full scale over 20
-mismatch samples (conv_sweep with ``--samples 20``, mirror extracted) is
-listed below against the first comparator (conv_sweep with ``--samples 20``,
-schematic mirror, with and without the comparator's wire loads).
+mismatch samples is listed below for the first comparator (conv_sweep with
+``--samples 20``, schematic mirror, with and without the comparator's wire
+loads), the present comparator before Rz (conv_sweep with ``--samples 20``,
+mirror extracted) and the converter with Rz (``make spread``, section 15.1).
 
 .. list-table::
    :header-rows: 1
@@ -2177,16 +2282,19 @@ schematic mirror, with and without the comparator's wire loads).
      - Present comparator, sigma
      - Present comparator, range, MHz
      - f at 20 uA, sigma
+     - With Rz, sigma and range, MHz
    * - ss_cold
      - 4.61% (4.52% with wire loads)
      - 0.80%
      - 7.61 to 7.80
      - 0.95%
+     - 1.12%, 8.55 to 8.97
    * - ff_hot
      - 5.01% (4.92% with wire loads)
      - 0.77%
      - 9.91 to 10.19
      - 0.94%
+     - 1.11%, 10.87 to 11.38
 
 Four budgets of the plan are missed, none of them a row of the
 specification. The effective dead time is 4.36 ns at ss_cold_lowrc and

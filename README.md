@@ -90,7 +90,7 @@ The mirror's current gain at 50 uA is plotted below at every corner, for the ext
 
 ![Mirror current gain at every corner](doc/mirror_gain.png)
 
-Over 20 mismatch samples, full scale spreads by 0.80% sigma at ss_cold (7.61 to 7.80 MHz) and 0.77% at ff_hot (9.91 to 10.19 MHz), from `signoff sim signoff/lissome_ramp.toml conv_sweep --samples 20`. That run was made before Rz was added and has not been repeated with it. After a step from 100 to 2 uA or back, taken at a comparator trip, the first period is off by -6.9 to -14.0% or +11.2 to +16.4%, carrying the charge of the mirror's gates, and the periods return within 0.2% of the steady one after one period or four to six (conv_step at every corner, `make step`, extracted mirror, other cells schematic; datasheet, step response). Every block bench, the range crossings (`make crossings`) and the attempts behind each design choice are recorded in `doc/design_note.rst`.
+Over 20 mismatch samples with Rz in place, full scale spreads by 1.12% sigma at ss_cold (8.55 to 8.97 MHz) and 1.11% at ff_hot (10.87 to 11.38 MHz), mostly through the comparator's input offset (`make spread`, extracted mirror, other cells schematic). Rz's own mismatch carries at most 4% of that variance. The rise from the 0.80 and 0.77% measured before Rz comes from the shorter period, with the same spread in ns, and from new mismatch draws of the comparator and one-shot in the changed netlist. From 0 to 70 C at 1.4 V the frequency at tt rises by 307, 214 and 239 ppm/C at 2, 50 and 100 uA, mostly through the mirror's copy gain (`make drift` and `make drift-causes`, same netlists). After a step from 100 to 2 uA or back, taken at a comparator trip, the first period is off by -6.9 to -14.0% or +11.2 to +16.4%, carrying the charge of the mirror's gates, and the periods return within 0.2% of the steady one after one period or four to six (conv_step at every corner, `make step`, extracted mirror, other cells schematic; datasheet, step response). Every block bench, the range crossings (`make crossings`) and the attempts behind each design choice are recorded in `doc/design_note.rst`.
 
 ## 3 Use
 
@@ -120,6 +120,9 @@ Other targets are listed below.
 | `make dynamic-range` | the input resolution of a pulse count over gate times of 10 us to 10 ms at every corner, `doc/records/dynamic_range.txt` (outside CI) |
 | `make step` | the step response between 2 and 100 uA (conv_step) at every corner, each corner's figures in `build/step/` (outside CI) |
 | `make mirror-nets` | mirror_ac on the extracted mirror with each net's capacitance removed in turn, at every corner (outside CI) |
+| `make spread` | conv_spread in 20 mismatch samples at ss_cold and ff_hot, with Rz and bypassed in the same samples, and each period term's spread (outside CI) |
+| `make drift` | conv_sweep at 0, 27 and 70 C and 1.4 V for the tt, ss and ff processes, and the gain drift in ppm/C (outside CI) |
+| `make drift-causes` | the model bench and block benches at tt at 0, 27 and 70 C, and the model's drift split by cause (outside CI) |
 | `make counter` | `build/counter/lr_counter.vvp`, the counter's RTL compiled by Icarus for d_cosim |
 | `make counter-bench` | the counter's testbench and reset test in Icarus (counter_bench) |
 | `make counter-cases` | the model bench at tt, ss_cold and ff_hot, and its parameter files copied into `tests/cases/` for counter_bench |
