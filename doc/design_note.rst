@@ -1614,6 +1614,11 @@ HOME on 8 cores, with other simulations of the project running beside it.
      - 20.0 min
      - 100 min
      - 690 s
+   * - The same with the gated counter's testbench, flow and
+       co-simulation
+     - 23.2 min
+     - 114 min
+     - 786 s
 
 The fourth run is ``.ci/run`` on a clone of commit 67a660c, in which both
 configurations end SIGNOFF PASS. It had the machine to itself, which the run
@@ -1632,6 +1637,18 @@ of the last three runs also holds the drawn mirror's own sign-off (DRC,
 LVS and extraction in about 10 s), the block benches and the
 schematic-only mirror and comparator benches. All stay under the 30 minute
 aim. The step response and the per-net mirror run are outside CI.
+
+The last row is ``.ci/run`` on a clone of commit 042d702 with an empty HOME,
+timed by ``/usr/bin/time -v`` (23 min 13 s of wall time, 6731 s of user and
+83 s of system time, 489% of a CPU on average). It had the machine to
+itself. Both configurations end
+SIGNOFF PASS, the converter with 19 of 19 spec items and 3 of 3 faults (a
+fault check of 265 s), and 250 tests pass. The growth over the run before
+comes from counter_flow (about 150 s of wall time on two cores),
+conv_counter at five corners (64 to 71 s of CPU time each), counter_bench
+(about 10 s) and the counter's fault, which reruns counter_bench once. The
+clone had no shared folder beside it, so signoff's lock check printed N/A
+there. ``signoff lock`` in the working copy passes.
 
 13 Step response
 ================
@@ -2266,7 +2283,7 @@ the extracted mirror and Rz in place (``signoff run
 signoff/lissome_ramp.toml``), the model's agreement row and the gated
 counter's five rows included (sections 11 and 14). The stretch goal of 40 MHz of mirror bandwidth is
 missed (30.0 MHz at ff_hot, extracted). The jitter goal is met as an
-estimate from .noise, at 0.099% of the period at worst (ff_hot).
+estimate from .noise, at 0.065% of the period at worst (ff_hot).
 
 The converter's gain spread in mismatch is closed. Full scale over 20
 mismatch samples is listed below for the first comparator (conv_sweep with

@@ -43,7 +43,7 @@ The counter `lr_counter` is a separate module with the ports below. It runs from
 
 ## 2 Results
 
-The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run, with Rz in place. That run ends SIGNOFF PASS with every row met. The model figures are model bench figures against the transistor converter at 50 uA. The counter's function and flow rows are judged once, by command benches that set their own conditions: its testbench runs the RTL in Icarus, and its flow times the routed counter at the PDK's ss_n40C_1v28 and ff_n40C_1v56 libraries with a 5% derate. Its co-simulation with the transistor converter runs at every corner.
+The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run, with Rz in place. That run (a clean clone of commit 042d702, 23.2 min on 8 cores) ends SIGNOFF PASS with every row met and its three planted faults caught. The model figures are model bench figures against the transistor converter at 50 uA. The counter's function and flow rows are judged once, by command benches that set their own conditions: its testbench runs the RTL in Icarus, and its flow times the routed counter at the PDK's ss_n40C_1v28 and ff_n40C_1v56 libraries with a 5% derate. Its co-simulation with the transistor converter runs at every corner.
 
 | Row | Limit | Worst (where) | Range over corners | Bench | Status |
 |-----|-------|---------------|--------------------|-------|--------|
@@ -149,7 +149,7 @@ The project needs the tools below.
 
 ## 5 Open items
 
-Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason, and CI prints that list after the sign-off. lr_integrator and lr_comparator are not drawn yet. Two budgets of the plan are missed, neither of them a row of the specification: the comparator delay, with five attempts, and the effective dead time of 4 ns, 4.36 ns at ss_cold_lowrc after three attempts at Rz. Their analysis is in the design note.
+Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason, and CI prints that list after the sign-off. No row of the specification stands in it. lr_integrator and lr_comparator are not drawn yet. Two budgets of the plan are missed, neither of them a row of the specification: the comparator delay, with five attempts, and the effective dead time of 4 ns, 4.36 ns at ss_cold_lowrc after three attempts at Rz. Their analysis is in the design note.
 
 ## 6 Files
 
