@@ -53,9 +53,15 @@ def period_spread_pct(edges):
     return 100.0 * np.max(np.abs(periods[1:] / periods[0] - 1))
 
 
+POINT_COLUMNS = ("time", "fout", "iin", "supply")
+
+
 def sweep_point(path):
     """Pulse count, frequency, mean pin current and period spread of one point."""
-    table = read_table(path, ("time", "fout", "iin", "supply"))
+    return point_figures(read_table(path, POINT_COLUMNS))
+
+
+def point_figures(table):
     edges = _edges(table)
     if edges.size < 2:
         return edges.size, float("nan"), float("nan"), float("nan")
@@ -117,12 +123,11 @@ def conv_spread(directory):
     for case in CASES:
         for nominal in SPREAD_UA:
             index += 1
-            path = directory / f"spread_{index}.dat"
-            count, freq, _, _ = sweep_point(path)
+            table = read_table(directory / f"spread_{index}.dat", POINT_COLUMNS + ("ramp", "top", "cmp", "rst"))
+            count, freq, _, _ = point_figures(table)
             if count < 2:
                 raise BenchError(f"{nominal} uA{case.replace('_', ' ')} gave {count} pulses")
             _print(f"f_{nominal}u{case}_mhz", freq / 1e6)
-            table = read_table(path, ("time", "supply", "ramp", "top", "cmp", "rst"))
             for name, value in period_terms(table).items():
                 _print(f"{name}_{nominal}u{case}", value)
 
