@@ -1648,7 +1648,10 @@ comes from counter_flow (about 150 s of wall time on two cores),
 conv_counter at five corners (64 to 71 s of CPU time each), counter_bench
 (about 10 s) and the counter's fault, which reruns counter_bench once. The
 clone had no shared folder beside it, so signoff's lock check printed N/A
-there. ``signoff lock`` in the working copy passes.
+there. ``signoff lock`` in the working copy passes. A clean clone of
+commit d89ce30, which adds documents and reads each conv_spread table once,
+gave the same verdicts and the same figure for every row in 23 min 29 s of
+wall time and 6789 s of user time.
 
 13 Step response
 ================
