@@ -168,10 +168,10 @@ counter-bench:
 # model bench at tt, ss_cold and ff_hot; generated, and committed as such
 COUNTER_CORNERS := tt ss_cold ff_hot
 
-counter-cases: layout
+counter-cases:
+	$(MAKE) model CORNERS="$(COUNTER_CORNERS)"
 	for corner in $(COUNTER_CORNERS); do \
-	    signoff sim $(CONFIG) model --corner $$corner || exit 1; \
-	    cp $(MODEL_RUN)/$$corner/model_params.json tests/cases/counter_model_$$corner.json || exit 1; \
+	    cp build/model/$$corner.json tests/cases/counter_model_$$corner.json || exit 1; \
 	done
 
 # Gated counter through the stock flow outside the sign-off, then

@@ -8,11 +8,11 @@ import sys
 import numpy as np
 
 from .model import Converter, ParameterError, load_parameters
+from .post import LINE_UA
 from .spread import SpreadError, read_figures
 
 TEMPERATURES_C = (0, 27, 70)
 DRIFT_UA = (2, 50, 100)
-SWEEP_GRID_UA = tuple(range(2, 101, 7))
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 
 
@@ -42,11 +42,11 @@ def frequency_at(figures, nominal):
         except KeyError as missing:
             raise DriftError(f"no figure {missing.args[0]}") from None
 
-    if nominal in SWEEP_GRID_UA:
+    if nominal in LINE_UA:
         current, freq = point(nominal)
         return freq * nominal / current
-    below = max(grid for grid in SWEEP_GRID_UA if grid < nominal)
-    above = min(grid for grid in SWEEP_GRID_UA if grid > nominal)
+    below = max(grid for grid in LINE_UA if grid < nominal)
+    above = min(grid for grid in LINE_UA if grid > nominal)
     (low_current, low_freq), (high_current, high_freq) = point(below), point(above)
     return low_freq + (nominal - low_current) * (high_freq - low_freq) / (high_current - low_current)
 

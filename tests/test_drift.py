@@ -29,7 +29,7 @@ def write_sweep(folder, corner, temperature, gain):
     run = folder / f"{corner}_temp_{temperature:.1f}_vdd_1.4"
     run.mkdir(parents=True)
     lines = []
-    for current in drift.SWEEP_GRID_UA:
+    for current in drift.LINE_UA:
         lines += [f"f_{current}u_mhz = {gain * current:.9g}", f"iin_{current}u_ua = {current}"]
     run.joinpath("post.log").write_text("\n".join(lines) + "\n")
 
