@@ -95,6 +95,12 @@ def conv_sweep(directory):
     _print("dead_eff_ns", dead_time_s(currents, frequencies) * 1e9)
 
 
+def conv_full_scale(directory):
+    """Full-scale frequency of the converter at 100 uA alone."""
+    frequencies, _ = current_sweep(directory, (100,), "full_scale")
+    _print("f_fs_mhz", frequencies[0] / 1e6)
+
+
 def grid_check(sweep_directory, mid_directory):
     """Nonlinearity on conv_sweep's grid and on the grid with its midpoints
     added, from a conv_sweep and a conv_sweep_mid run at one corner."""
@@ -171,6 +177,7 @@ def conv_start(directory):
 
 BENCHES = {
     "conv_sweep": conv_sweep,
+    "conv_full_scale": conv_full_scale,
     "conv_low": conv_low,
     "conv_spread": conv_spread,
     "conv_supply": conv_supply,
