@@ -16,9 +16,15 @@ xm7  out  n3   vdd  vb  sky130_fd_pr__pfet_01v8  w=400 l=1.5 nf=40 as=60.9  ad=5
 xm4  iin  vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2   nf=2  as=0.29  ad=0.29  ps=2.16  pd=2.16  $ 1/8 of the ib diode, about 0.1 uA at low input
 xm5  n2   vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2   nf=2  as=0.29  ad=0.29  ps=2.16  pd=2.16  $ matched to xm4
 
-* ib return
-xm2  n2   n2   vss  vss sky130_fd_pr__nfet_01v8  w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58  $ long so the copy holds with out near 0.2 V
-xm3  out  n2   vss  vss sky130_fd_pr__nfet_01v8  w=1.5 l=8         as=0.435 ad=0.435 ps=3.58  pd=3.58  $ sinks 1.5 ib, which cancels the low-current excess of xm1 and xm7
+* ib return, 0.5/8 unit fingers on islands of their own, xm3:xm2 = 3:2
+* Each unit is an instance of its own, because the kit's model of a narrow
+* multi-finger device differs by about 8% from the same fingers drawn apart,
+* and extraction gives the fingers apart.
+xm2a n2   n2   vss  vss sky130_fd_pr__nfet_01v8  w=0.5 l=8         as=0.145 ad=0.145 ps=1.58  pd=1.58  $ long so the copy holds with out near 0.2 V
+xm2b n2   n2   vss  vss sky130_fd_pr__nfet_01v8  w=0.5 l=8         as=0.145 ad=0.145 ps=1.58  pd=1.58
+xm3a out  n2   vss  vss sky130_fd_pr__nfet_01v8  w=0.5 l=8         as=0.145 ad=0.145 ps=1.58  pd=1.58  $ three units sink 1.5 ib, which cancels the low-current excess of xm1 and xm7
+xm3b out  n2   vss  vss sky130_fd_pr__nfet_01v8  w=0.5 l=8         as=0.145 ad=0.145 ps=1.58  pd=1.58
+xm3c out  n2   vss  vss sky130_fd_pr__nfet_01v8  w=0.5 l=8         as=0.145 ad=0.145 ps=1.58  pd=1.58
 
 * bulk drive
 xm8  vb   iin  vss  vss sky130_fd_pr__nfet_01v8  w=2.6 l=5         as=0.754 ad=0.754 ps=5.78  pd=5.78  $ 2.6% of xm0, same L so the ratio tracks over process
