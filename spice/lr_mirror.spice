@@ -13,8 +13,8 @@ xm6  n3   n3   vdd  vb  sky130_fd_pr__pfet_01v8  w=400 l=1.5 nf=40 as=60.9  ad=5
 xm7  out  n3   vdd  vb  sky130_fd_pr__pfet_01v8  w=400 l=1.5 nf=40 as=60.9  ad=58    ps=32.18 pd=11.6  $ matched to xm6
 
 * ib pair
-xm4  iin  vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2   nf=2  as=0.29  ad=0.29  ps=2.16  pd=2.16  $ 1/8 of the ib diode, about 0.1 uA at low input
-xm5  n2   vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2   nf=2  as=0.29  ad=0.29  ps=2.16  pd=2.16  $ matched to xm4
+xm4  iin  vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2   nf=2  as=0.145 ad=0.29  ps=1.58  pd=3.16  $ 1/8 of the ib diode, about 0.1 uA at low input
+xm5  n2   vbib vdd  vb  sky130_fd_pr__pfet_01v8  w=1   l=2   nf=2  as=0.145 ad=0.29  ps=1.58  pd=3.16  $ matched to xm4
 
 * ib return, 0.5/8 unit fingers on islands of their own, xm3:xm2 = 3:2
 * Each unit is an instance of its own, because the kit's model of a narrow
