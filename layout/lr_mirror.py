@@ -163,8 +163,8 @@ def build():
     xs = [xc for _, xc in row["regions"]]
     bridge(c, xs[0] - 200, xs[1] + 200, row["diff"], "bottom")
     bridge(c, xs[-2] - 200, xs[-1] + 200, row["diff"], "bottom")
-    # adjacent gate bars on g0 and iin share one npc band, since 0.25 um of
-    # npc between them breaks the spacing rule
+    # The top gate bars share one npc band, because their own npc would stand
+    # 0.25 um apart, under the 0.27 um spacing rule.
     c.box("npc", xs[1], row["diff"].top + 200, xs[-2], row["diff"].top + 570)
 
     for i, (gate, drain) in enumerate([dummy, (("iin", "top"), "vb"), dummy]):
