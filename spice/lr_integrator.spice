@@ -33,11 +33,4 @@ xc20  top  vss sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 * reset switch across the array alone, 12 fingers of 7 um
 xsw   top  rst vss vss sky130_fd_pr__nfet_01v8 w=84 l=0.15 nf=12 as=14.21 ad=12.18 ps=102.1 pd=87.48 $ 17 ohm at ss_hot with a 1.3 V gate
 
-* gate strap wire load
-* 12 um of met1 across the 12 fingers and 10 um to the pin at about
-* 0.1 fF/um, with 12 poly heads at about 0.1 fF each
-cw_rst rst vss 3.4f
-
-* top-plate strap from the array to the switch drains and Rz, 60 um of met4
-cw_top top vss 6f
 .ends lr_integrator
