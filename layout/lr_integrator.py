@@ -94,8 +94,12 @@ def build():
         tap(c, x0, SOURCE_Y1 - 300, x0 + TAP_W, SW_Y + FINGER_W, "p")
         for layer in ("tap", "li", "met1"):
             c.box(layer, x0, SOURCE_Y1 - 400, x0 + TAP_W, SOURCE_Y1 - 300)
-    c.box("met3", ARRAY_W, SOURCE_Y0, tap_x1, SOURCE_Y1)
-    c.cuts("via2", SW_X - 800, SOURCE_Y0 + 85, SW_R + 800, SOURCE_Y1 - 85, 200, 200)
+    c.box("met3", ARRAY_W, SOURCE_Y0, EDGE_X, SOURCE_Y1)
+    c.cuts("via2", tap_x0 + 85, SOURCE_Y0 + 85, tap_x1 - 85, SOURCE_Y1 - 85, 200, 200)
+
+    # The vss pin sits beside the switch, so that the reset current does not
+    # cross the bottom plates on its way out.
+    pin(c, "vss", "met3", EDGE_X - 1000, SOURCE_Y0, EDGE_X, SOURCE_Y1)
 
     # gate to the rst pin, in met2 over the p-tap
     gate = row["gates"][0][1]
@@ -111,9 +115,6 @@ def build():
     resistor_marker(c, xc - RZ_W // 2, RZ_Y, xc + RZ_W // 2, RZ_Y + RZ_L)
     c.box("met1", top.right - 100, top.bottom, EDGE_X, top.top)
     pin(c, "ramp", "met1", EDGE_X - 1000, top.bottom, EDGE_X, top.top)
-
-    # vss on the bottom plates' left edge
-    pin(c, "vss", "met3", -SHEET, ARRAY_H // 2 - 5000, 1000, ARRAY_H // 2 + 5000)
     boundary(c, 0)
     return c
 
