@@ -33,8 +33,8 @@ ARRAY_W   = (COLUMNS - 1) * PITCH + UNIT
 ARRAY_H   = (ROWS - 1) * PITCH + UNIT
 SHEET     = 140                     # met3 past capm
 
-# The switch's met3 lies on top, so it is kept 1.34 um or more from every
-# capm; 3 um leaves room for the p-tap bar between.
+# The drain stack's met3 is on top, not on the bottom plates, so it must
+# stay 1.34 um or more from every capm; 3 um leaves room for a p-tap bar.
 SW_X      = ARRAY_W + 3000
 SW_Y      = 2 * PITCH + 7600        # drain strap lands on the middle row
 SW_R      = SW_X + ROW_W
@@ -71,11 +71,14 @@ def build():
     row = mos(c, SW_X, SW_Y, "n", FINGER_W, GATE_L, gates, regions)
 
     # Each source and drain gets a met2 finger beside its met1 stub, to
-    # halve the peak current density of the reset.
+    # halve the peak current density of the reset. The sources also drop
+    # straight into the met3 plane that returns the current to the bottom
+    # plates.
     for net, xc in row["regions"]:
         c.cuts("via", xc - 75, SW_Y + 85, xc + 75, SW_Y + FINGER_W - 85, 150, 170)
         if net == "vss":
             c.box("met2", xc - 150, SOURCE_Y1 - 100, xc + 150, SW_Y + FINGER_W)
+            c.cuts("via2", xc - 100, SW_Y + 85, xc + 100, SW_Y + FINGER_W - 85, 200, 200)
         else:
             c.box("met2", xc - 150, SW_Y, xc + 150, DRAIN_Y0 + 100)
             c.box("met1", xc - 150, SW_Y + FINGER_W - 100, xc + 150, DRAIN_Y0 + 100)
@@ -85,7 +88,7 @@ def build():
     strap = c.box("met4", ARRAY_W - 2000, SW_Y, SW_R, DRAIN_Y1)
     c.texts.append(("met4", "top", (strap.left + SW_X) // 2, strap.center().y))
 
-    # source bar, p-taps and vss strip to the bottom plates
+    # source bar, p-taps and the vss plane to the bottom plates
     tap_x0, tap_x1 = SW_X - TAP_GAP - TAP_W, SW_R + TAP_GAP + 800 + TAP_W
     c.box("met2", tap_x0, SOURCE_Y0, tap_x1, SOURCE_Y1)
     tap(c, tap_x0, SOURCE_Y0 + 800, tap_x1, SOURCE_Y1 - 400, "p")
@@ -94,11 +97,9 @@ def build():
         tap(c, x0, SOURCE_Y1 - 300, x0 + TAP_W, SW_Y + FINGER_W, "p")
         for layer in ("tap", "li", "met1"):
             c.box(layer, x0, SOURCE_Y1 - 400, x0 + TAP_W, SOURCE_Y1 - 300)
-    c.box("met3", ARRAY_W, SOURCE_Y0, EDGE_X, SOURCE_Y1)
+    c.box("met3", ARRAY_W, SOURCE_Y0, tap_x1, DRAIN_Y0 - 400)
+    c.box("met3", tap_x1, SOURCE_Y0, EDGE_X, SOURCE_Y1)
     c.cuts("via2", tap_x0 + 85, SOURCE_Y0 + 85, tap_x1 - 85, SOURCE_Y1 - 85, 200, 200)
-
-    # The vss pin sits beside the switch, so that the reset current does not
-    # cross the bottom plates on its way out.
     pin(c, "vss", "met3", EDGE_X - 1000, SOURCE_Y0, EDGE_X, SOURCE_Y1)
 
     # gate to the rst pin, in met2 over the p-tap
