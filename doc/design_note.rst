@@ -170,7 +170,7 @@ schematic only (``make mirror-bias``).
 
 The extracted mirror loses 2.8 to 3.0 MHz of bandwidth to wiring spread over
 iin, n3 and vb, and the 0.3 pF of n-well on vb accounts for 0.6 MHz of it
-(section 4.5). The stretch goal of 40 MHz is missed at every corner.
+(section 4.3). The stretch goal of 40 MHz is missed at every corner.
 
 3 Mirror gain flatness
 ======================
@@ -236,25 +236,41 @@ ratio of 1.7 gave 0.50% at ff_hot and 1.10% at ss_cold_lowrc, and a ratio of
 simpler unit. The same sink lowers f/I at 2 uA, so the converter's
 low_current figure fell from 4.40% to 1.76% at tt (conv_sweep, schematic).
 
-4 Mirror layout
-===============
+4 Layout
+========
 
-The mirror is drawn by ``layout/lr_mirror.py``, a klayout.db script run by
-``make layout``. A size table at its top holds W, L and the finger count of
-every transistor and the length of every res_high_po strip, equal to the
-netlist. Rows, dummies, wells, straps and rings follow from that table. The
-script writes build/gds/lr_mirror.gds and doc/lr_mirror_layout.png in under
-a second. The cell is judged on its own by ``signoff run
-signoff/lr_mirror.toml``: zero DRC errors in the KLayout deck and in Magic,
-an LVS match, and mirror_copy_error on the extracted mirror at every corner.
+The mirror, the integrator and the comparator are drawn, each by a short
+klayout.db script of its own under ``layout/`` that ``make layout`` runs
+with ``$PYTHON_EXE``. Each script writes build/gds/CELL.gds and the PNG of
+its layout under doc/ in about a second. The one-shot, the buffer and the
+bias cell stay schematic with estimated wire loads (section 9).
+
+Every cell is judged on its own by ``signoff run signoff/CELL.toml``: zero
+DRC errors in the KLayout deck and in Magic, an LVS match, and its locked
+row on the extracted cell at every corner (the mirror's copy error, and for
+the integrator and the comparator the full-scale frequency of the
+converter at 100 uA with that cell extracted and the others schematic).
+
+4.1 Shared shapes
+-----------------
+
+The shapes that the cells share are in ``layout/shapes.py``: a MOS finger
+row with its contacts and poly gate bars, a tap bar and a tap ring, a
+res_high_po strip with the kit's heads, a MIM unit, a via stack, a pin and
+a boundary. The kit's KLayout PCells need gdsfactory, so each device is
+drawn from its own rectangles. A cell script places these explicitly. Each
+port is a pin shape with its label on metal at the cell's edge, and the
+inner nets that benches probe are labelled on metal in the top cell. Every
+cell has a boundary on the prBoundary layer, equal to its drawn extent.
+
+4.2 Mirror
+----------
 
 .. image:: lr_mirror_layout.png
 
-4.1 Floorplan
--------------
-
-The rows are listed below from the top of the cell. Each row is enclosed by
-its own p-tap ring on vss.
+The mirror has an NMOS region at the bottom and a PMOS region above it,
+each inside its own p-tap ring on vss. The rows are listed below from the
+bottom of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -263,62 +279,55 @@ its own p-tap ring on vss.
      - Devices
      - Arrangement
    * - 1
-     - M6, M7 (40 fingers of 10/1.5 each)
-     - Segments of 20 fingers in the order M6 M7 M7 M6, with a two-finger
-       dummy segment at each end
+     - M2, M3 (unit fingers of 0.5/8, two and three)
+     - Units in the order dummy M3 M2 M3 M2 M3 dummy, each on a diffusion
+       island of its own, all in one orientation
    * - 2
-     - M4, M5 (2 fingers of 0.5/2 each)
-     - Segments of one finger in the order M4 M5 M5 M4, with dummy segments
-       at each end
+     - M0, M1 (8 fingers of 12.5/5 each), M8 (2.6/5), R0
+     - Finger pairs A B B A A B B A on one diffusion between vss dummies,
+       then M8 on an island between two dummy islands, then R0 between
+       shorted dummy strips
    * - 3
-     - M0, M1 (8 fingers of 12.5/5 each)
-     - Finger pairs A B B A A B B A on one diffusion, sources at both ends,
-       one dummy at each end
+     - bulk resistor, M4, M5
+     - Four 29.3 um strips between two dummy strips, then the M4/M5 pair
+       in two rows of one n-well, M4 M5 over M5 M4
    * - 4
-     - M2, M3, M8
-     - Each device on a segment of its own with a dummy at each end
-   * - beside 3 and 4
-     - R0, the bulk resistor strips
-     - Straight 0.35 um strips at a 1 um pitch, with a shorted dummy strip
-       on each side of each group
+     - M6, M7 (40 fingers of 10/1.5 each)
+     - Two rows of one n-well, segments of ten fingers in the order
+       M6 M7 M7 M6 over M7 M6 M6 M7, a vb dummy finger at each row end
 
-4.2 Matching
-------------
+Each PMOS pair is cross-coupled over two rows, so every finger of one device
+has a finger of the other at the same place in the other row. Both devices
+then see the same neighbours and the same set of distances to the well's
+edges, which the old drawing broke by putting M6 in a U-shaped well round
+an island well of M7. One n-well serves each pair, since the four bulks are
+on vb. The sky130 models have no well-proximity terms, so this symmetry is
+physical and the extraction cannot show it.
 
-Both pairs are common centroid in one dimension. In the PMOS rows every
-segment has the same diffusion gap to its neighbours, and the end segments
-face dummy segments at that same gap. In the M0/M1 row the end dummies share
-the outer vss sources. PMOS dummies have gate, source, drain and well on vb,
-and NMOS dummies have every terminal on vss, so LVS drops them as shorted
-devices. A dummy at a drain end (M2, M3 and M8) sits on a diffusion island
-of its own, because a dummy that shared a drain would not be shorted. M2 and
-M3 are single fingers of 1 and 1.5 um. Fingers of 0.5 um would make a 2 to 3
-interdigitated pair, but the kit's model of a narrow multi-finger device
-differs by about 8% from the same fingers drawn apart, which is what extraction
-gives.
+M3:M2 is set by a count of equal units, not by two widths. The single
+fingers of 1.5 and 1 um of the old drawing copied at 1.66 rather than 1.5
+at tt (a hand-run deck of M2 and M3 alone), through narrow-width effects.
+The units copy at 1.49. The schematic writes each unit as an instance of
+its own, since the kit's model of a narrow multi-finger device differs by
+about 8% from the same fingers drawn apart, which is what extraction gives.
+M8 has the L and orientation of M0 and sits in its row, beside M0's end
+pair, between two dummy islands.
 
-4.3 Wells and the collector ring
---------------------------------
+PMOS dummies have gate, source, drain and well on vb, and NMOS dummies have
+every terminal on vss, so LVS drops them as shorted devices. A dummy at a
+drain end sits on an island of its own, because one that shared a drain
+would not be shorted.
 
-Each bulk-driven PMOS has an n-well of its own. The outer device of a pair
-(M6 or M4) has a U-shaped well whose arms hold its two segments and whose
-spine runs below the row. The inner device (M7 or M5) has an island well
-between the arms. Segment diffusions are 1.70 um apart and the wells enclose
-them by 0.18 um, so well edges are 1.34 um apart. The spine lies 1.27 um
-below the island. Both meet the kit's 1.27 um n-well spacing. Every well has
-an n+ tap strip, strapped in li to jogs at both row ends and from there to
-the vb track.
-
-The source-to-well junctions are forward biased by the bulk drive. The p-tap
-ring on vss around each PMOS row collects the vertical PNP's collector
-current, and the NMOS rows begin 4 um below those rings.
-
-4.4 Straps and current density
-------------------------------
+The source-to-well junctions of M4 to M7 are forward biased by the bulk
+drive. One p-tap ring on vss round both wells and the bulk resistor
+collects the vertical PNP's collector current, and the NMOS ring stands
+4 um below it. Each well has n-taps at both ends and a tap strip between
+its two rows, because without the strip the middle of the 72 um M6/M7 rows
+is more than 15 um from a tap (Magic's latch-up rule).
 
 Every source and drain region has a 0.4 um met1 stub to a met2 track along
-its row. Tracks join rows through vertical met3 trunks laid over the rows.
-The table below gives the worst current densities at 100 uA of input.
+its row, and vertical met3 trunks join the tracks. The table below gives
+the worst current densities at 100 uA of input.
 
 .. list-table::
    :header-rows: 1
@@ -327,11 +336,11 @@ The table below gives the worst current densities at 100 uA of input.
      - Layer and width
      - Current
      - Density
-   * - vdd track of M6/M7, vss track of M0/M1
+   * - vss track of M0/M1
      - met2, 1.0 um
      - 200 uA
      - 0.20 mA/um
-   * - iin, n3 and out tracks
+   * - vdd track of each M6/M7 row
      - met2, 1.0 um
      - 100 uA
      - 0.10 mA/um
@@ -339,24 +348,29 @@ The table below gives the worst current densities at 100 uA of input.
      - met3, 2.0 um
      - 205 uA
      - 0.10 mA/um
+   * - iin, n3 and out trunks
+     - met3, 1.0 um
+     - 100 uA
+     - 0.10 mA/um
    * - drain stub of an M0/M1 finger pair
      - met1, 0.4 um
      - 25 uA
      - 0.06 mA/um
 
-Nets that carry only Ib, the bulk current or a gate use 0.5 um tracks and
-1.0 um trunks.
+Nets that carry only Ib, the bulk current or a gate use 0.5 um tracks. The
+pins vss, iin and out are on met3 at the bottom edge, and vdd and vbib at
+the top edge. The inner nets vb, n3 and n2 are labelled on met3 and g0 on
+met2, so benches probe the forward bias as v(xdut.vb).
 
-4.5 Extracted figures
----------------------
+4.3 Extracted mirror
+--------------------
 
-The cell measures 167.63 by 84.69 um (14,197 um2) and has 847 fF of wiring
-capacitance (``signoff run signoff/lr_mirror.toml``). The ports vdd, vss,
-iin, out and vbib and the inner nets vb, n3, g0 and n2 are labelled on
-metal, so benches probe the forward bias as v(xdut.vb). The extracted
-figures at every corner are in the table of section 2.
+The cell measures 121.29 by 69.80 um (8,466 um2, against 14,197 um2 for the
+earlier drawing) and has 739 fF of wiring capacitance, against 847 fF
+(``signoff run signoff/lr_mirror.toml``). The extracted figures at every
+corner are in the table of section 2.
 
-The extracted mirror is 2.8 to 3.0 MHz slower than its schematic. The
+The extracted mirror is 2.4 to 2.7 MHz slower than its schematic. The
 bench ``mirror_nets`` (``lissome_ramp/mirror_nets.py``, ``make
 mirror-nets``) runs mirror_ac on the extracted mirror, on its schematic and
 on the extraction with one net's capacitors removed at a time, and reads
@@ -377,86 +391,94 @@ the whole loss.
      - ss_hot, MHz
      - ff_hot, MHz
    * - nothing (bandwidth)
-     - 847
-     - 35.34
-     - 37.12
-     - 31.48
-     - 32.76
-     - 30.00
+     - 739
+     - 35.69
+     - 37.46
+     - 31.80
+     - 33.09
+     - 30.33
    * - every capacitor (schematic)
-     - 847
-     - +3.02
-     - +2.89
-     - +2.77
-     - +2.86
-     - +2.85
+     - 739
+     - +2.66
+     - +2.54
+     - +2.44
+     - +2.52
+     - +2.52
    * - iin
-     - 126
-     - +1.23
-     - +1.24
-     - +1.00
-     - +1.16
-     - +1.04
+     - 109
+     - +1.08
+     - +1.09
+     - +0.88
+     - +1.02
+     - +0.91
    * - n3
-     - 220
+     - 247
      - +1.00
      - +0.90
      - +0.95
      - +0.94
-     - +1.00
+     - +1.01
    * - vb
-     - 438
-     - +0.89
-     - +0.82
-     - +0.88
-     - +0.84
-     - +0.90
-   * - the n-well of vb alone
-     - 300
-     - +0.61
-     - +0.57
-     - +0.61
-     - +0.57
+     - 328
+     - +0.63
+     - +0.58
      - +0.62
+     - +0.59
+     - +0.64
+   * - vb to vss alone, the n-well's junction among it
+     - 232
+     - +0.51
+     - +0.47
+     - +0.51
+     - +0.48
+     - +0.52
    * - vdd
-     - 178
-     - +0.46
-     - +0.42
-     - +0.44
-     - +0.43
-     - +0.45
+     - 163
+     - +0.53
+     - +0.49
+     - +0.51
+     - +0.51
+     - +0.53
    * - out
-     - 126
+     - 119
      - +0.18
      - +0.16
      - +0.18
-     - +0.16
-     - +0.18
+     - +0.17
+     - +0.19
+   * - n2
+     - 50
+     - +0.13
+     - +0.13
+     - +0.11
+     - +0.12
+     - +0.12
    * - g0
-     - 66
-     - +0.15
-     - +0.20
-     - +0.05
-     - +0.15
-     - +0.07
+     - 53
+     - +0.11
+     - +0.16
+     - +0.03
+     - +0.11
+     - +0.04
    * - every capacitor to vss
-     - 494
-     - +1.38
-     - +1.32
-     - +1.27
-     - +1.30
-     - +1.32
+     - 396
+     - +1.07
+     - +1.02
+     - +0.98
+     - +1.00
+     - +1.02
 
-No one net holds the loss. The input node iin costs the most, about 1.2 MHz
-for 126 fF, and per femtofarad it costs twice as much as n3 and five times
-as much as vb. The 300 fF of n-well on vb accounts for only 0.6 MHz. The
-schematic's own bandwidth is set by the devices on the two gate nodes. At
-50 uA the gates of M0, M1 and M8 put 5.3 to 5.6 pF on iin and g0, and those
-of M6 and M7 put 5.0 to 5.3 pF on n3, against 0.1 to 0.2 pF of wiring on
-each.
+No one net holds the loss. The input node iin costs the most, about 1.1 MHz
+for 109 fF, and per femtofarad it costs about two and a half times as much
+as n3 and five times as much as vb. On n3, 97 fF couples to vdd and 53 fF to
+out, most likely along the 0.4 um source and drain stubs beside the gate
+poly, which was not confirmed by a run. The schematic's own bandwidth is set
+by the devices on the two gate nodes. At 50 uA the gates of M0, M1 and M8
+put 5.3 to 5.6 pF on iin, and those of M6 and M7 put 5.0 to 5.3 pF on n3,
+against 0.1 to 0.25 pF of wiring on each.
 
 The wells add 2.4 to 2.5 pF of body and junction capacitance on vb (M4 to
-M7 at 50 uA, schematic). With the extracted 438 fF and the 120 kOhm bulk
+M7 at 50 uA, schematic). With the extracted 328 fF and the 120 kOhm bulk
 resistor, vb settles in about 0.3 us rather than the 36 ns that the n-well
 alone would give, which sets the tail of the step response (section 13).
 
@@ -1749,7 +1771,7 @@ comes from the mirror.
 
 That charge is the gate charge of the mirror. Going from 100 to 2 uA at
 ff_hot, the input diode's gate (g0 and iin) falls by 0.25 V and the gate of
-M6 and M7 (n3) rises by 0.17 V, on about 5 pF each (section 4.5), and for
+M6 and M7 (n3) rises by 0.17 V, on about 5 pF each (section 4.3), and for
 the first 50 ns the mirror's output is five to seven times its input. A
 scratch deck of the mirror alone, output held at 0.2 V and input stepped
 in 10 ns (extracted mirror, run through ``signoff sim`` and not kept),
