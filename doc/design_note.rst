@@ -479,8 +479,118 @@ against 0.1 to 0.25 pF of wiring on each.
 
 The wells add 2.4 to 2.5 pF of body and junction capacitance on vb (M4 to
 M7 at 50 uA, schematic). With the extracted 328 fF and the 120 kOhm bulk
-resistor, vb settles in about 0.3 us rather than the 36 ns that the n-well
-alone would give, which sets the tail of the step response (section 13).
+resistor, vb settles in about 0.3 us rather than the 28 ns that the 232 fF
+from vb to vss alone would give, which sets the tail of the step response
+(section 13).
+
+4.4 Integrator
+--------------
+
+.. image:: lr_integrator_layout.png
+
+The 20 MIM units of 24.7 um stand in a 4 by 5 grid at a 26.2 um pitch on
+one merged met3 sheet, which is the bottom plate and vss. The array sets
+one absolute value, not a ratio, so it has no dummy units. The bottom plate
+faces the substrate, so its substrate capacitance lands on vss, and the top
+plate (capm and met4) sees only the bottom plate. The top plates are joined
+into a mesh by 6 um met4 bridges both ways, and a 9.6 um wide met4 strap
+runs 3 um to the switch. The kit's KLayout deck has no rule on a MIM unit's
+size, and its older deck flags only shapes over 40 um.
+
+The reset switch stands against the middle row of the array's right edge,
+its twelve 7 um fingers sharing one poly gate bar below them. The drains
+rise to a wide met1 strap with a met1 to met4 via stack under the top-plate
+strap. The sources drop through met2 fingers and via2 into a 10.2 um met3
+plane that joins the bottom-plate sheet, so the reset current closes its
+loop within a few um of the switch. p-tap bars on vss stand round the
+switch on three sides. Rz is one straight 5.73 um res_high_po strip
+directly above the switch, its lower head on the drain strap and its upper
+head in met1 to the ramp pin. The pins ramp (met1), rst (met2) and vss
+(met3) are on the right edge, and top is labelled on met4.
+
+The reset current peaks at 16.0 mA at tt and 18.2 mA at ff_hot (a probe in
+the switch drain, in copies of conv_full_scale run by hand in ngspice with
+the extracted cell). Its mean is the input current and its RMS value about
+0.6 to 0.7 mA, an estimate from the peak and Ron C. The densities at the
+ff_hot peak are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Width
+     - Density at 18.2 mA
+   * - each source and drain region, met1 and met2 side by side
+     - 0.6 um
+     - 5.1 mA/um
+   * - drain via stack, 102 via1, 70 via2 and 65 via3
+     -
+     - 0.28 mA a cut at most
+   * - met4 strap to the array
+     - 9.6 um
+     - 1.9 mA/um
+   * - met3 return plane
+     - 10.2 um
+     - 1.8 mA/um
+   * - met4 bridges, half the array through one bridge
+     - 6 um
+     - 1.5 mA/um at most
+
+The peaks last about one Ron C (0.3 ns), so the mean density sets the
+wires' life and the peak only the drop across them.
+
+The cell measures 115.51 by 129.78 um (14,991 um2) and carries 1,185 fF of
+extracted wiring capacitance, 1,176 fF of it from top to vss
+(``signoff run signoff/lr_integrator.toml``). About 1,025 fF of that is
+met4 over met3 under the capm, 84 aF/um2 over 12,200 um2, and about 139 fF
+side overlap. The kit's Magic technology places the MIM layer out of the
+metal order on purpose, so the extraction does not let the capm shield the
+met4 plate from the met3 plate. In silicon the capm lies between them. The
+kit's own MIM cell has the same full met4 plate, so the plate was kept and
+the extraction is simulated as it is. It lowers full scale by 4.0% and
+raises Rz C by 4.7% against the schematic. The table below compares the
+integrator bench on both netlists at tt (``signoff sim
+signoff/lissome_ramp.toml integrator_reset --corner tt``, with and without
+``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Ron, Ohm
+     - 11.75
+     - 11.75
+   * - Ron C, ns
+     - 0.291
+     - 0.305
+   * - Rz, Ohm
+     - 503.2
+     - 503.2
+   * - Rz C, ns
+     - 12.45
+     - 13.04
+   * - array capacitance, pF
+     - 24.74
+     - 25.92
+   * - injected charge, fC
+     - 51.7
+     - 53.9
+   * - restart level, mV
+     - -0.34
+     - -0.33
+
+Capacitance extraction leaves out the contacts' resistance. A run of
+Magic's resistance extraction from a copy of the configuration with
+parasitics "rc", outside the sign-off, adds 4.4 to 4.7 Ohm in series with
+the switch, most of it at each finger's contacts. That gives Ron C of
+0.43 ns at tt and 0.62 ns at ss_hot, with a restart level of 1.14 mV,
+against the plan's 0.55 ns and 1 mV. The same netlist holds resistors of up
+to 169 MOhm on the gate net, so these figures are indicative. The vss pin
+and return plane changed Ron by under 0.3 Ohm, and doubling the contact
+columns in a trial copy gained 0.4 Ohm. A wider switch would close the gap
+at the cost of charge injection and of the one-shot's load.
 
 5 Well forward bias at 70 C
 ===========================
