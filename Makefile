@@ -87,6 +87,7 @@ crossings: layout
 # build/gds/lr_mirror.gds and doc/lr_mirror_layout.png; needs the klayout module
 layout:
 	$(PYTHON_EXE) layout/lr_mirror.py
+	$(PYTHON_EXE) layout/lr_comparator.py
 
 # Comparator headroom, well bias and PNP estimate at every corner; devices
 # are read by name

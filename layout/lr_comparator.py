@@ -1,0 +1,357 @@
+# ----------------------------------------------------------------------------
+# lr_comparator.py    layout of the ramp comparator
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+from shapes import (Canvas, mos, mos_width, tap, strip, resistor_marker, via_stack, pin, picture,
+                    HEAD, SD, IMP_ENC, WELL_ENC)
+
+# ----------------------------------------------------------------------------
+# Sizes (nm)
+# ----------------------------------------------------------------------------
+STRIP_L     = 50000     # every res_high_po strip
+STRIP_PITCH = 1000
+WELL_SP     = 1270      # n-wells on different nets
+X0          = 35000     # left edge of the transistor column
+XH2         = 42250     # hysteresis switch, its gate over the outb riser
+COL         = 40430     # level stage and output inverters
+EDGE        = 50800     # right edge, where the pins end
+TOP         = 54000
+BOTTOM      = -3500
+
+# resistor strips left to right: dummy, xrw1 (8), xrw2 (20), dummy, xra, xrb, dummy
+STRIPS = ["dummy"] + ["rw1"] * 8 + ["rw2"] * 20 + ["dummy", "xra", "xrb", "dummy"]
+
+c = Canvas("lr_comparator")
+
+
+# ----------------------------------------------------------------------------
+# Wiring pieces
+# ----------------------------------------------------------------------------
+def via(x, y):
+    c.box("met1", x - 130, y - 160, x + 130, y + 160)
+    c.box("met2", x - 160, y - 130, x + 160, y + 130)
+    c.box("via", x - 75, y - 75, x + 75, y + 75)
+
+
+def stack(x, y):
+    via_stack(c, x - 200, y - 200, x + 200, y + 200, "met1", "met3")
+
+
+def riser(x, y0, y1, drops=(0, 1)):
+    """met3 from y0 to y1, with via2 down to met2 at the ends listed."""
+    c.box("met3", x - 200, min(y0, y1) - 200, x + 200, max(y0, y1) + 200)
+    for y in [(y0, y1)[i] for i in drops]:
+        c.box("met2", x - 200, y - 160, x + 200, y + 160)
+        c.box("via2", x - 100, y - 100, x + 100, y + 100)
+
+
+def centre(box):
+    return (box.left + box.right) // 2, (box.bottom + box.top) // 2
+
+
+def gate(row, net, k=0):
+    return [box for name, box in row["gates"] if name == net][k]
+
+
+def stubs(row, net):
+    return [x for name, x in row["regions"] if name == net]
+
+
+def extend(row, net, y):
+    """Stretch the met1 stubs of net from the diffusion to y."""
+    d = row["diff"]
+    for x in stubs(row, net):
+        c.box("met1", x - 130, min(y, d.bottom), x + 130, max(y, d.top))
+
+
+def strap(row, net, y, x0=None, x1=None):
+    """A met2 strap at y joined to every stub of net; stubs reach it first."""
+    xs = stubs(row, net)
+    extend(row, net, y)
+    for x in xs:
+        via(x, y)
+    c.box("met2", min(xs + [x0 or xs[0]]) - 160, y - 160, max(xs + [x1 or xs[0]]) + 160, y + 160)
+
+
+def line(row, net):
+    """met1 along a row's gate contacts of one net."""
+    boxes = [box for name, box in row["gates"] if name == net]
+    c.box("met1", min(b.left for b in boxes), boxes[0].bottom, max(b.right for b in boxes), boxes[0].top)
+
+
+def tie(row, end, inner=False):
+    """A dummy's gate to the stub at its own end of the row, and to the
+    stub on its other side where that one is stretched past the gate."""
+    ends = (0, 1) if end == "left" else (-1, -2)
+    pick = min if end == "left" else max
+    g = pick((box for _, box in row["gates"]), key=lambda box: box.center().x)
+    d = row["diff"]
+    xs = [row["regions"][i][1] for i in ends[:2 if inner else 1]]
+    for x in xs:
+        c.box("met1", x - 130, min(g.bottom, d.bottom), x + 130, max(g.top, d.top))
+    c.box("met1", min(xs + [g.left + 130]) - 130, g.bottom, max(xs + [g.right - 130]) + 130, g.top)
+
+
+def well(x0, y0, x1, y1):
+    c.box("nwell", x0 - WELL_ENC, y0 - WELL_ENC, x1 + WELL_ENC, y1 + WELL_ENC)
+
+
+def abba(a, b, nf):
+    """Finger pairs A B B A A B B A..., so that sources sit between pairs."""
+    pairs = [a if ((i + 1) // 2) % 2 == 0 else b for i in range(nf)]
+    return [name for name in pairs for _ in range(2)]
+
+
+def pair_regions(fingers, drains, source):
+    """Sources and drains of a row of finger pairs, dummies at both ends."""
+    regions = [source, source]
+    for i, name in enumerate(fingers):
+        regions.append(drains[name] if i % 2 == 0 else source)
+    return regions + [source]
+
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+# Series strips turn at alternate ends; vdd enters at the top of the first
+# divider strip, so the well tap and the end on vss are at the top as well.
+heads = []
+for i, name in enumerate(STRIPS):
+    heads.append(strip(c, i * STRIP_PITCH, 0, STRIP_L))
+resistor_marker(c, -175, 0, (len(STRIPS) - 1) * STRIP_PITCH + 175, STRIP_L)
+
+for i in range(1, 28):
+    end = 0 if i % 2 else 1
+    a, b = heads[i][end], heads[i + 1][end]
+    c.box("met1", a.left, a.bottom, b.right, a.top)
+a, b = heads[28][1], heads[29][1]
+c.box("met1", a.left, a.bottom, b.right, a.top)
+
+# p-tap under the strips, dummies shorted along their bodies
+tap(c, -500, -3000, 32500, -2710, "p")
+for i in (0, 29, 30, 31, 32):
+    bottom = heads[i][0]
+    c.box("met1", bottom.left, -2710, bottom.right, bottom.top)
+for i in (0, 29, 32):
+    c.box("met1", heads[i][0].left, heads[i][0].top, heads[i][0].right, heads[i][1].bottom)
+
+# ----------------------------------------------------------------------------
+# Preamplifier pair, n-well on the divider
+# ----------------------------------------------------------------------------
+fingers = abba("a", "b", 8)
+p1 = mos(c, X0, 41500, "p", 10000, 200,
+         [("ptail", "top")] + [("inp", "bottom") if f == "a" else ("inm", "top") for f in fingers]
+         + [("ptail", "top")],
+         pair_regions(fingers, {"a": "prep", "b": "prem"}, "ptail"))
+d1 = p1["diff"]
+tie(p1, "left")
+tie(p1, "right")
+line(p1, "inp")
+line(p1, "inm")
+tap(c, d1.left, 52400, d1.right, 52690, "n")
+well(d1.left, d1.bottom, d1.right, 52690)
+
+strap(p1, "prep", 51160, x0=heads[30][1].left)
+strap(p1, "prem", 50560, x0=heads[31][1].left, x1=XH2 + SD // 2)
+strap(p1, "ptail", 41860, x1=39000)
+via(30000, 51160)
+via(31000, 50560)
+
+# well strap from the divider to the pair's n-tap
+c.box("met1", heads[8][1].left, heads[8][1].top, heads[9][1].right, 52720)
+c.box("met2", 8340, 52400, d1.right, 52720)
+for x in [8500] + list(range(d1.left + 500, d1.right, 1000)):
+    via(x, 52560)
+
+# ----------------------------------------------------------------------------
+# Second-stage pair, n-well on the tail
+# ----------------------------------------------------------------------------
+fingers = abba("a", "b", 4)
+p3 = mos(c, X0, 36800, "p", 3000, 150,
+         [("tail", "top")] + [("prem", "bottom") if f == "a" else ("prep", "top") for f in fingers]
+         + [("tail", "top")],
+         pair_regions(fingers, {"a": "drain1", "b": "drain2"}, "tail"))
+d3 = p3["diff"]
+tie(p3, "left")
+tie(p3, "right")
+line(p3, "prem")
+tap(c, d3.right + 600, d3.bottom, d3.right + 890, d3.top, "n")
+well(d3.left, d3.bottom, d3.right + 890, d3.top)
+
+strap(p3, "tail", 39380, x1=40500)
+strap(p3, "drain2", 38300, x1=41700)
+strap(p3, "drain1", 37300, x1=38115)
+via(d3.right + 745, 39380)
+
+stack(*centre(gate(p3, "prep")))
+stack(36020, centre(gate(p3, "prem"))[1])
+riser(centre(gate(p3, "prep"))[0], 51160, centre(gate(p3, "prep"))[1], (0,))
+riser(36020, 50560, centre(gate(p3, "prem"))[1], (0,))
+
+# ----------------------------------------------------------------------------
+# Hysteresis source and switch, vdd well beside the second-stage pair
+# ----------------------------------------------------------------------------
+h2 = mos(c, XH2, 38800, "p", 1000, 150, [("outb", "bottom")], ["prem", "hsrc"])
+h1 = mos(c, 43500, 37800, "p", 2000, 500, [("vbp", "top")] * 4, ["hsrc", "vdd", "hsrc", "vdd", "hsrc"])
+tap(c, 43500, 37000, 46950, 37290, "n")
+well(XH2, 37000, 46950, 39800)
+c.box("psdm", XH2, 38675, 43500, 39925)
+extend(h1, "vdd", 37100)
+strap(h1, "hsrc", 38300)
+c.box("met1", stubs(h2, "hsrc")[0] - 130, 38900, stubs(h1, "hsrc")[0] + 130, 39700)
+
+xp = stubs(h2, "prem")[0]
+via(xp, 39300)
+riser(xp, 50560, 39300)
+stack(*centre(gate(h2, "outb")))
+
+vbp_h = gate(h1, "vbp")
+c.box("met1", vbp_h.right, vbp_h.bottom, 47630, vbp_h.top)
+
+# ----------------------------------------------------------------------------
+# Tail sources, vdd well
+# ----------------------------------------------------------------------------
+p2 = mos(c, X0, 25100, "p", 10000, 500,
+         [("vdd", "bottom")] + [("vbp", "top")] * 12 + [("vdd", "bottom")],
+         ["vdd", "vdd"] + ["ptail", "vdd"] * 4 + ["tail", "vdd"] * 2 + ["vdd"])
+d2 = p2["diff"]
+tie(p2, "left", inner=True)
+tie(p2, "right", inner=True)
+extend(p2, "vdd", 24100)
+tap(c, d2.left, 24000, d2.right, 24290, "n")
+well(d2.left, 24000, d2.right, d2.top)
+
+strap(p2, "ptail", 34500, x0=39000)
+strap(p2, "tail", 33700, x0=40500)
+riser(39000, 41860, 34500)
+riser(40500, 39380, 33700)
+
+vbp = gate(p2, "vbp")
+c.box("met1", vbp.right, vbp.bottom, EDGE, vbp.top)
+via(47500, centre(vbp)[1])
+via(47500, centre(vbp_h)[1])
+c.box("met2", 47340, centre(vbp)[1], 47660, centre(vbp_h)[1])
+
+# ----------------------------------------------------------------------------
+# Pair loads and their copies
+# ----------------------------------------------------------------------------
+p4 = mos(c, X0, 21900, "n", 1000, 700,
+         [("vss", "top")] + [("drain1", "top")] * 4 + [("drain2", "top")] * 4 + [("vss", "top")],
+         ["vss", "vss", "mirror", "vss", "drain1", "vss", "drain2", "vss", "gain", "vss", "vss"])
+d4 = p4["diff"]
+tie(p4, "left")
+tie(p4, "right")
+extend(p4, "vss", 19700)
+tap(c, d4.left, 19600, d4.right, 19890, "p")
+for net in ("drain1", "drain2"):
+    extend(p4, net, gate(p4, net).top)
+# Contact bars 0.29 um apart leave npc 0.25 um apart, under its 0.27 um
+# spacing, so one npc covers each such row of bars.
+bar = gate(p4, "drain1")
+c.box("npc", d4.left, bar.bottom - 40, d4.right, bar.top + 40)
+
+strap(p4, "mirror", 21260, x1=37500)
+strap(p4, "gain", 20660, x0=40000)
+for net, x, y in (("drain1", 38115, 37300), ("drain2", 41700, 38300)):
+    stack(x, centre(gate(p4, net))[1])
+    riser(x, y, centre(gate(p4, net))[1], (0,))
+
+# ----------------------------------------------------------------------------
+# pfet mirror, level stage and output inverters
+# ----------------------------------------------------------------------------
+p5 = mos(c, 36000, 16500, "p", 1500, 300,
+         [("vdd", "bottom")] + [("mirror", "bottom")] * 4 + [("vdd", "bottom")],
+         ["vdd", "vdd", "mirror", "vdd", "gain", "vdd", "vdd"])
+tie(p5, "left")
+tie(p5, "right")
+extend(p5, "vdd", 18600)
+extend(p5, "mirror", gate(p5, "mirror").bottom)
+bar = gate(p5, "mirror")
+c.box("npc", p5["diff"].left, bar.bottom - 40, p5["diff"].right, bar.top + 40)
+tap(c, 36000, 18500, 44500, 18790, "n")
+tap(c, COL - 300, 12400, 44500, 12690, "p")
+well(36000, 15500, 44500, 18790)
+c.box("psdm", 39830, 17275, COL, 18125)
+
+strap(p5, "gain", 16710, x1=COL + 100)
+via(COL + 100, 16710)
+stack(37500, centre(gate(p5, "mirror"))[1])
+riser(37500, 21260, centre(gate(p5, "mirror"))[1], (0,))
+riser(40000, 20660, 16710)
+
+#          input    output  pfet w  nfet w  jog y
+STAGES = [("gain",  "level", 600,   420,    15500),
+          ("level", "outb",  500,   1000,   14800),
+          ("outb",  "out",   2500,  1000,   None)]
+for k, (net, out, wp, wn, jog) in enumerate(STAGES):
+    x = COL + k * 1600
+    up = mos(c, x, 18000 - wp, "p", wp, 150, [(net, "bottom")], ["vdd", out])
+    dn = mos(c, x, 14100 - wn, "n", wn, 150, [(net, "top")], ["vss", out])
+    extend(up, "vdd", 18600)
+    extend(dn, "vss", 12550)
+    gp, gn = gate(up, net), gate(dn, net)
+    c.box("met1", gp.left, gn.bottom, gp.right, gp.top)
+    c.box("npc", gp.left, gn.bottom - 40, gp.right, gp.top + 40)
+    xd = stubs(up, out)[0]
+    via(xd, 18000 - wp // 2)
+    via(xd, 14100 - wn // 2)
+    c.box("met2", xd - 160, 14100 - wn // 2, xd + 160, 18000 - wp // 2)
+    if jog:
+        c.box("met2", xd - 160, jog - 160, x + 1170, jog + 160)
+        via(x + 1010, jog)
+        c.box("met1", x + 880, jog - 160, x + 2165, jog + 160)
+
+xo = stubs(up, "out")[0]
+riser(COL + 1600 + 585, 18000 - 500 // 2, centre(gate(h2, "outb"))[1], (0,))
+
+# ----------------------------------------------------------------------------
+# Rails and pins
+# ----------------------------------------------------------------------------
+c.box("met1", heads[1][1].left, heads[1][1].top, heads[1][1].right, 53420)
+via(1000, 53260)
+c.box("met2", 840, 53100, 48800, 53420)
+c.box("met3", 47800, 18445, 48800, TOP)
+c.box("met3", 49300, BOTTOM, 50300, 20000)
+riser(48300, 53260, 53260)
+for x0, y0, y1, x in ((44500, 18500, 18790, 48300), (d2.right, 24000, 24290, 48300),
+                      (46950, 37000, 37290, 48300), (d4.right, 19600, 19890, 49800),
+                      (44500, 12400, 12690, 49800), (32500, -3000, -2710, 49800)):
+    c.box("met1", x0, y0, x + 200, y1)
+    stack(x, (y0 + y1) // 2)
+
+inp = gate(p1, "inp")
+c.box("met1", inp.right, inp.bottom, EDGE, inp.top)
+inm = [box for name, box in p1["gates"] if name == "inm"][-1]
+via(inm.right - 200, centre(inm)[1])
+c.box("met2", inm.right - 360, centre(inm)[1] - 160, EDGE, centre(inm)[1] + 160)
+c.box("met2", xo - 160, 15840, EDGE, 16160)
+
+for net, layer, y0, y1 in (("inp", "met1", inp.bottom, inp.top),
+                           ("inm", "met2", centre(inm)[1] - 160, centre(inm)[1] + 160),
+                           ("vbp", "met1", vbp.bottom, vbp.top),
+                           ("out", "met2", 15840, 16160),
+                           ("ibias", "met2", 29840, 30160)):
+    pin(c, net, layer, EDGE - 800, y0, EDGE, y1)
+pin(c, "vdd", "met3", 47800, TOP - 800, 48800, TOP)
+pin(c, "vss", "met3", 49300, BOTTOM, 50300, BOTTOM + 800)
+
+# inner nets that the benches probe
+for net, x, y in (("well", 20000, 52560), ("ptail", 39000, 41860), ("drain1", 38115, 37300),
+                  ("drain2", 41700, 38300), ("prep", 33000, 51160), ("prem", 33000, 50560),
+                  ("tail", 40500, 33700)):
+    c.texts.append(("met2", net, x, y))
+
+box = c.bbox()
+c.box("boundary", box.left - 500, BOTTOM, EDGE, TOP)
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+gds = os.path.join(root, "build", "gds", "lr_comparator.gds")
+size = c.write(gds)
+print(f"lr_comparator: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")
+if "--no-picture" not in sys.argv:
+    picture(gds, os.path.join(root, "doc", "lr_comparator_layout.png"), "layout/lr_comparator.py")
