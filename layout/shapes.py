@@ -134,14 +134,14 @@ class Canvas:
 # ----------------------------------------------------------------------------
 # MOS finger row
 # ----------------------------------------------------------------------------
-def mos(c, x0, y0, kind, wf, l, gates, regions):
+def mos(c, x0, y0, kind, wf, l, gates, regions, stub=STUB):
     """One diffusion of len(gates) fingers, wf wide and l long, from (x0, y0).
 
     gates: (net, side) for each finger, side "top" or "bottom" for its poly
     contact. regions: the net of each source or drain, left to right.
     Every region gets licon, li, mcon and a met1 stub over the diffusion
-    (0.4 um wide, narrower where short gates leave less room); a run of
-    neighbouring gates on one net and side shares a poly bar.
+    (stub nm wide, 0.4 um by default, narrower where short gates leave less
+    room); a run of neighbouring gates on one net and side shares a poly bar.
     Returns the regions' centres, the gate contacts' met1 boxes and the
     diffusion box.
     """
@@ -156,7 +156,7 @@ def mos(c, x0, y0, kind, wf, l, gates, regions):
         lic = c.cuts("licon", xc - CUT // 2, y0 + DIFF_ENC, xc + CUT // 2, y0 + wf - DIFF_ENC, CUT, LICON_SP)
         c.box("li", xc - CUT // 2, lic.bottom - LI_ENC, xc + CUT // 2, lic.top + LI_ENC)
         mc = c.cuts("mcon", xc - CUT // 2, lic.bottom, xc + CUT // 2, lic.top, CUT, MCON_SP)
-        half = min(STUB, SD + l - 140) // 2
+        half = min(stub, SD + l - 140) // 2
         c.box("met1", xc - half, min(y0, mc.bottom - M1_ENC), xc + half, max(y0 + wf, mc.top + M1_ENC))
         centres.append((net, xc))
 
