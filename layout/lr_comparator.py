@@ -14,8 +14,11 @@ STRIP_L     = 50000     # every res_high_po strip
 STRIP_PITCH = 1000
 WELL_SP     = 1270      # n-wells on different nets
 X0          = 35000     # left edge of the transistor column
+STUB        = 230       # met1 over the pairs' sources and drains, for less coupling
 XH2         = 42250     # hysteresis switch, its gate over the outb riser
-COL         = 40430     # level stage and output inverters
+COL         = 43050     # level stage and output inverters
+PB          = 16900     # bottom of the band's pfets
+NT          = 15500     # top of the band's nfets
 EDGE        = 50800     # right edge, where the pins end
 TOP         = 54000
 BOTTOM      = -3500
@@ -63,7 +66,8 @@ def extend(row, net, y):
     """Stretch the met1 stubs of net from the diffusion to y."""
     d = row["diff"]
     for x in stubs(row, net):
-        c.box("met1", x - 130, min(y, d.bottom), x + 130, max(y, d.top))
+        if not d.bottom <= y <= d.top:
+            c.box("met1", x - 130, min(y, d.bottom + 200), x + 130, max(y, d.top - 200))
 
 
 def strap(row, net, y, x0=None, x1=None):
@@ -144,7 +148,7 @@ fingers = abba("a", "b", 8)
 p1 = mos(c, X0, 41500, "p", 10000, 200,
          [("ptail", "top")] + [("inp", "bottom") if f == "a" else ("inm", "top") for f in fingers]
          + [("ptail", "top")],
-         pair_regions(fingers, {"a": "prep", "b": "prem"}, "ptail"))
+         pair_regions(fingers, {"a": "prep", "b": "prem"}, "ptail"), stub=STUB)
 d1 = p1["diff"]
 tie(p1, "left")
 tie(p1, "right")
@@ -154,10 +158,10 @@ tap(c, d1.left, 52400, d1.right, 52690, "n")
 well(d1.left, d1.bottom, d1.right, 52690)
 
 strap(p1, "prep", 51160, x0=heads[30][1].left)
-strap(p1, "prem", 50560, x0=heads[31][1].left, x1=XH2 + SD // 2)
+strap(p1, "prem", 50300, x0=heads[31][1].left, x1=XH2 + SD // 2)
 strap(p1, "ptail", 41860, x1=39000)
 via(30000, 51160)
-via(31000, 50560)
+via(31000, 50300)
 
 # well strap from the divider to the pair's n-tap
 c.box("met1", heads[8][1].left, heads[8][1].top, heads[9][1].right, 52720)
@@ -172,7 +176,7 @@ fingers = abba("a", "b", 4)
 p3 = mos(c, X0, 36800, "p", 3000, 150,
          [("tail", "top")] + [("prem", "bottom") if f == "a" else ("prep", "top") for f in fingers]
          + [("tail", "top")],
-         pair_regions(fingers, {"a": "drain1", "b": "drain2"}, "tail"))
+         pair_regions(fingers, {"a": "drain1", "b": "drain2"}, "tail"), stub=STUB)
 d3 = p3["diff"]
 tie(p3, "left")
 tie(p3, "right")
@@ -188,7 +192,7 @@ via(d3.right + 745, 39380)
 stack(*centre(gate(p3, "prep")))
 stack(36020, centre(gate(p3, "prem"))[1])
 riser(centre(gate(p3, "prep"))[0], 51160, centre(gate(p3, "prep"))[1], (0,))
-riser(36020, 50560, centre(gate(p3, "prem"))[1], (0,))
+riser(36020, 50300, centre(gate(p3, "prem"))[1], (0,))
 
 # ----------------------------------------------------------------------------
 # Hysteresis source and switch, vdd well beside the second-stage pair
@@ -204,7 +208,7 @@ c.box("met1", stubs(h2, "hsrc")[0] - 130, 38900, stubs(h1, "hsrc")[0] + 130, 397
 
 xp = stubs(h2, "prem")[0]
 via(xp, 39300)
-riser(xp, 50560, 39300)
+riser(xp, 50300, 39300)
 stack(*centre(gate(h2, "outb")))
 
 vbp_h = gate(h1, "vbp")
@@ -239,12 +243,12 @@ c.box("met2", 47340, centre(vbp)[1], 47660, centre(vbp_h)[1])
 # ----------------------------------------------------------------------------
 p4 = mos(c, X0, 21900, "n", 1000, 700,
          [("vss", "top")] + [("drain1", "top")] * 4 + [("drain2", "top")] * 4 + [("vss", "top")],
-         ["vss", "vss", "mirror", "vss", "drain1", "vss", "drain2", "vss", "gain", "vss", "vss"])
+         ["vss", "vss", "drain1", "vss", "mirror", "vss", "gain", "vss", "drain2", "vss", "vss"])
 d4 = p4["diff"]
 tie(p4, "left")
 tie(p4, "right")
-extend(p4, "vss", 19700)
-tap(c, d4.left, 19600, d4.right, 19890, "p")
+extend(p4, "vss", 21100)
+tap(c, d4.left, 21000, d4.right, 21290, "p")
 for net in ("drain1", "drain2"):
     extend(p4, net, gate(p4, net).top)
 # Contact bars 0.29 um apart leave npc 0.25 um apart, under its 0.27 um
@@ -252,8 +256,6 @@ for net in ("drain1", "drain2"):
 bar = gate(p4, "drain1")
 c.box("npc", d4.left, bar.bottom - 40, d4.right, bar.top + 40)
 
-strap(p4, "mirror", 21260, x1=37500)
-strap(p4, "gain", 20660, x0=40000)
 for net, x, y in (("drain1", 38115, 37300), ("drain2", 41700, 38300)):
     stack(x, centre(gate(p4, net))[1])
     riser(x, y, centre(gate(p4, net))[1], (0,))
@@ -261,50 +263,65 @@ for net, x, y in (("drain1", 38115, 37300), ("drain2", 41700, 38300)):
 # ----------------------------------------------------------------------------
 # pfet mirror, level stage and output inverters
 # ----------------------------------------------------------------------------
-p5 = mos(c, 36000, 16500, "p", 1500, 300,
+p5 = mos(c, 38580, 17900, "p", 1500, 300,
          [("vdd", "bottom")] + [("mirror", "bottom")] * 4 + [("vdd", "bottom")],
          ["vdd", "vdd", "mirror", "vdd", "gain", "vdd", "vdd"])
 tie(p5, "left")
 tie(p5, "right")
-extend(p5, "vdd", 18600)
+extend(p5, "vdd", 20000)
 extend(p5, "mirror", gate(p5, "mirror").bottom)
 bar = gate(p5, "mirror")
 c.box("npc", p5["diff"].left, bar.bottom - 40, p5["diff"].right, bar.top + 40)
-tap(c, 36000, 18500, 44500, 18790, "n")
-tap(c, COL - 300, 12400, 44500, 12690, "p")
-well(36000, 15500, 44500, 18790)
-c.box("psdm", 39830, 17275, COL, 18125)
+tap(c, 38580, 19900, 47150, 20190, "n")
+tap(c, COL - 300, 13800, 47150, 14090, "p")
+well(38580, PB, 47150, 20190)
+c.box("psdm", p5["diff"].right, PB - 125, COL, p5["diff"].top + 125)
 
-strap(p5, "gain", 16710, x1=COL + 100)
-via(COL + 100, 16710)
-stack(37500, centre(gate(p5, "mirror"))[1])
-riser(37500, 21260, centre(gate(p5, "mirror"))[1], (0,))
-riser(40000, 20660, 16710)
+# xmp2's drain sits under xm6's, so gain drops straight down; mirror jogs
+# above the n-tap to xmp1's drain.
+xm, xg = stubs(p4, "mirror")[0], stubs(p5, "mirror")[0]
+via(xm, 22400)
+via(xg, 19000)
+c.box("met2", xm - 160, 20440, xm + 160, 22400)
+c.box("met2", xm - 160, 20440, xg + 160, 20760)
+c.box("met2", xg - 160, 19000, xg + 160, 20760)
+xg = stubs(p4, "gain")[0]
+via(xg, 22400)
+c.box("met2", xg - 160, 18100, xg + 160, 22400)
+strap(p5, "gain", 18100, x1=COL - 315)
+via(COL - 315, 18100)
+c.box("met1", COL - 445, 16040, COL - 185, 18100)
+c.box("met1", COL - 445, 16040, COL + 300, 16360)
 
-#          input    output  pfet w  nfet w  jog y
-STAGES = [("gain",  "level", 600,   420,    15500),
-          ("level", "outb",  500,   1000,   14800),
-          ("outb",  "out",   2500,  1000,   None)]
-for k, (net, out, wp, wn, jog) in enumerate(STAGES):
+# pfets hang from PB and nfets from NT, so that each gate link is short.
+#          input    output  pfet w  nfet w
+STAGES = [("gain",  "level", 600,   420),
+          ("level", "outb",  500,   1000),
+          ("outb",  "out",   2500,  1000)]
+for k, (net, out, wp, wn) in enumerate(STAGES):
     x = COL + k * 1600
-    up = mos(c, x, 18000 - wp, "p", wp, 150, [(net, "bottom")], ["vdd", out])
-    dn = mos(c, x, 14100 - wn, "n", wn, 150, [(net, "top")], ["vss", out])
-    extend(up, "vdd", 18600)
-    extend(dn, "vss", 12550)
+    up = mos(c, x, PB, "p", wp, 150, [(net, "bottom")], ["vdd", out])
+    dn = mos(c, x, NT - wn, "n", wn, 150, [(net, "top")], ["vss", out])
+    extend(up, "vdd", 20000)
+    extend(dn, "vss", 13900)
     gp, gn = gate(up, net), gate(dn, net)
     c.box("met1", gp.left, gn.bottom, gp.right, gp.top)
     c.box("npc", gp.left, gn.bottom - 40, gp.right, gp.top + 40)
     xd = stubs(up, out)[0]
-    via(xd, 18000 - wp // 2)
-    via(xd, 14100 - wn // 2)
-    c.box("met2", xd - 160, 14100 - wn // 2, xd + 160, 18000 - wp // 2)
-    if jog:
-        c.box("met2", xd - 160, jog - 160, x + 1170, jog + 160)
-        via(x + 1010, jog)
-        c.box("met1", x + 880, jog - 160, x + 2165, jog + 160)
+    via(xd, PB + wp // 2)
+    via(xd, NT - wn // 2)
+    c.box("met2", xd - 160, NT - wn // 2, xd + 160, PB + wp // 2)
+    if k < 2:
+        c.box("met2", xd - 160, 16040, x + 1170, 16360)
+        via(x + 1010, 16200)
+        c.box("met1", x + 880, 16040, x + 2165, 16360)
 
+# outb turns along the band to rise under the hysteresis switch
 xo = stubs(up, "out")[0]
-riser(COL + 1600 + 585, 18000 - 500 // 2, centre(gate(h2, "outb"))[1], (0,))
+xb, xs = COL + 1600 + 585, centre(gate(h2, "outb"))[0]
+riser(xb, PB + 250, 20700, (0,))
+c.box("met3", xs - 200, 20500, xb + 200, 20900)
+riser(xs, 20700, centre(gate(h2, "outb"))[1], ())
 
 # ----------------------------------------------------------------------------
 # Rails and pins
@@ -312,12 +329,12 @@ riser(COL + 1600 + 585, 18000 - 500 // 2, centre(gate(h2, "outb"))[1], (0,))
 c.box("met1", heads[1][1].left, heads[1][1].top, heads[1][1].right, 53420)
 via(1000, 53260)
 c.box("met2", 840, 53100, 48800, 53420)
-c.box("met3", 47800, 18445, 48800, TOP)
-c.box("met3", 49300, BOTTOM, 50300, 20000)
+c.box("met3", 47800, 19845, 48800, TOP)
+c.box("met3", 49300, BOTTOM, 50300, 21400)
 riser(48300, 53260, 53260)
-for x0, y0, y1, x in ((44500, 18500, 18790, 48300), (d2.right, 24000, 24290, 48300),
-                      (46950, 37000, 37290, 48300), (d4.right, 19600, 19890, 49800),
-                      (44500, 12400, 12690, 49800), (32500, -3000, -2710, 49800)):
+for x0, y0, y1, x in ((47150, 19900, 20190, 48300), (d2.right, 24000, 24290, 48300),
+                      (46950, 37000, 37290, 48300), (d4.right, 21000, 21290, 49800),
+                      (47150, 13800, 14090, 49800), (32500, -3000, -2710, 49800)):
     c.box("met1", x0, y0, x + 200, y1)
     stack(x, (y0 + y1) // 2)
 
@@ -339,7 +356,7 @@ pin(c, "vss", "met3", 49300, BOTTOM, 50300, BOTTOM + 800)
 
 # inner nets that the benches probe
 for net, x, y in (("well", 20000, 52560), ("ptail", 39000, 41860), ("drain1", 38115, 37300),
-                  ("drain2", 41700, 38300), ("prep", 33000, 51160), ("prem", 33000, 50560),
+                  ("drain2", 41700, 38300), ("prep", 33000, 51160), ("prem", 33000, 50300),
                   ("tail", 40500, 33700)):
     c.texts.append(("met2", net, x, y))
 

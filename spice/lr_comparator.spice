@@ -65,12 +65,12 @@ xm1   drain1 prem   tail  tail  sky130_fd_pr__pfet_01v8 w=12  l=0.15 nf=4 as=2.1
 xm2   drain2 prep   tail  tail  sky130_fd_pr__pfet_01v8 w=12  l=0.15 nf=4 as=2.175 ad=1.74 ps=16.45 pd=13.16
 
 * pair load
-xm3   drain1 drain1 vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.7  nf=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xm4   drain2 drain2 vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.7  nf=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xm3   drain1 drain1 vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.7  nf=2 as=0.435 ad=0.29 ps=3.87 pd=2.58
+xm4   drain2 drain2 vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.7  nf=2 as=0.435 ad=0.29 ps=3.87 pd=2.58
 
 * gain stage, 1:1 copies of the load
-xm5   mirror drain1 vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.7  nf=2 as=0.435 ad=0.29 ps=3.87 pd=2.58
-xm6   gain   drain2 vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.7  nf=2 as=0.435 ad=0.29 ps=3.87 pd=2.58
+xm5   mirror drain1 vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.7  nf=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xm6   gain   drain2 vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.7  nf=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmp1  mirror mirror vdd   vdd   sky130_fd_pr__pfet_01v8 w=3   l=0.3  nf=2 as=0.6525 ad=0.435 ps=5.37 pd=3.58
 xmp2  gain   mirror vdd   vdd   sky130_fd_pr__pfet_01v8 w=3   l=0.3  nf=2 as=0.6525 ad=0.435 ps=5.37 pd=3.58
 
