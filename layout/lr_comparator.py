@@ -4,15 +4,14 @@
 import os
 import sys
 
-from shapes import (Canvas, mos, mos_width, tap, strip, resistor_marker, via_stack, pin, picture,
-                    HEAD, SD, IMP_ENC, WELL_ENC)
+from shapes import Canvas, mos, tap, strip, resistor_marker, via_stack, pin, picture, SD, WELL_ENC
 
 # ----------------------------------------------------------------------------
 # Sizes (nm)
 # ----------------------------------------------------------------------------
 STRIP_L     = 50000     # every res_high_po strip
 STRIP_PITCH = 1000
-WELL_SP     = 1270      # n-wells on different nets
+STRIPS      = 33        # dummy, xrw1 (8), xrw2 (20), dummy, xra, xrb, dummy
 X0          = 35000     # left edge of the transistor column
 STUB        = 230       # met1 over the pairs' sources and drains, for less coupling
 XH2         = 42250     # hysteresis switch, its gate over the outb riser
@@ -22,9 +21,6 @@ NT          = 15500     # top of the band's nfets
 EDGE        = 50800     # right edge, where the pins end
 TOP         = 54000
 BOTTOM      = -3500
-
-# resistor strips left to right: dummy, xrw1 (8), xrw2 (20), dummy, xra, xrb, dummy
-STRIPS = ["dummy"] + ["rw1"] * 8 + ["rw2"] * 20 + ["dummy", "xra", "xrb", "dummy"]
 
 c = Canvas("lr_comparator")
 
@@ -119,12 +115,10 @@ def pair_regions(fingers, drains, source):
 # ----------------------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------------------
-# Series strips turn at alternate ends; vdd enters at the top of the first
-# divider strip, so the well tap and the end on vss are at the top as well.
-heads = []
-for i, name in enumerate(STRIPS):
-    heads.append(strip(c, i * STRIP_PITCH, 0, STRIP_L))
-resistor_marker(c, -175, 0, (len(STRIPS) - 1) * STRIP_PITCH + 175, STRIP_L)
+# The divider's strips join at alternate ends. Its vdd end is at the top,
+# so the well tap and the vss end come out at the top too.
+heads = [strip(c, i * STRIP_PITCH, 0, STRIP_L) for i in range(STRIPS)]
+resistor_marker(c, -175, 0, (STRIPS - 1) * STRIP_PITCH + 175, STRIP_L)
 
 for i in range(1, 28):
     end = 0 if i % 2 else 1
@@ -181,10 +175,13 @@ d3 = p3["diff"]
 tie(p3, "left")
 tie(p3, "right")
 line(p3, "prem")
+# an n-tap on each side, so that both halves of the pair see the same well edge
+tap(c, d3.left - 890, d3.bottom, d3.left - 600, d3.top, "n")
 tap(c, d3.right + 600, d3.bottom, d3.right + 890, d3.top, "n")
-well(d3.left, d3.bottom, d3.right + 890, d3.top)
+well(d3.left - 890, d3.bottom, d3.right + 890, d3.top)
 
-strap(p3, "tail", 39380, x1=40500)
+strap(p3, "tail", 39380, x0=d3.left - 745, x1=40500)
+via(d3.left - 745, 39380)
 strap(p3, "drain2", 38300, x1=41700)
 strap(p3, "drain1", 37300, x1=38115)
 via(d3.right + 745, 39380)
@@ -274,7 +271,9 @@ bar = gate(p5, "mirror")
 c.box("npc", p5["diff"].left, bar.bottom - 40, p5["diff"].right, bar.top + 40)
 tap(c, 38580, 19900, 47150, 20190, "n")
 tap(c, COL - 300, 13800, 47150, 14090, "p")
-well(38580, PB, 47150, 20190)
+# The well runs 3 um past xmp1 on the left, as it runs on past xmp2 on the
+# right, so that neither device sits near a well edge.
+well(36400, PB, 47150, 20190)
 c.box("psdm", p5["diff"].right, PB - 125, COL, p5["diff"].top + 125)
 
 # xmp2's drain sits under xm6's, so gain drops straight down; mirror jogs
@@ -331,7 +330,7 @@ via(1000, 53260)
 c.box("met2", 840, 53100, 48800, 53420)
 c.box("met3", 47800, 19845, 48800, TOP)
 c.box("met3", 49300, BOTTOM, 50300, 21400)
-riser(48300, 53260, 53260)
+c.box("via2", 48200, 53160, 48400, 53360)
 for x0, y0, y1, x in ((47150, 19900, 20190, 48300), (d2.right, 24000, 24290, 48300),
                       (46950, 37000, 37290, 48300), (d4.right, 21000, 21290, 49800),
                       (47150, 13800, 14090, 49800), (32500, -3000, -2710, 49800)):
