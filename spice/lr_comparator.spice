@@ -2,6 +2,9 @@
 * lr_comparator.spice    ramp comparator with preamplifier and hysteresis
 * ----------------------------------------------------------------------------
 .subckt lr_comparator vdd vss inp inm ibias vbp out
+* Junction areas and perimeters are those of layout/lr_comparator.py, with a
+* source region shared by two devices split evenly between them. ibias drives
+* no device; it stays in the port list and is drawn as an unconnected pin.
 
 * ----------------------------------------------------------------------------
 * Preamplifier
