@@ -84,10 +84,12 @@ crossings: layout
 	) > build/crossings.log 2>&1; \
 	status=$$?; cat build/crossings.log; exit $$status
 
-# build/gds/lr_mirror.gds and doc/lr_mirror_layout.png; needs the klayout module
+# build/gds/CELL.gds and doc/CELL_layout.png of the drawn cells; needs the
+# klayout module
 layout:
 	$(PYTHON_EXE) layout/lr_mirror.py
 	$(PYTHON_EXE) layout/lr_integrator.py
+	$(PYTHON_EXE) layout/lr_comparator.py
 
 # Comparator headroom, well bias and PNP estimate at every corner; devices
 # are read by name
