@@ -592,6 +592,136 @@ and return plane changed Ron by under 0.3 Ohm, and doubling the contact
 columns in a trial copy gained 0.4 Ohm. A wider switch would close the gap
 at the cost of charge injection and of the one-shot's load.
 
+4.5 Comparator
+--------------
+
+.. image:: lr_comparator_layout.png
+
+The resistors fill the left of the cell as one row of 33 res_high_po
+strips of 0.35 by 50 um at a 1 um pitch: a dummy, the divider's 8 strips
+from vdd and 20 to vss joined at alternate ends, a dummy, the loads xra and
+xrb side by side, and a dummy. The loads thus stand between dummies with
+the same neighbours on both sides. The dummies are shorted by met1 along
+their bodies to a p-tap bar under the row. Every strip is one instance of
+res_high_po_0p35 in the schematic, so the heads are simulated and the
+divider's ratio stays exactly 20 to 28.
+
+The transistors form a column on the right, listed below from the top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Arrangement
+   * - preamplifier pair
+     - xpa, xpb (8 fingers of 10/0.2 each)
+     - Finger pairs A B B A A B B A between shorted dummies, in an n-well of
+       their own on the divider node well, n-tap along the top
+   * - preamplifier tail
+     - xpt (8 fingers of 10/0.5)
+     - One row in a vdd well, the pair's finger height
+   * - second-stage pair and hysteresis
+     - xm1, xm2 (4 fingers of 3/0.15 each); xh1, xh2
+     - A B B A finger pairs between dummies, in a well on tail with an
+       n-tap on each side; the hysteresis source and switch in a vdd well
+       beside them
+   * - second-stage tail
+     - xmt (4 fingers of 10/0.5)
+     - One row in a vdd well
+   * - loads and copies
+     - xm3 to xm6 (2 fingers of 1/0.7 each)
+     - One row xm3 xm5 xm6 xm4 between dummies, symmetric about its centre
+   * - pfet mirror, level stage and output inverters
+     - xmp1, xmp2, xmp3, xm7, xm10, xmp4, xm11, xmp5
+     - xmp1 and xmp2 side by side with dummies, the well running 3 um past
+       each; the inverters' pfets and nfets facing each other across one
+       gate line
+
+Wells on different nets stand at least 1.27 um apart. Drawing changed some
+finger counts but no W or L: xpt has 8 fingers so that it shares the pair's
+row height, xm1 and xm2 have 4 each to form A B B A finger pairs, and xh1
+has 4 fingers of 2 um to fit beside them. The junction areas and
+perimeters in the schematic are those drawn, with a shared source split
+evenly between its two devices. The pairs use 0.23 um met1 stubs over their
+sources and drains, rather than 0.4 um, to cut the coupling between drain
+and source wiring. The cell draws about 29 uA at tt, so no strap is widened
+for current, and every strap is at least 0.26 um of met1 or 0.32 um of
+met2.
+
+The pins inp, inm, vbp, out and ibias are on the right edge, vdd on the top
+and vss on the bottom. ibias drives no device and is drawn as an
+unconnected pin, so that the cell keeps the converter's port list. The
+inner nets well, ptail, drain1, drain2, prep, prem and tail are labelled on
+met2.
+
+The cell measures 51.94 by 57.50 um (2,986 um2) and carries 180 fF of
+extracted wiring capacitance (``signoff run signoff/lr_comparator.toml``).
+The largest nets are vss (76 fF), vdd (63 fF), ptail (47 fF), well
+(24 fF), prem (22 fF), prep (20 fF), tail (18 fF) and vbp (17 fF). Those of
+the later stages are small, with drain1 and drain2 at 7 to 8 fF and gain,
+mirror and level at 1.4 to 2.8 fF.
+
+The drawn wiring slows the comparator. The table below gives its delay
+(comparator_delay, ``signoff sim signoff/lissome_ramp.toml comparator_delay
+--corner C``) on three netlists. The schematic with estimated loads is that
+of the earlier commit f5c7134.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic as drawn, no wire loads
+     - Schematic with estimated loads
+     - Extracted
+   * - tt
+     - 4.53 ns
+     - 5.40 ns
+     - 6.96 ns
+   * - ss_cold_lowrc
+     - 4.99 ns
+     - 6.01 ns
+     - 7.62 ns
+
+The extracted netlist with every wiring capacitor removed gives 4.53 ns
+again, so the whole rise is capacitance. The table below gives the delay at
+tt with one group of nets' capacitors removed at a time, in copies of the
+tt run rerun by hand in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Removed
+     - Delay
+     - Saving
+   * - prep and prem
+     - 5.91 ns
+     - 1.05 ns, 0.56 ns of it their coupling to ptail
+   * - gain
+     - 5.93 ns
+     - 1.03 ns, from 2.8 fF on a high-impedance node
+   * - tail and ptail
+     - 6.30 ns
+     - 0.66 ns, overlapping the coupling above
+   * - drain1 and drain2
+     - 6.68 ns
+     - 0.28 ns
+   * - level
+     - 6.69 ns
+     - 0.27 ns
+   * - mirror
+     - 6.79 ns
+     - 0.17 ns
+   * - outb and hsrc
+     - 6.82 ns
+     - 0.14 ns
+
+The coupling of prep and prem to ptail, about 13 fF each, comes from the li
+and met1 that run along every source and drain of the 80 um pair. Cutting
+it needs contacts along only part of each finger, which the shared finger
+row does not draw. The hysteresis is 25.5 mV extracted against 24.3 mV on
+the schematic at tt.
+
 5 Well forward bias at 70 C
 ===========================
 
