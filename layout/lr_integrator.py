@@ -20,7 +20,7 @@ FINGERS   = 12
 FINGER_W  = 7000
 GATE_L    = 150
 RZ_W      = 5730
-RZ_L      = 7600                    # body, which Magic extracts as l
+RZ_L      = 8300                    # body, which Magic extracts as l
 
 TAP_W     = 900
 TAP_GAP   = 1000                    # diffusion to p-tap

@@ -5,7 +5,7 @@
 
 * dead-time cancellation
 * The comparator sees the array plus I Rz, so each trip comes Rz C early.
-xrz   ramp  top   vss   sky130_fd_pr__res_high_po_5p73 l=7.6       $ 503 ohm, splits the effective dead time evenly over the corners
+xrz   ramp  top   vss   sky130_fd_pr__res_high_po_5p73 l=8.3       $ 543 ohm, splits the effective dead time evenly over the corners with the drawn cells
 
 * capacitor array, 20 units of 1.25 pF
 * 25.0 pF typical, 28.3 pF at the high corner, 21.8 pF at the low corner
