@@ -826,7 +826,8 @@ At ff_hot the junction is reverse biased.
 
 The dead time is budgeted at 7 ns. It is the comparator delay (1.5 ns), the
 one-shot's input delay (0.5 ns) and the 5 ns reset pulse. The table below
-compares the budget with the block benches at tt (schematic).
+compares the budget with the block benches at tt, with the comparator and
+the integrator extracted (commit a768076).
 
 .. list-table::
    :header-rows: 1
@@ -837,7 +838,7 @@ compares the budget with the block benches at tt (schematic).
      - Bench
    * - Comparator delay, 4 mV/ns ramp
      - 1.5
-     - 5.40
+     - 6.96
      - comparator_delay
    * - One-shot input delay
      - 0.5
@@ -849,13 +850,14 @@ compares the budget with the block benches at tt (schematic).
      - oneshot_pulse
    * - Sum
      - 7
-     - 10.66
+     - 12.22
      -
 
 The comparator is the term over budget (section 8), and the one-shot is
 within its budget at every corner (section 7). The reset switch is listed
-below at every corner (integrator_reset, schematic, ``make blocks``). It is
-read on the array's top plate, since the ramp port reads Rz + Ron.
+below at every corner (integrator_reset, extracted integrator, ``make
+blocks``). It is read on the array's top plate, since the ramp port reads
+Rz + Ron.
 
 .. list-table::
    :header-rows: 1
@@ -870,50 +872,52 @@ read on the array's top plate, since the ramp port reads Rz + Ron.
    * - Switch on-resistance, ohm
      -
      - 11.8
-     - 14.0
-     - 14.0
+     - 14.1
+     - 14.1
      - 16.7
-     - 11.5
+     - 11.4
    * - Ron C, ns
      - 0.55
-     - 0.29
-     - 0.39
-     - 0.31
-     - 0.46
-     - 0.25
+     - 0.30
+     - 0.41
+     - 0.32
+     - 0.48
+     - 0.26
    * - Restart level after 4 ns, mV
      - within 1
+     - -0.33
+     - -0.22
      - -0.34
-     - -0.24
-     - -0.35
-     - -0.12
-     - -0.42
+     - -0.04
+     - -0.41
    * - Injected charge, fC
      - 100
-     - 52
-     - 45
-     - 45
+     - 54
      - 47
-     - 58
+     - 47
+     - 49
+     - 61
 
 The switch was sized for 17 ohm at ss_hot, so it is 12 ohm at tt rather than
 the 25 ohm first planned. Its off leakage at 0.45 V stays under 0.04 nA at
-every corner, against 10 nA.
+every corner, against 10 nA. Capacitance extraction leaves out the
+contacts' resistance, which adds about 4.5 ohm (section 4.4).
 
 Dead-time cancellation
 ----------------------
 
-The raw dead time, 10.5 ns at tt, bends the transfer curve by about
-(I Td / Q) / 6 of full scale. On 15 inputs evenly spaced from 2 to 100 uA
-the bow was 1.52% at tt and 2.12% at ss_cold_lowrc before the change, so the
-nonlinearity row kept only 15% of its limit. A res_high_po resistor Rz now
-sits in lr_integrator between the ramp port and the array's top plate (net
+The raw dead time, 12.0 ns at tt with the drawn cells, bends the transfer
+curve by about (I Td / Q) / 6 of full scale. On 15 inputs evenly spaced
+from 2 to 100 uA the bow was 1.52% at tt and 2.12% at ss_cold_lowrc before
+the change (schematic comparator and integrator), so the nonlinearity row
+kept only 15% of its limit. A res_high_po resistor Rz sits in
+lr_integrator between the ramp port and the array's top plate (net
 ``top``), and the reset switch shorts the array alone. The comparator sees
 the array voltage plus I Rz, so each trip comes Rz C early and
 
     T = C (Vtrip - I Rz) / I + Td = C Vtrip / I + (Td - Rz C)
 
-Rz is a sky130_fd_pr__res_high_po_5p73 cell, 7.6 um long, because a 0.35 um
+Rz is a sky130_fd_pr__res_high_po_5p73 cell, 8.3 um long, because a 0.35 um
 strip of 500 ohm would be shorter than its own heads. Rz C follows the
 resistor and capacitor corners, from 0.75 to 1.30 times its tt value, while
 the raw dead time follows the transistors. A single Rz therefore cannot
@@ -921,10 +925,12 @@ cancel the dead time at every corner. It is sized so that the effective
 dead time Td - Rz C is split evenly between its extremes, ss_cold_lowrc
 (slow transistors, low RC) and ss_hot (high RC).
 
-The table below gives Rz and Rz C (integrator_reset, ``make blocks``, schematic) and the effective dead time
-(``dead_eff_ns`` of conv_sweep, the intercept of the period against 1 / I
-over 51 to 100 uA, extracted mirror and schematic integrator). The raw dead
-time is the effective one plus Rz C.
+The table below gives Rz and Rz C (integrator_reset, ``make blocks``) and
+the effective dead time (``dead_eff_ns`` of conv_sweep, the intercept of the
+period against 1 / I over 51 to 100 uA), with the mirror, the integrator
+and the comparator extracted, on commit a768076 (``signoff sim
+signoff/lissome_ramp.toml conv_sweep`` and the block benches at every
+corner). The raw dead time is the effective one plus Rz C.
 
 .. list-table::
    :header-rows: 1
@@ -938,42 +944,46 @@ time is the effective one plus Rz C.
      - ff_hot
    * - Rz, ohm
      -
-     - 503
-     - 565
-     - 425
-     - 583
-     - 440
+     - 543
+     - 609
+     - 458
+     - 629
+     - 475
    * - Rz C, ns
      -
-     - 12.45
-     - 15.69
-     - 9.28
-     - 16.21
-     - 9.62
+     - 14.07
+     - 17.65
+     - 10.55
+     - 18.24
+     - 10.94
    * - Raw dead time, ns
      - 7
-     - 10.54
-     - 13.27
-     - 13.64
-     - 11.89
-     - 10.00
+     - 12.00
+     - 15.01
+     - 15.26
+     - 13.60
+     - 11.31
    * - Effective dead time, ns
      - within 4
-     - -1.92
-     - -2.42
-     - 4.36
-     - -4.32
+     - -2.07
+     - -2.63
+     - 4.71
+     - -4.64
      - 0.38
    * - Nonlinearity, % FS
      - 1
      - 0.34
-     - 0.36
-     - 0.71
-     - 0.63
-     - 0.14
+     - 0.38
+     - 0.72
+     - 0.65
+     - 0.12
 
-Three values of Rz were tried, each run with conv_sweep on the 15-input
-grid at the corners named (extracted mirror, other cells schematic).
+Four values of Rz were tried, each run with conv_sweep on the 15-input grid
+at the corners named. Attempts 1 to 3 were made with the mirror extracted
+and the other cells schematic. The drawn comparator added 1.6 ns of delay
+and the drawn array 4.7% of capacitance (section 4), which moved attempt 3
+to the row marked "3, drawn cells" (commit 37a956a). Attempt 4 re-centred
+Rz for the drawn cells.
 
 .. list-table::
    :header-rows: 1
@@ -996,21 +1006,29 @@ grid at the corners named (extracted mirror, other cells schematic).
      - 12.45 ns
      - -1.92, -2.42, 4.36, -4.32, 0.38
      - 0.34, 0.36, 0.71, 0.63, 0.14
+   * - 3, drawn cells
+     - 13.05 ns
+     - -1.04, -1.36, 5.47, -3.34, 1.16
+     - 0.20, 0.22, 0.83, 0.48, 0.25
+   * - 4: l = 8.3 um (543 ohm), split evenly again with the drawn cells
+     - 14.07 ns
+     - -2.07, -2.63, 4.71, -4.64, 0.38
+     - 0.34, 0.38, 0.72, 0.65, 0.12
 
-Attempt 3 is kept. The effective dead time misses the 4 ns budget by
-0.36 ns at ss_cold_lowrc and 0.32 ns at ss_hot, and it stands in the
+Attempt 4 is kept. The effective dead time misses the 4 ns budget by
+0.71 ns at ss_cold_lowrc and 0.64 ns at ss_hot, and it stands in the
 pending list with that figure. The miss follows from the corners alone.
-With k the ratio of Rz C to its tt value (0.746 at low RC and 1.30 at high
-RC), the budget needs Rz C at tt of at least (13.64 - 4) / 0.746 = 12.9 ns
-for ss_cold_lowrc and at most (11.89 + 4) / 1.30 = 12.2 ns for ss_hot, so
+With k the ratio of Rz C to its tt value (0.750 at low RC and 1.296 at high
+RC), the budget needs Rz C at tt of at least (15.26 - 4) / 0.750 = 15.0 ns
+for ss_cold_lowrc and at most (13.60 + 4) / 1.296 = 13.6 ns for ss_hot, so
 no single Rz meets it. A shorter raw dead time (a faster comparator) is the
 way to the budget, since it shrinks Rz C and its corner spread with it. The
 nonlinearity budget of 1% that the effective dead time serves is met at
-every corner, at 0.71% at worst.
+every corner, at 0.72% at worst.
 
 The other budgets of the cancellation hold at every corner. The table below
 gives conv_reset, the converter at 100 uA around resets 2 to 5 (``make
-blocks``, extracted mirror).
+blocks``, the same netlists and commit).
 
 .. list-table::
    :header-rows: 1
@@ -1024,32 +1042,32 @@ blocks``, extracted mirror).
      - ff_hot
    * - I Rz across Rz, mV
      -
-     - 48.7
-     - 53.6
-     - 39.8
-     - 56.4
-     - 43.0
+     - 52.6
+     - 57.8
+     - 42.9
+     - 60.9
+     - 46.5
    * - Ramp peak, V
      - I Rz + 0.45
-     - 0.423
-     - 0.424
      - 0.428
-     - 0.424
-     - 0.423
+     - 0.430
+     - 0.434
+     - 0.429
+     - 0.428
    * - Top plate at the end of each reset, mV
      - within 1
-     - 0.12
-     - 0.42
-     - 0.14
-     - 0.74
-     - 0.55
+     - 0.11
+     - 0.43
+     - 0.17
+     - 0.75
+     - 0.53
    * - Ramp port during each reset, mV
      - under the lower threshold
-     - 53.7
-     - 58.8
-     - 44.0
-     - 62.9
-     - 47.7
+     - 57.7
+     - 63.1
+     - 47.3
+     - 67.6
+     - 51.4
    * - Resets with cmp still high at release
      - 0
      - 0
@@ -1060,9 +1078,10 @@ blocks``, extracted mirror).
 
 The nonlinearity row is read on conv_sweep's 15 evenly spaced inputs.
 ``make nl-grid`` adds the 14 midpoints (conv_sweep_mid) to the same runs
-and fits the 29 inputs again. The table below shows that the finer grid
-moves the figure by at most 0.030% of full scale, under the 0.05% that
-would call for more inputs.
+and fits the 29 inputs again. The table below, from its commands on commit
+a768076 with the three cells extracted, shows that the finer grid moves
+the figure by at most 0.031% of full scale, under the 0.05% that would call
+for more inputs.
 
 .. list-table::
    :header-rows: 1
@@ -1074,26 +1093,26 @@ would call for more inputs.
      - ss_hot
      - ff_hot
    * - 15 inputs (conv_sweep)
-     - 0.339
-     - 0.360
-     - 0.708
-     - 0.626
-     - 0.135
+     - 0.344
+     - 0.380
+     - 0.721
+     - 0.654
+     - 0.124
    * - 29 inputs
-     - 0.356
-     - 0.377
-     - 0.735
-     - 0.657
-     - 0.146
+     - 0.365
+     - 0.398
+     - 0.751
+     - 0.685
+     - 0.136
    * - Change
-     - 0.017
-     - 0.017
-     - 0.027
+     - 0.021
+     - 0.018
      - 0.030
-     - 0.011
+     - 0.031
+     - 0.012
 
 During a reset the mirror's output flows through Rz and the switch, so the
-ramp port sits at I (Rz + Ron), 44 to 63 mV, well under the comparator's
+ramp port sits at I (Rz + Ron), 47 to 68 mV, well under the comparator's
 lower threshold near 0.38 V, and cmp has fallen before every release. The
 top plate at release is the switch's I Ron less its settling, under 1 mV.
 
