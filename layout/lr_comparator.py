@@ -195,11 +195,13 @@ riser(36020, 50300, centre(gate(p3, "prem"))[1], (0,))
 # Hysteresis source and switch, vdd well beside the second-stage pair
 # ----------------------------------------------------------------------------
 h2 = mos(c, XH2, 38800, "p", 1000, 150, [("outb", "bottom")], ["prem", "hsrc"])
-h1 = mos(c, 43500, 37800, "p", 2000, 500, [("vbp", "top")] * 4, ["hsrc", "vdd", "hsrc", "vdd", "hsrc"])
-tap(c, 43500, 37000, 46950, 37290, "n")
-well(XH2, 37000, 46950, 39800)
+h1 = mos(c, 43500, 36800, "p", 3000, 500, [("vbp", "top")] * 2, ["hsrc", "vdd", "hsrc"])
+tap(c, 45800, 36800, 46950, 39800, "n")
+well(XH2, 36800, 46950, 39800)
 c.box("psdm", XH2, 38675, 43500, 39925)
-extend(h1, "vdd", 37100)
+extend(h1, "vdd", 36400)
+c.box("met1", stubs(h1, "vdd")[0] - 130, 36400, 46950, 36660)
+c.box("met1", 45800, 36400, 46950, 36900)
 strap(h1, "hsrc", 38300)
 c.box("met1", stubs(h2, "hsrc")[0] - 130, 38900, stubs(h1, "hsrc")[0] + 130, 39700)
 

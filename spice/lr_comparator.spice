@@ -54,7 +54,7 @@ xrb   prem   vss    vss   sky130_fd_pr__res_high_po_0p35 l=50
 
 * Hysteresis: 2 uA into prem while out is high. The current is off while the
 * ramp rises, so the upper threshold stays on inm and only the lower one moves.
-xh1   hsrc   vbp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=8   l=0.5  nf=4 as=1.16 ad=1.74 ps=9.16 pd=13.74  $ 2 um fingers, to fit beside the second-stage pair
+xh1   hsrc   vbp    vdd   vdd   sky130_fd_pr__pfet_01v8 w=6   l=0.5  nf=2 as=0.87 ad=1.74 ps=6.58 pd=13.16  $ 3 um fingers beside the second-stage pair; 2 um fingers gave 24 mV of hysteresis
 xh2   prem   outb   hsrc  vdd   sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58
 
 * ----------------------------------------------------------------------------
