@@ -1241,9 +1241,13 @@ contributed most of it, because the diode-loaded first stage had a gain near
 1 to 3. With the comparator's mismatch switched off in a hand-run converter
 deck, f at 20 uA spread by 0.67% sigma, which is the mirror's share.
 
-The table below gives the comparator figures at every corner (comparator_delay
-and comparator_well, schematic). The offset is the sigma of the upper
-threshold over 30 mismatch samples (``--samples 30``).
+The table below gives the comparator figures at every corner. Delay,
+thresholds, hysteresis and current come from comparator_delay on the
+extracted comparator (commit after a768076 with the hysteresis source of
+section 16, ``signoff sim signoff/lissome_ramp.toml comparator_delay``). The
+offset is the sigma of the upper threshold over 30 mismatch samples
+(``--samples 30``) and the tail margins come from comparator_well, both on
+the schematic with estimated wire loads, not rerun on the drawn cell.
 
 .. list-table::
    :header-rows: 1
@@ -1257,6 +1261,13 @@ threshold over 30 mismatch samples (``--samples 30``).
      - ff_hot
    * - Delay, 4 mV/ns ramp, ns
      - 1.5
+     - 6.96
+     - 8.07
+     - 7.62
+     - 7.84
+     - 6.18
+   * - Delay on the schematic with estimated loads, ns
+     - 1.5
      - 5.40
      - 6.31
      - 6.01
@@ -1264,12 +1275,12 @@ threshold over 30 mismatch samples (``--samples 30``).
      - 4.77
    * - Upper threshold, mV
      - 400
-     - 399.4
-     - 399.6
-     - 399.1
-     - 399.4
-     - 399.7
-   * - Offset, mV sigma
+     - 399.9
+     - 400.0
+     - 399.5
+     - 399.8
+     - 400.2
+   * - Offset, mV sigma (schematic)
      -
      - 3.87
      - 3.78
@@ -1278,26 +1289,26 @@ threshold over 30 mismatch samples (``--samples 30``).
      - 4.21
    * - Hysteresis, mV
      - 10 to 20
-     - 16.4
-     - 17.2
+     - 16.8
+     - 17.6
+     - 17.9
+     - 17.6
      - 17.4
-     - 17.8
-     - 17.2
    * - Current, uA
      - 35
-     - 28.4
-     - 24.1
-     - 24.5
-     - 27.8
-     - 33.4
-   * - Preamplifier tail margin, input at 0.45 V, V
+     - 28.7
+     - 24.2
+     - 24.7
+     - 28.0
+     - 34.0
+   * - Preamplifier tail margin, input at 0.45 V, V (schematic)
      -
      - 0.216
      - 0.072
      - 0.074
      - 0.178
      - 0.392
-   * - Second-stage tail margin, input at the trip level, V
+   * - Second-stage tail margin, input at the trip level, V (schematic)
      -
      - 0.268
      - 0.087
@@ -1344,6 +1355,12 @@ Attempt 3 used pfet_01v8_lvt, which is not among the converter's devices, so
 it was rebuilt on pfet_01v8. The delay stays over its budget, and the dead
 time that it feeds is carried by the model. A regenerative second stage is
 the next candidate.
+
+Drawn, the comparator is 1.6 ns slower at tt than its schematic with
+estimated loads, and 2.4 ns slower than the same schematic without them
+(section 4.5). Most of the rise sits on prep, prem and gain, so contacts
+along only part of each preamplifier finger and a shorter gain node are
+the layout's levers. Neither was tried.
 
 9 Estimated wire loads
 ======================
