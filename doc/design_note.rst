@@ -1369,36 +1369,31 @@ The cells that stay schematic carry estimated wire loads, as plain
 capacitors to vss, on every inner net that sets a delay or a width. Each
 estimate is the route's length in met1 at about 0.1 fF/um, with about 0.1 fF
 for each via or contact, and its basis is written beside the capacitor. The
-nets between blocks are loaded in lr_converter. The drawn mirror carries none,
-because its extracted netlist holds its own wiring. The table below lists the
-loads.
+nets between blocks are loaded in lr_converter. The drawn mirror,
+integrator and comparator carry none, because their extracted netlists hold
+their own wiring. The table below lists the loads.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Nets and loads
-   * - lr_comparator
-     - ptail 4 fF, prep 3.5 fF, prem 4 fF, hsrc 0.4 fF, tail 2 fF, drain1
-       2 fF, drain2 2 fF, mirror 1.5 fF, gain 1.6 fF, level 1.3 fF, outb
-       1.7 fF
    * - lr_oneshot
      - setb 1.5 fF, q 2 fF, qn 1 fF, drive 2.5 fF, timer 2 fF, done 1.5 fF,
        ndone 1.5 fF, armed 3 fF
-   * - lr_integrator
-     - rst 3.4 fF (the strap across the twelve switch fingers, its run to the
-       pin and twelve poly heads)
    * - lr_buffer
      - mid 3 fF
    * - lr_converter
      - ramp 30 fF, rst 40 fF, cmp 10 fF, iin 20 fF, vtrip 20 fF, ibias
        30 fF, vbp 20 fF, vbib 15 fF, fout 20 fF
 
-The first comparator's inner nodes were small, so these few femtofarads
-raised its delay at tt from 3.74 ns to 5.00 ns (comparator_delay, schematic).
-The present comparator and the one-shot were sized with their loads in
-place. The capacitance of the comparator's n-wells to the substrate is not
-estimated.
+The estimates fell short where they were checked against a drawing. The
+comparator's eleven loads came to 24 fF, and its extraction holds 180 fF,
+most of it on vss, vdd, ptail and the preamplifier's nodes, so its delay
+rose from 5.40 to 6.96 ns at tt (section 4.5). The integrator's two loads
+were 9.4 fF against 1.19 pF extracted, nearly all of it met4 over met3
+under the MIM layer (section 4.4). The one-shot's loads have not been
+checked against a drawing.
 
 10 Range crossings
 ==================
