@@ -2421,7 +2421,8 @@ Each failure met so far is listed in the table below with its cause and fix.
        8.1% instead of 4.4%.
      - Steps of 2.5 ns at 2 uA let ngspice step over the reset, and the
        ramp restarted far below ground.
-     - The transient step is capped at 0.5 ns. conv_sweep and conv_low print
+     - The transient step was capped at 0.5 ns, and is now capped at 2 ns
+       (section 12). conv_sweep and conv_low print
        ``period_spread_pct``, the largest difference between successive
        periods.
    * - The comparator delay is 3.7 ns at tt against a 1.5 ns budget.
@@ -2571,15 +2572,78 @@ Each failure met so far is listed in the table below with its cause and fix.
        no row.
      - The summaries read each run's post.log.
 
+   * - Magic reported 58 latch-up errors in the redrawn mirror.
+     - With n-taps only at the well ends, the middle of the 72 um M6/M7
+       rows lay more than 15 um from a tap.
+     - A tap strip runs between the two rows of each PMOS pair, with no
+       met1, so the gate pad can cross it.
+   * - Magic reported nsdm spacing errors between the mirror's NMOS
+       islands.
+     - Islands 0.6 um apart left 0.35 um between their nsdm, under 0.38 um.
+     - The islands stand 0.7 um apart.
+   * - LVS shorted vb to out in the redrawn mirror.
+     - Widening the gap between the M6/M7 rows pushed the lowest out track
+       onto the met2 strap from the bulk resistor's vb end.
+     - The resistor column was moved 1 um down.
+   * - npc spacing errors between gate bars, in the mirror's M0/M1 row and
+       in the comparator.
+     - Neighbouring gate contact bars 0.25 to 0.29 um apart have their own
+       npc 0.25 um apart, under 0.27 um.
+     - One npc band covers each such row of bars.
+   * - M3:M2 of the earlier mirror copied at 1.66, not 1.5, at tt.
+     - Single fingers 1.5 and 1 um wide differ in narrow-width effects.
+     - Unit fingers of 0.5/8, three and two, copy at 1.49. The flatness at
+       ff_hot rose from 0.84 to 1.06%, since the extra 0.16 of Ib had been
+       cancelling part of the low-input excess (section 3).
+   * - Wide-metal spacing errors at the integrator's switch.
+     - The drain strap, merged with Rz's head, is wider than 3 um, so the
+       source stubs 0.2 um away needed 0.28 um.
+     - The strap was raised 0.6 um above the diffusion.
+   * - The integrator's reset current crossed a 2.1 um met3 strip at
+       8.7 mA/um.
+     - The vss pin was moved beside the switch for the reset current,
+       which in fact loops from the sources back to the bottom plates.
+     - A 10.2 um met3 plane with via2 on every source finger (1.8 mA/um).
+   * - The extraction puts 1.03 pF between the top and bottom plates of the
+       array that silicon does not have.
+     - The kit's Magic technology places the MIM layer out of the metal
+       order, so capm does not shield the met4 plate from met3.
+     - None. The plate is kept as the kit's own MIM cell draws it, and the
+       extraction is simulated as it is: full scale 4.0% low (section 4.4).
+   * - The comparator's first floorplan gave 7.39 ns of delay at tt.
+     - Gain and mirror ran through straps and met3 risers, and the gate
+       links of the level stage were 2.8 um long.
+     - xm5/xm6 moved to the middle of their row with xmp2 under xm6, and
+       the level stage's pfets and nfets face each other (6.96 ns).
+   * - The comparator's narrow stubs at first cut no coupling.
+     - A stub-stretch helper redrew full-height met1 over every strapped
+       stub.
+     - It draws only outside the diffusion; prem to ptail fell from 15.8
+       to 13.2 fF.
+   * - The drawn comparator's hysteresis was 25.5 mV against the plan's 10
+       to 20 mV.
+     - Its current source xh1 had been drawn as four 2 um fingers, and the
+       narrow-finger model gives a copy of the vbp line about 1.5 times the
+       current of one 8 um finger.
+     - Two fingers of 3 um and W of 6 um, 16.8 mV at tt extracted.
+   * - The whole sign-off of the converter ran past 25 minutes with the
+       three cells extracted, halfway through conv_low.
+     - The drawn comparator holds 69 transistors and 33 resistors against
+       25 and 4, and each run was 44% slower. At 2 uA the 0.5 ns step
+       limit set 30,000 steps a run.
+     - The limit is 2 ns in the converter sweeps and the model's converter
+       runs, which binds at 2 uA only (section 12).
+
 17 Limits not yet met
 =====================
 
 Every row of the specification that is built holds at every corner with
-the extracted mirror and Rz in place (``signoff run
-signoff/lissome_ramp.toml``), the model's agreement row and the gated
-counter's five rows included (sections 11 and 14). The stretch goal of 40 MHz of mirror bandwidth is
-missed (30.0 MHz at ff_hot, extracted). The jitter goal is met as an
-estimate from .noise, at 0.065% of the period at worst (ff_hot).
+the mirror, the integrator and the comparator extracted and Rz in place
+(``signoff run signoff/lissome_ramp.toml``), the model's agreement row and
+the gated counter's five rows included (sections 11 and 14). Each drawn
+cell's own configuration ends SIGNOFF PASS. The stretch goal of 40 MHz of
+mirror bandwidth is missed (30.3 MHz at ff_hot, extracted). The jitter goal
+is met as an estimate from .noise.
 
 The converter's gain spread in mismatch is closed. Full scale over 20
 mismatch samples is listed below for the first comparator (conv_sweep with
@@ -2610,22 +2674,27 @@ mirror extracted) and the converter with Rz (``make spread``, section 15.1).
      - 1.11%, 10.87 to 11.38
 
 Four budgets of the plan are missed, none of them a row of the
-specification. The effective dead time is 4.36 ns at ss_cold_lowrc and
--4.32 ns at ss_hot against 4 ns, after the three attempts at Rz of
+specification. The effective dead time is 4.71 ns at ss_cold_lowrc and
+-4.64 ns at ss_hot against 4 ns, after the four attempts at Rz of
 section 6, and it stands in the pending list with that best figure. The
-nonlinearity of 1% that it serves holds at every corner (0.71% at worst). The comparator delay is 5.40 ns at tt and up to 6.31 ns
-against 1.5 ns (comparator_delay, 4 mV/ns ramp, crossing of 0.4 V), after
-the five attempts of section 8, and it stands in the pending list with that
-best figure. The budget exists for the dead-time bow of the transfer curve,
-about (I Td / Q) / 6 of full scale. With the measured delay, the raw dead
-time is 10.0 to 13.6 ns (section 6), and before Rz the bow was 1.52 to
-2.12% on 15 evenly spaced inputs. Rz now cancels most of it, so the rows
-that the budget serves hold with the delay as it is, and the model carries
-the delay against slope. No sixth attempt was made. A regenerative second
-stage would reopen every converter row at every corner and the mismatch
-runs. It stays the next candidate, since a shorter raw dead time would also
-bring the effective dead time within its 4 ns. The comparator's current exceeds its 35 uA budget in some
+nonlinearity of 1% that it serves holds at every corner (0.72% at worst).
+The comparator delay is 6.96 ns at tt and up to 8.07 ns against 1.5 ns
+(comparator_delay, 4 mV/ns ramp, crossing of 0.4 V, extracted comparator),
+after the five circuit attempts of section 8, and it stands in the pending
+list with that best figure. Drawing added 1.6 ns to the schematic's 5.40 ns
+at tt (section 4.5). The budget exists for the dead-time bow of the
+transfer curve, about (I Td / Q) / 6 of full scale. With the measured
+delay, the raw dead time is 11.3 to 15.3 ns (section 6), and before Rz the
+bow was 1.52 to 2.12% on 15 evenly spaced inputs. Rz now cancels most of
+it, so the rows that the budget serves hold with the delay as it is, and
+the model carries the delay against slope. No sixth circuit attempt was
+made. A regenerative second stage would reopen every converter row at every
+corner and the mismatch runs. It stays the next candidate, since a shorter
+raw dead time would also bring the effective dead time within its 4 ns. The comparator's current exceeds its 35 uA budget in some
 mismatch samples at ff_hot (up to 36.9 uA in 30 samples), while the
 converter's supply current at tt keeps 46 uA of margin. The fout edge is
 1.14 ns at ss and 0 C against the 1 ns budget that the plan sets at ss_hot,
-where it is 0.88 ns.
+where it is 0.88 ns. Magic's resistance extraction of the integrator, run
+outside the sign-off, puts Ron C at 0.62 ns at ss_hot against the plan's
+0.55 ns (section 4.4). The sign-off extracts capacitance only, where Ron C
+is 0.48 ns at ss_hot.
