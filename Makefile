@@ -49,8 +49,10 @@ plots: layout
 
 # Block benches (comparator, one-shot, integrator) and the converter around
 # its reset at every corner
+BLOCK_CORES ?= 5
+
 blocks: layout
-	$(call sims,$(CONFIG),comparator_delay oneshot_pulse integrator_reset conv_reset,$(CORNERS))
+	$(call sims,$(CONFIG),comparator_delay oneshot_pulse integrator_reset conv_reset,$(CORNER_LIST),-j $(BLOCK_CORES))
 
 # Nonlinearity on conv_sweep's grid against the grid with its midpoints
 # added, at every corner (outside CI)
@@ -69,7 +71,7 @@ nl-grid: layout
 # Mirror Ib and well currents at every corner; devices are read by name,
 # which the extracted mirror renumbers
 mirror-bias:
-	$(call sims,$(CONFIG),mirror_bias,$(CORNERS),--schematic)
+	$(call sims,$(CONFIG),mirror_bias,$(CORNER_LIST),-j $(BLOCK_CORES) --schematic)
 
 # Block and converter benches at the range crossings, outside CI
 CROSSINGS     := crossings/lissome_ramp_crossings.toml
@@ -85,16 +87,18 @@ crossings: layout
 	status=$$?; cat build/crossings.log; exit $$status
 
 # build/gds/CELL.gds and doc/CELL_layout.png of the drawn cells; needs the
-# klayout module
-layout:
-	$(PYTHON_EXE) layout/lr_mirror.py
-	$(PYTHON_EXE) layout/lr_integrator.py
-	$(PYTHON_EXE) layout/lr_comparator.py
+# klayout module. The GDS files are real targets, so that concurrent runs of
+# make never rewrite a layout that signoff is reading.
+DRAWN := lr_mirror lr_integrator lr_comparator
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/shapes.py
+	$(PYTHON_EXE) layout/$*.py
 
 # Comparator headroom, well bias and PNP estimate at every corner; devices
 # are read by name
 comparator-well:
-	$(call sims,$(CONFIG),comparator_well,$(CORNERS),--schematic)
+	$(call sims,$(CONFIG),comparator_well,$(CORNER_LIST),-j $(BLOCK_CORES) --schematic)
 
 # Compiled counter RTL, which conv_counter runs in Icarus through d_cosim
 COUNTER_VVP := build/counter/lr_counter.vvp
@@ -216,13 +220,20 @@ drift-causes: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/
+# Every configuration in signoff/, side by side; each log is shown once all
+# have ended
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: layout $(COUNTER_VVP)
+	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo; echo "signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: pytest signoff
 
