@@ -25,9 +25,10 @@ DR17). That review found no fault that makes a row fail.
 A fourth review read the landed converter, the drawn mirror and the model,
 with runs on the extracted converter, and worked through the plan for the
 dead-time cancellation, the drawn integrator and comparator and the gated
-counter (DR18 to DR25). DR21 concerns the mirror's layout and is left for
-the work on that part, except that the documents' account of the mirror's
-bandwidth is corrected (DR21 (documents)). DR25 was fixed when the counter
+counter (DR18 to DR25). DR21 concerns the mirror's layout and was fixed
+when the mirror was redrawn with the integrator and the comparator, after
+the documents' account of the mirror's bandwidth had been corrected
+(DR21 (documents)). DR25 was fixed when the counter
 was built. The review's findings on the jitter band and on the model's
 tests carry no number and are listed under those names. A fifth review read
 the landed dead-time cancellation with runs on the extracted converter and
@@ -265,6 +266,24 @@ and the bench or run that covers it.
      - ``make mirror-nets`` at every corner (design note, mirror layout):
        removing iin, n3 or vb gains 1.0 to 1.2, 0.9 to 1.0 and 0.8 to
        0.9 MHz against a loss of 2.8 to 3.0 MHz. Not in CI.
+   * - DR21
+     - M6 sat in a U-shaped well with a 0.84 um spine while M7's well edges
+       lay elsewhere, M3:M2 was drawn as single fingers 1.5 and 1 um wide
+       (a copy ratio of 1.66 rather than 1.5 at tt), M8 was a single finger
+       in another row, and the script had grown into a generator.
+     - Serious for matching
+     - Each PMOS pair is cross-coupled over two rows of one n-well
+       (M6 M7 M7 M6 over M7 M6 M6 M7), so both devices see the same well
+       edges. M3:M2 is three and two 0.5/8 units, written unit by unit in
+       the schematic. M8 stands beside M0 in its row between dummy
+       islands. layout/lr_mirror.py is a floorplan on the shared shapes
+       with explicit straps, pins on the edge and a boundary (design note,
+       layout).
+     - ``signoff run signoff/lr_mirror.toml`` (DRC in KLayout and Magic,
+       LVS, copy error at every corner, the well-tie fault), the mirror rows
+       of ``signoff run signoff/lissome_ramp.toml`` at every corner, and
+       ``make mirror-nets`` (not in CI): extraction costs 2.4 to 2.7 MHz,
+       1.1 MHz of it on iin.
    * - DR22
      - Fitted on the ramp port, the dead time already carries -Rz C, so
        adding the planned I Rz term would have put the model 4.2 to 6.4%
