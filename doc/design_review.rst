@@ -300,7 +300,9 @@ and the bench or run that covers it.
      - Serious for the budget
      - Rz C is set from the raw dead time over the five corners. Three
        values were run. The even split leaves 4.36 ns at ss_cold_lowrc and
-       -4.32 ns at ss_hot, and the design note shows that no single
+       -4.32 ns at ss_hot. With the three cells drawn, a fourth value
+       (543 ohm) leaves 4.71 and -4.64 ns, and the design note shows that
+       no single
        res_high_po Rz meets 4 ns, since Rz C follows the RC corners (0.75 to
        1.30 of tt) while the raw dead time follows the transistors.
      - conv_sweep's ``dead_eff_ns`` and row nonlinearity at every corner;
@@ -312,8 +314,9 @@ and the bench or run that covers it.
      - Minor
      - integrator_reset reads Ron, Ron C and the restart level on the
        array's top plate and prints Rz and Rz C on their own.
-     - integrator_reset (``make blocks``, in CI) at every corner: Ron C
-       0.25 to 0.46 ns, Rz C 9.28 to 16.21 ns, restart within 0.42 mV.
+     - integrator_reset (``make blocks``, in CI) at every corner, extracted
+       integrator and Rz of 543 ohm: Ron C 0.26 to 0.48 ns, Rz C 10.55 to
+       18.24 ns, restart within 0.41 mV.
    * - DR25
      - In a trial counter under d_cosim with Icarus, a module without a
        timescale never toggled over 3.5 us of fout edges, and ngspice
