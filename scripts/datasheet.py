@@ -15,32 +15,49 @@ from lissome_ramp.figures import FigureError
 from lissome_ramp.waveform import WaveformError
 
 DPI = 90
-TITLES = {"* lr_mirror, extracted by Magic": "extracted", "* lr_mirror": "schematic"}
+DRAWN = ("lr_mirror", "lr_integrator", "lr_comparator")
 
 
 class RunError(RuntimeError):
     pass
 
 
-def mirror_netlist(run):
+def cell_netlist(run, cell):
     """'extracted' or 'schematic', from the cell netlist that signoff wrote into the run folder."""
     if not Path(run).is_dir():
         raise RunError(f"{run}: no such run folder")
     path = Path(run) / "cells.spice"
     if not path.is_file():
         raise RunError(f"{path}: missing, so the run cannot be told schematic or extracted")
-    found = [line.strip() for line in path.read_text().splitlines() if line.startswith("* lr_mirror")]
-    if len(found) != 1 or found[0] not in TITLES:
-        raise RunError(f"{path}: expected one lr_mirror netlist, found {found}")
-    return TITLES[found[0]]
+    found = [line.strip() for line in path.read_text().splitlines() if line.startswith(f"* {cell}")]
+    titles = {f"* {cell}, extracted by Magic": "extracted", f"* {cell}": "schematic"}
+    if len(found) != 1 or found[0] not in titles:
+        raise RunError(f"{path}: expected one {cell} netlist, found {found}")
+    return titles[found[0]]
+
+
+def mirror_netlist(run):
+    return cell_netlist(run, "lr_mirror")
+
+
+def drawn_netlists(run):
+    """The drawn cells' netlists in words, for example 'extracted mirror,
+    integrator and comparator'."""
+    kinds = {cell: cell_netlist(run, cell) for cell in DRAWN}
+    words = []
+    for kind in ("extracted", "schematic"):
+        names = [cell[3:] for cell in DRAWN if kinds[cell] == kind]
+        if names:
+            listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+            words.append(f"{kind} {listed}")
+    return ", ".join(words)
 
 
 def one_netlist(runs):
-    """The mirror netlist shared by every run; mixed runs are refused."""
-    kinds = {run: mirror_netlist(run) for run in runs}
+    """The drawn cells' netlists shared by every run; mixed runs are refused."""
+    kinds = {run: drawn_netlists(run) for run in runs}
     if len(set(kinds.values())) != 1:
-        raise RunError("runs mix schematic and extracted mirrors: "
-                       + ", ".join(f"{run} {kind}" for run, kind in kinds.items()))
+        raise RunError("runs mix netlists: " + ", ".join(f"{run} {kind}" for run, kind in kinds.items()))
     return next(iter(kinds.values()))
 
 

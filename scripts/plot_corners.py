@@ -52,12 +52,11 @@ def main():
               f"worst residual {np.max(np.abs(residual)):.3g}% FS")
 
     colors = corner_colors(corners)
-    mirror = f"{netlist} mirror"
-    note = f"conv_sweep at {', '.join(corners)} with the {mirror}, runs in {args.folder}"
+    note = f"conv_sweep at {', '.join(corners)}, {netlist}, runs in {args.folder}"
 
-    plot(sweeps, 1, colors, "f (MHz)", f"lissome-ramp I-to-f, conv_sweep, {mirror}", args.curve, note)
+    plot(sweeps, 1, colors, "f (MHz)", f"lissome-ramp I-to-f, conv_sweep\n{netlist}", args.curve, note)
     plot(sweeps, 2, colors, "residual from best-fit line (% FS)",
-         f"lissome-ramp nonlinearity, conv_sweep, {mirror}", args.residual, note, zero_line=True)
+         f"lissome-ramp nonlinearity, conv_sweep\n{netlist}", args.residual, note, zero_line=True)
 
 
 def plot(sweeps, column, colors, label, title, path, note, zero_line=False):

@@ -14,14 +14,14 @@ from pathlib import Path
 import matplotlib.pyplot as plt
 import numpy as np
 
-from datasheet import mirror_netlist, run_main, save
+from datasheet import drawn_netlists, run_main, save
 from lissome_ramp.figures import fit_residual_pct
 from lissome_ramp.post import LINE_UA, sweep_point
 
 
 def main(directory, output):
     directory = Path(directory)
-    netlist = mirror_netlist(directory)
+    netlist = drawn_netlists(directory)
     rows = [sweep_point(directory / f"sweep_{index}.dat") for index in range(1, len(LINE_UA) + 1)]
     current = np.array([row[2] for row in rows]) * 1e6
     frequency = np.array([row[1] for row in rows]) / 1e6
@@ -37,9 +37,9 @@ def main(directory, output):
     bottom.set_xlabel("input current (uA)")
     bottom.set_ylabel("residual (% FS)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"lissome-ramp I-to-f, conv_sweep at {directory.name}, {netlist} mirror", fontsize=10)
+    figure.suptitle(f"lissome-ramp I-to-f, conv_sweep at {directory.name}\n{netlist}", fontsize=10)
     figure.tight_layout()
-    save(figure, output, __file__, f"conv_sweep at {directory.name} with the {netlist} mirror, run in {directory}")
+    save(figure, output, __file__, f"conv_sweep at {directory.name}, {netlist}, run in {directory}")
 
 
 if __name__ == "__main__":
