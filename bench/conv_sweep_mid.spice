@@ -27,13 +27,11 @@ foreach level 5.5u 12.5u 19.5u 26.5u 33.5u 40.5u 47.5u 54.5u 61.5u 68.5u 75.5u 8
   let stop = 3.2e-12 / $level + 2.7 * period
   let step = period / 2000
 
-  * Steps of 2.5 ns once stepped over a reset in an earlier design and
-  * restarted the ramp far below ground. The 2 ns limit binds at 2 uA only,
-  * where it moves the frequency by under 0.1% against 0.5 ns, and
-  * period_spread_pct shows a stepped-over reset.
+  * A reset taken in steps of over 0.5 ns can leave the ramp far below
+  * ground and change the next period by several percent.
   let limit = step
-  if limit > 2n
-    let limit = 2n
+  if limit > 0.5n
+    let limit = 0.5n
   end
   tran $&step $&stop 0 $&limit
 

@@ -26,8 +26,8 @@ foreach level 2u 10u 50u 100u
   let stop = 3.2e-12 / $level + 2.7 * period
   let step = period / 2000
   let limit = step
-  if limit > 2n
-    let limit = 2n
+  if limit > 0.5n
+    let limit = 0.5n
   end
   tran $&step $&stop 0 $&limit
 
