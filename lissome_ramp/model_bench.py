@@ -83,15 +83,27 @@ def write_deck(name, root, folder, header, netlist, parameters=None):
     return path
 
 
-def run_deck(path, folder):
+def start_deck(path, folder):
+    """ngspice on one deck in the background, its output in the deck's log."""
     log = path.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
+    handle = log.open("w")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                               stderr=subprocess.STDOUT, text=True)
+    return path, log, handle, process
+
+
+def finish_deck(started):
+    path, log, handle, process = started
+    status = process.wait()
+    handle.close()
+    errors = [line for line in log.read_text().splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if status != 0 or errors:
+        detail = errors[0] if errors else f"exit status {status}"
         raise BenchError(f"{path.name}: ngspice failed ({detail}); see {log}")
+
+
+def run_deck(path, folder):
+    finish_deck(start_deck(path, folder))
 
 
 def spiceinit(folder):
@@ -261,20 +273,29 @@ def run(folder, root, header, netlist, corner):
     def simulate(name, parameters=None):
         run_deck(write_deck(name, root, folder, header, netlist, parameters), folder)
 
-    # block runs; the comparator's noise is read under the trip level
-    simulate("reset_loop")
-    loop = loop_parameters(folder)
-    simulate("integrator_rz")
-    simulate("ramp_current")
-    simulate("ramp_cap")
-    simulate("mirror_noise")
-    simulate("comparator_noise", {"level": loop[0] - COMPARATOR_NOISE_UNDER_V})
+    # The transistor converter, the longest run, needs nothing from the
+    # block runs, so it runs beside them.
+    transistors = start_deck(write_deck("converter", root, folder, header, netlist), folder)
+    try:
+        # block runs; the comparator's noise is read under the trip level
+        simulate("reset_loop")
+        loop = loop_parameters(folder)
+        simulate("integrator_rz")
+        simulate("ramp_current")
+        simulate("ramp_cap")
+        simulate("mirror_noise")
+        simulate("comparator_noise", {"level": loop[0] - COMPARATOR_NOISE_UNDER_V})
 
-    save_parameters(collect(folder, corner, loop), folder / PARAMETER_FILE)
-    converter = Converter(load_parameters(folder / PARAMETER_FILE))
-    bound = comparator_noise(folder)["bound_v"]
+        save_parameters(collect(folder, corner, loop), folder / PARAMETER_FILE)
+        converter = Converter(load_parameters(folder / PARAMETER_FILE))
+        bound = comparator_noise(folder)["bound_v"]
+    except BaseException:
+        transistors[3].kill()
+        transistors[3].wait()
+        transistors[2].close()
+        raise
 
-    simulate("converter")
+    finish_deck(transistors)
     points = converter_points(folder)
 
     gain, offset = gain_and_offset(converter, np.linspace(5e-6, 100e-6, 20))
