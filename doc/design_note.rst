@@ -25,13 +25,15 @@ so the transfer is
 The dead time bends the curve. Its residual from the least-squares line is
 close to (I Td / Q) / 6 of full scale.
 
-The mirror is drawn (section 4) and every mirror and converter bench
-simulates its extracted netlist, with capacitance only. The other leaf cells
-stay schematic with estimated wire loads on their inner nets (section 9). A
-figure names the bench that made it, run as ``signoff sim
-signoff/lissome_ramp.toml BENCH --corner CORNER``, and says whether the
-mirror in it is extracted or schematic (``--schematic``). A figure from a
-hand-run deck says so.
+The mirror, the integrator and the comparator are drawn (section 4), and
+every converter bench simulates their extracted netlists, with capacitance
+only. The bias cell, the one-shot and the buffer stay schematic with
+estimated wire loads on their inner nets (section 9). A figure names the
+bench that made it, run as ``signoff sim signoff/lissome_ramp.toml BENCH
+--corner CORNER``, and says which cells in it are extracted or schematic
+(``--schematic``). Figures of runs made before the integrator and the
+comparator were drawn say "extracted mirror, other cells schematic". A
+figure from a hand-run deck says so.
 
 2 Changes from the published mirror
 ===================================
@@ -62,7 +64,7 @@ listed in the table below, with the published sizes from its Table 1.
        A B B A A B B A common centroid.
    * - M2, M3
      - 1.8/0.9, equal
-     - 1/8 and 1.5/8
+     - two and three units of 0.5/8
      - They carry only Ib. The long channel holds the copy with the ramp
        near 0.2 V. M3 sinks 1.5 Ib, which cancels the excess of M1 and M7
        at low input (section 3).
@@ -97,12 +99,16 @@ listed in the table below, with the published sizes from its Table 1.
    * - Wells
      - Bulks on the input node
      - Bulks on vb
-     - Each of M4 to M7 is drawn in its own n-well, all tied to vb.
+     - Each pair (M4/M5, M6/M7) is drawn in one n-well of its own, both
+       tied to vb (section 4.2).
 
 The mirror benches give the figures below at every corner, with the
-extracted mirror unless the row says schematic. Ib and the junction current
-come from mirror_bias, which reads devices by name and so runs on the
-schematic only (``make mirror-bias``).
+extracted mirror unless the row says schematic. The extracted rows and Ib
+come from the CI run of commit 7e7b262 (``signoff run
+signoff/lissome_ramp.toml`` and ``make mirror-bias``), and the schematic
+rows from ``signoff sim`` with ``--schematic`` on the same mirror. Ib and
+the junction current come from mirror_bias, which reads devices by name and
+so runs on the schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -114,28 +120,28 @@ schematic only (``make mirror-bias``).
      - ss_hot
      - ff_hot
    * - copy error, % (mirror_dc)
+     - 1.23
+     - 3.40
+     - 4.21
+     - 1.52
      - 1.27
-     - 3.45
-     - 4.25
-     - 1.58
-     - 1.01
    * - gain flatness, % (mirror_dc)
-     - 0.16
-     - 0.46
-     - 1.12
-     - 0.30
-     - 0.84
+     - 0.36
+     - 0.47
+     - 1.13
+     - 0.61
+     - 1.06
    * - gain flatness, schematic, % (mirror_dc)
-     - 0.16
-     - 0.46
-     - 1.12
-     - 0.28
-     - 0.88
+     - 0.36
+     - 0.47
+     - 1.13
+     - 0.59
+     - 1.09
    * - forward bias at 100 uA, V (mirror_dc)
      - 0.278
-     - 0.291
+     - 0.290
      - 0.218
-     - 0.306
+     - 0.307
      - 0.262
    * - Ib at 2 uA, uA (mirror_bias)
      - 0.098
@@ -150,27 +156,27 @@ schematic only (``make mirror-bias``).
      - 0.234
      - 0.292
    * - bandwidth, MHz (mirror_ac)
-     - 35.3
-     - 37.1
-     - 31.5
-     - 32.8
-     - 30.0
+     - 35.7
+     - 37.5
+     - 31.8
+     - 33.1
+     - 30.3
    * - bandwidth, schematic, MHz (mirror_ac)
      - 38.4
      - 40.0
      - 34.2
      - 35.6
-     - 32.9
+     - 32.8
    * - peaking, dB (mirror_ac)
      - 0.13
-     - 0.29
+     - 0.30
      - 0.07
      - 0.14
-     - 0.10
+     - 0.11
 
-The extracted mirror loses 2.8 to 3.0 MHz of bandwidth to wiring spread over
-iin, n3 and vb, and the 0.3 pF of n-well on vb accounts for 0.6 MHz of it
-(section 4.3). The stretch goal of 40 MHz is missed at every corner.
+The extracted mirror loses 2.4 to 2.7 MHz of bandwidth to wiring spread over
+iin, n3, vb and vss (section 4.3). The stretch goal of 40 MHz is missed at
+every corner.
 
 3 Mirror gain flatness
 ======================
@@ -235,6 +241,18 @@ ratio of 1.7 gave 0.50% at ff_hot and 1.10% at ss_cold_lowrc, and a ratio of
 1.9 pushed tt to 0.83% the other way. The ratio of 1.5 was kept as the
 simpler unit. The same sink lowers f/I at 2 uA, so the converter's
 low_current figure fell from 4.40% to 1.76% at tt (conv_sweep, schematic).
+
+These attempts were run with M2 and M3 as single fingers of 1 and 1.5 um,
+whose copy ratio is 1.66 rather than 1.5 at tt (a hand-run deck of the two
+devices), through narrow-width effects. The redrawn mirror sets the ratio
+by three and two 0.5/8 units, which copy at 1.49 (section 4.2). The sink is
+thus about 0.16 Ib smaller than in attempt 2, and the flatness rose from
+0.16 to 0.36% at tt, from 0.30 to 0.61% at ss_hot and from 0.84 to 1.06%
+at ff_hot, with ss_cold and ss_cold_lowrc unchanged (mirror_dc, extracted,
+and the same figures on the schematic). In a trial copy of the schematic, a
+5:3 ratio of units (1.67) gave back 0.16, 0.47, 1.12, 0.37 and 0.75%. The
+3:2 ratio was kept, since the row holds with 0.44 points of margin and the
+ratio of equal units is the one that layout matches.
 
 4 Layout
 ========
@@ -746,8 +764,9 @@ densities in the table below, equal within 1% at tt, ss and ff.
      - 25
      - 129
 
-The forward-biased source area is 122.4 um2 (60.9 um2 for each of M6 and
-M7 and 0.29 um2 for each of M4 and M5). The 10 nA bound is reached at
+The forward-biased source area is 122.1 um2 (60.9 um2 for each of M6 and
+M7 and 0.145 um2 for each of M4 and M5, whose pairs share one source region
+a row in the redrawn mirror). The 10 nA bound is reached at
 82 pA/um2, which is 0.38 V. The design bound is 0.35 V at 100 uA and 70 C,
 where the estimate is 3 nA, which leaves 30 mV for the spread of M8's
 current and of the resistor.
@@ -1246,8 +1265,10 @@ thresholds, hysteresis and current come from comparator_delay on the
 extracted comparator (commit after a768076 with the hysteresis source of
 section 16, ``signoff sim signoff/lissome_ramp.toml comparator_delay``). The
 offset is the sigma of the upper threshold over 30 mismatch samples
-(``--samples 30``) and the tail margins come from comparator_well, both on
-the schematic with estimated wire loads, not rerun on the drawn cell.
+(``--samples 30``) on the schematic with estimated wire loads, not rerun
+on the drawn cell. The tail margins come from comparator_well on the
+schematic as drawn (``make comparator-well`` in the CI run of commit
+7e7b262), since it reads devices by name.
 
 .. list-table::
    :header-rows: 1
@@ -1303,18 +1324,18 @@ the schematic with estimated wire loads, not rerun on the drawn cell.
      - 34.0
    * - Preamplifier tail margin, input at 0.45 V, V (schematic)
      -
-     - 0.216
-     - 0.072
-     - 0.074
-     - 0.178
-     - 0.392
+     - 0.213
+     - 0.069
+     - 0.071
+     - 0.175
+     - 0.388
    * - Second-stage tail margin, input at the trip level, V (schematic)
      -
      - 0.268
      - 0.087
-     - 0.164
-     - 0.166
-     - 0.500
+     - 0.167
+     - 0.169
+     - 0.498
 
 Every tail follows the vbp line of lr_bias, so the comparator current spreads
 with a sigma of about 2 uA over mismatch. At ff_hot the 30 samples span 29.6
@@ -2626,13 +2647,17 @@ Each failure met so far is listed in the table below with its cause and fix.
        narrow-finger model gives a copy of the vbp line about 1.5 times the
        current of one 8 um finger.
      - Two fingers of 3 um and W of 6 um, 16.8 mV at tt extracted.
-   * - The whole sign-off of the converter ran past 25 minutes with the
-       three cells extracted, halfway through conv_low.
+   * - With the three cells extracted, the converter's sign-off ran past
+       25 minutes and was only halfway through conv_low.
      - The drawn comparator holds 69 transistors and 33 resistors against
-       25 and 4, and each run was 44% slower. At 2 uA the 0.5 ns step
-       limit set 30,000 steps a run.
-     - The limit is 2 ns in the converter sweeps and the model's converter
-       runs, which binds at 2 uA only (section 12).
+       25 and 4, and a run of the converter was 44% slower. At 2 uA the
+       0.5 ns step limit sets about 30,000 steps a point.
+     - Not fixed (section 12). A 2 ns limit halved the 2 uA point, but in
+       CI it stepped over a reset in three of twenty conv_low samples at tt
+       (period spread 15 to 19%, f/I 7.4 to 8.7% against about 1%), as the
+       2.5 ns steps of the earlier failure did. The limit is back at
+       0.5 ns. Gear integration with the 2 ns limit gave sample 1 within
+       0.005% of the 0.5 ns run, but it was tried on two samples only.
 
 17 Limits not yet met
 =====================
