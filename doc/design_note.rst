@@ -251,7 +251,7 @@ thus about 0.16 Ib smaller than in attempt 2, and the flatness rose from
 at ff_hot, with ss_cold and ss_cold_lowrc unchanged (mirror_dc, extracted,
 and the same figures on the schematic). In a trial copy of the schematic, a
 5:3 ratio of units (1.67) gave back 0.16, 0.47, 1.12, 0.37 and 0.75%. The
-3:2 ratio was kept, since the row holds with 0.44 points of margin and the
+3:2 ratio was kept, since the row holds with 0.37 points of margin and the
 ratio of equal units is the one that layout matches.
 
 4 Layout
