@@ -422,11 +422,11 @@ comparator sees the array voltage plus I Rz, so the period becomes
 and only the effective dead time Td - Rz C bends the transfer. Rz C follows
 the resistor and capacitor corners while Td follows the transistors, so Rz
 is chosen to split the effective dead time evenly between its extremes. The
-table below gives the figures at each corner. Rz and Rz C come from
-integrator_reset (``make blocks``, schematic integrator), the effective dead
+table below gives the figures at each corner, from the CI run of
+section 10 with the mirror, the integrator and the comparator extracted.
+Rz and Rz C come from integrator_reset (``make blocks``), the effective dead
 time from conv_sweep (intercept of the period against 1 / I over 51 to
-100 uA, extracted mirror, other blocks schematic), and the raw dead time is
-their sum.
+100 uA), and the raw dead time is their sum.
 
 .. list-table::
    :header-rows: 1
@@ -469,12 +469,13 @@ their sum.
      - 0.14
 
 The plan allows 4 ns of effective dead time, and ss_cold_lowrc and ss_hot
-exceed it by about 0.35 ns. No single value of Rz meets it, since Rz C
-spreads from 0.75 to 1.30 times its tt value over the RC corners, and the
-figure stands in the pending list (section 10.2). During a reset the ramp
-node sits at I (Rz + Ron), 44 to 63 mV at 100 uA, far under the
-comparator's lower threshold, and the array is left within 0.74 mV of
-ground (conv_reset, ``make blocks``).
+exceed it by about 0.7 ns. Rz was re-centred to 543 ohm for the drawn
+cells, since the drawn comparator adds 1.6 ns of delay. No single value of
+Rz meets the budget, since Rz C spreads from 0.75 to 1.30 times its tt
+value over the RC corners, and the figure stands in the pending list
+(section 10.2). During a reset the ramp node sits at I (Rz + Ron), 47 to
+68 mV at 100 uA, far under the comparator's lower threshold, and the array
+is left within 0.76 mV of ground (conv_reset, ``make blocks``).
 
 3.4 Spread over mismatch
 ------------------------

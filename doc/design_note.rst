@@ -846,7 +846,7 @@ At ff_hot the junction is reverse biased.
 The dead time is budgeted at 7 ns. It is the comparator delay (1.5 ns), the
 one-shot's input delay (0.5 ns) and the 5 ns reset pulse. The table below
 compares the budget with the block benches at tt, with the comparator and
-the integrator extracted (commit a768076).
+the integrator extracted (``make blocks`` in the CI run of commit 7e7b262).
 
 .. list-table::
    :header-rows: 1
@@ -875,7 +875,7 @@ the integrator extracted (commit a768076).
 The comparator is the term over budget (section 8), and the one-shot is
 within its budget at every corner (section 7). The reset switch is listed
 below at every corner (integrator_reset, extracted integrator, ``make
-blocks``). It is read on the array's top plate, since the ramp port reads
+blocks`` in the same run). It is read on the array's top plate, since the ramp port reads
 Rz + Ron.
 
 .. list-table::
@@ -947,9 +947,9 @@ dead time Td - Rz C is split evenly between its extremes, ss_cold_lowrc
 The table below gives Rz and Rz C (integrator_reset, ``make blocks``) and
 the effective dead time (``dead_eff_ns`` of conv_sweep, the intercept of the
 period against 1 / I over 51 to 100 uA), with the mirror, the integrator
-and the comparator extracted, on commit a768076 (``signoff sim
-signoff/lissome_ramp.toml conv_sweep`` and the block benches at every
-corner). The raw dead time is the effective one plus Rz C.
+and the comparator extracted, from the CI run of commit 7e7b262 (``signoff
+run signoff/lissome_ramp.toml`` and ``make blocks``). The raw dead time is
+the effective one plus Rz C.
 
 .. list-table::
    :header-rows: 1
@@ -1034,12 +1034,12 @@ Rz for the drawn cells.
      - -2.07, -2.63, 4.71, -4.64, 0.38
      - 0.34, 0.38, 0.72, 0.65, 0.12
 
-Attempt 4 is kept. The effective dead time misses the 4 ns budget by
-0.71 ns at ss_cold_lowrc and 0.64 ns at ss_hot, and it stands in the
-pending list with that figure. The miss follows from the corners alone.
+Attempt 4 is kept. In the CI run the effective dead time misses the 4 ns
+budget by 0.72 ns at ss_cold_lowrc and 0.65 ns at ss_hot, and it stands in
+the pending list with that figure. The miss follows from the corners alone.
 With k the ratio of Rz C to its tt value (0.750 at low RC and 1.296 at high
-RC), the budget needs Rz C at tt of at least (15.26 - 4) / 0.750 = 15.0 ns
-for ss_cold_lowrc and at most (13.60 + 4) / 1.296 = 13.6 ns for ss_hot, so
+RC), the budget needs Rz C at tt of at least (15.27 - 4) / 0.750 = 15.0 ns
+for ss_cold_lowrc and at most (13.58 + 4) / 1.296 = 13.6 ns for ss_hot, so
 no single Rz meets it. A shorter raw dead time (a faster comparator) is the
 way to the budget, since it shrinks Rz C and its corner spread with it. The
 nonlinearity budget of 1% that the effective dead time serves is met at
@@ -1047,7 +1047,7 @@ every corner, at 0.72% at worst.
 
 The other budgets of the cancellation hold at every corner. The table below
 gives conv_reset, the converter at 100 uA around resets 2 to 5 (``make
-blocks``, the same netlists and commit).
+blocks`` in the same CI run).
 
 .. list-table::
    :header-rows: 1
@@ -1069,24 +1069,24 @@ blocks``, the same netlists and commit).
    * - Ramp peak, V
      - I Rz + 0.45
      - 0.428
-     - 0.430
+     - 0.429
      - 0.434
      - 0.429
      - 0.428
    * - Top plate at the end of each reset, mV
      - within 1
-     - 0.11
+     - 0.10
      - 0.43
      - 0.17
-     - 0.75
+     - 0.76
      - 0.53
    * - Ramp port during each reset, mV
      - under the lower threshold
-     - 57.7
-     - 63.1
-     - 47.3
-     - 67.6
-     - 51.4
+     - 57.9
+     - 63.2
+     - 47.4
+     - 67.8
+     - 51.5
    * - Resets with cmp still high at release
      - 0
      - 0
@@ -2699,8 +2699,8 @@ mirror extracted) and the converter with Rz (``make spread``, section 15.1).
      - 1.11%, 10.87 to 11.38
 
 Four budgets of the plan are missed, none of them a row of the
-specification. The effective dead time is 4.71 ns at ss_cold_lowrc and
--4.64 ns at ss_hot against 4 ns, after the four attempts at Rz of
+specification. The effective dead time is 4.72 ns at ss_cold_lowrc and
+-4.65 ns at ss_hot against 4 ns, after the four attempts at Rz of
 section 6, and it stands in the pending list with that best figure. The
 nonlinearity of 1% that it serves holds at every corner (0.72% at worst).
 The comparator delay is 6.96 ns at tt and up to 8.07 ns against 1.5 ns

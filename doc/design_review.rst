@@ -301,7 +301,7 @@ and the bench or run that covers it.
      - Rz C is set from the raw dead time over the five corners. Three
        values were run. The even split leaves 4.36 ns at ss_cold_lowrc and
        -4.32 ns at ss_hot. With the three cells drawn, a fourth value
-       (543 ohm) leaves 4.71 and -4.64 ns, and the design note shows that
+       (543 ohm) leaves 4.72 and -4.65 ns, and the design note shows that
        no single
        res_high_po Rz meets 4 ns, since Rz C follows the RC corners (0.75 to
        1.30 of tt) while the raw dead time follows the transistors.
