@@ -1298,7 +1298,7 @@ section 10.
    * - lr_comparator
      - 51.94 x 57.50
      - 2,986
-     - 180
+     - 179
      - inp, inm, vbp, out, ibias on the right edge; vdd on the top and vss
        on the bottom edge
 
@@ -1327,25 +1327,28 @@ n-well of its own on the divider node, its load resistors stand between
 dummy strips beside the divider's 28 strips, and the second-stage pair,
 loads, copies and pfet mirror are matched with dummies.
 
-Drawing moved the figures below (tt, ``signoff sim`` on commit a768076 or
-later, extracted against schematic with estimated wire loads). The figures
-of section 3 are all on the three extracted cells.
+Drawing moved the figures below at tt. The extracted column comes from the
+CI run of section 10 (``make blocks`` and the drawn cells' own
+configurations), and the schematic column from ``signoff sim`` with
+``--schematic`` on the same tree, except the comparator delay with
+estimated loads, which is that of the earlier schematic (commit f5c7134).
+The figures of section 3 are all on the three extracted cells.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic, estimated loads
+     - Schematic
      - Extracted
    * - Comparator delay, 4 mV/ns ramp
-     - 5.40 ns
+     - 5.40 ns with estimated loads, 4.53 ns without
      - 6.96 ns
    * - Array capacitance (integrator_reset)
      - 24.74 pF
      - 25.92 pF
    * - Full scale at 100 uA, one cell extracted (conv_full_scale)
-     - 9.99 MHz
-     - 9.58 MHz (integrator), 9.83 MHz (comparator)
+     - 10.18 MHz
+     - 9.77 MHz (integrator), 9.93 MHz (comparator)
 
 Extraction holds capacitance only, and wire and contact resistance are not
 simulated. A resistance extraction of the integrator run outside the
