@@ -673,7 +673,7 @@ unconnected pin, so that the cell keeps the converter's port list. The
 inner nets well, ptail, drain1, drain2, prep, prem and tail are labelled on
 met2.
 
-The cell measures 51.94 by 57.50 um (2,986 um2) and carries 180 fF of
+The cell measures 51.94 by 57.50 um (2,986 um2) and carries 179 fF of
 extracted wiring capacitance (``signoff run signoff/lr_comparator.toml``).
 The largest nets are vss (76 fF), vdd (63 fF), ptail (47 fF), well
 (24 fF), prem (22 fF), prep (20 fF), tail (18 fF) and vbp (17 fF). Those of
@@ -1409,7 +1409,7 @@ their own wiring. The table below lists the loads.
        30 fF, vbp 20 fF, vbib 15 fF, fout 20 fF
 
 The estimates fell short where they were checked against a drawing. The
-comparator's eleven loads came to 24 fF, and its extraction holds 180 fF,
+comparator's eleven loads came to 24 fF, and its extraction holds 179 fF,
 most of it on vss, vdd, ptail and the preamplifier's nodes, so its delay
 rose from 5.40 to 6.96 ns at tt (section 4.5). The integrator's two loads
 were 9.4 fF against 1.19 pF extracted, nearly all of it met4 over met3
