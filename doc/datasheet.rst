@@ -28,19 +28,19 @@ one-shot output is buffered to fout, which drives 1 pF.
 
 The main features are listed below.
 
-* Input range of 2 to 100 uA, full scale of 8.74 to 11.11 MHz over the
+* Input range of 2 to 100 uA, full scale of 8.39 to 10.54 MHz over the
   corners.
-* Nonlinearity of 0.71% of full scale at worst, with the reset dead time
-  cancelled by a resistor in the integrator, and f/I within 1.13% of its
+* Nonlinearity of 0.72% of full scale at worst, with the reset dead time
+  cancelled by a resistor in the integrator, and f/I within 1.76% of its
   20 uA value down to 2 uA.
 * 156 uA of supply current at 100 uA input at the typical corner, besides
   the input's copy.
-* Low-voltage mirror with bulk drive and resistive compensation, 30.0 MHz
+* Low-voltage mirror with bulk drive and resistive compensation, 30.3 MHz
   of bandwidth at worst.
-* Drawn mirror of 14,197 um2 that passes DRC and LVS on its own
-  (section 8).
-* Python model of the period and its jitter, within 0.14% of the
-  transistor converter at 50 uA and within 0.72% at 2, 10 and 100 uA.
+* Drawn mirror, integrator and comparator, each passing DRC, LVS and its
+  own sign-off (section 8).
+* Python model of the period and its jitter, within 0.13% of the
+  transistor converter at 50 uA.
 * Gated counter that gives a 20-bit code over gates of 2.56 us to
   10.5 ms of a 50 MHz clock, routed on sky130_fd_sc_hd in 8,763 um2 of
   core (section 9).
@@ -229,8 +229,10 @@ The table below gives all rows of the specification. Each figure comes
 from one run of ``signoff run signoff/lissome_ramp.toml``, named by its
 bench. Typ is the tt corner, and min and max are taken over the five
 corners unless the conditions say otherwise. In the mirror and converter
-benches the mirror is the netlist extracted from its layout (capacitance
-only), and the other blocks are schematics with estimated wire loads.
+benches the mirror, the integrator and the comparator are the netlists
+extracted from their layouts (capacitance only), and the bias cell, the
+one-shot and the buffer are schematics with estimated wire loads. For the
+mismatch row, typ is the worst tt sample.
 
 .. list-table::
    :header-rows: 1
@@ -246,25 +248,25 @@ only), and the other blocks are schematics with estimated wire loads.
      - Netlist
    * - Mirror copy error, %
      - 5 to 100 uA, output held at 0.2 V
-     - 1.01
-     - 1.27
-     - 4.25
+     - 1.23
+     - 1.23
+     - 4.21
      - at most 10
      - mirror_dc
      - extracted mirror
    * - Mirror gain flatness, %
      - Iout/Iin against its 50 uA value, 5 to 100 uA
-     - 0.16
-     - 0.16
-     - 1.12
+     - 0.36
+     - 0.36
+     - 1.13
      - at most 1.5
      - mirror_dc
      - extracted mirror
    * - Mirror bandwidth, MHz
      - Current gain at 50 uA, -3 dB
-     - 30.0
-     - 35.3
-     - 37.1
+     - 30.3
+     - 35.7
+     - 37.5
      - at least 20, stretch goal 40
      - mirror_ac
      - extracted mirror
@@ -272,7 +274,7 @@ only), and the other blocks are schematics with estimated wire loads.
      - Current gain at 50 uA
      - 0.07
      - 0.13
-     - 0.29
+     - 0.30
      - at most 1
      - mirror_ac
      - extracted mirror
@@ -283,48 +285,48 @@ only), and the other blocks are schematics with estimated wire loads.
      - 4
      - at least 3
      - conv_sweep
-     - transistors, extracted mirror, other blocks schematic
+     - transistors, extracted mirror, integrator and comparator
    * - Full-scale frequency, MHz
      - 100 uA
-     - 8.74
-     - 9.93
-     - 11.11
+     - 8.39
+     - 9.48
+     - 10.54
      - 7 to 13
      - conv_sweep
-     - transistors, extracted mirror, other blocks schematic
+     - transistors, extracted mirror, integrator and comparator
    * - Nonlinearity, % FS
      - Least-squares line, 15 inputs evenly spaced from 2 to 100 uA
-     - 0.14
-     - 0.34
-     - 0.71
+     - 0.12
+     - 0.35
+     - 0.72
      - at most 2.5
      - conv_sweep
-     - transistors, extracted mirror, other blocks schematic
+     - transistors, extracted mirror, integrator and comparator
    * - f/I deviation, %
      - Against its 20 uA value, 2 to 20 uA
-     - 0.23
-     - 0.27
-     - 1.13
+     - 0.03
+     - 0.62
+     - 1.76
      - at most 10
      - conv_sweep
-     - transistors, extracted mirror, other blocks schematic
+     - transistors, extracted mirror, integrator and comparator
    * - f/I deviation in mismatch, %
      - As above, 20 samples at each of tt, ss_cold, ss_hot and ff_hot
-     - 0.06
-     - 1.28
-     - 2.56
+     - 0.05
+     - 2.20
+     - 3.37
      - at most 10
      - conv_low
-     - transistors, extracted mirror, other blocks schematic
+     - transistors, extracted mirror, integrator and comparator
    * - Supply sensitivity, %
      - Span of f at 50 uA over 1.3, 1.4 and 1.5 V against f at 1.4 V, at
        0 and 70 C
-     - 1.06
-     - 2.20 (0 C)
-     - 2.58
+     - 1.05
+     - 2.24 (0 C)
+     - 2.57
      - at most 3
      - conv_supply
-     - transistors, extracted mirror, other blocks schematic
+     - transistors, extracted mirror, integrator and comparator
    * - Supply current, uA
      - 100 uA input, less the input's copy, tt only
      -
@@ -332,15 +334,15 @@ only), and the other blocks are schematics with estimated wire loads.
      -
      - at most 200
      - conv_power
-     - transistors, extracted mirror, other blocks schematic
+     - transistors, extracted mirror, integrator and comparator
    * - Start-up pulses
      - In 3 us after a 1 us supply ramp, capacitor at 0 V or at vdd
-     - 13
+     - 12
+     - 14
      - 15
-     - 16
      - at least 5
      - conv_start
-     - transistors, extracted mirror, other blocks schematic
+     - transistors, extracted mirror, integrator and comparator
    * - Counter failures
      - Codes against the pulses of their gate on the model's pulse trains,
        and the reset test
@@ -381,23 +383,23 @@ only), and the other blocks are schematics with estimated wire loads.
      - 0
      - at most 1
      - conv_counter
-     - transistors, extracted mirror, other blocks schematic, counter RTL
+     - transistors, extracted mirror, integrator and comparator, counter RTL
    * - Model against transistors, %
      - abs(f model / f transistors - 1) at 50 uA
-     - 0.10
+     - 0.09
      - 0.11
-     - 0.14
+     - 0.13
      - at most 2
      - model
-     - model, against transistors, extracted mirror, other blocks schematic
+     - model, against transistors, extracted mirror, integrator and comparator
    * - Period jitter, % of period
      - 10 uA, estimate from .noise densities
-     - 0.053
-     - 0.057
-     - 0.065
+     - 0.047
+     - 0.050
+     - 0.055
      - stretch goal at most 0.3
      - model
-     - model, on .noise of the extracted mirror and the schematic comparator
+     - model, on .noise of the extracted mirror and comparator
 
 The row oscillates_typical, the same pulse count at tt alone, gives 3. The
 worst f/I deviation in mismatch is sample 8 at ff_hot, and the worst supply
@@ -438,35 +440,35 @@ time from conv_sweep (intercept of the period against 1 / I over 51 to
      - ss_hot
      - ff_hot
    * - Rz, ohm
-     - 503
-     - 565
-     - 425
-     - 583
-     - 440
+     - 543
+     - 609
+     - 458
+     - 629
+     - 475
    * - Rz C, ns
-     - 12.45
-     - 15.69
-     - 9.28
-     - 16.21
-     - 9.62
+     - 14.07
+     - 17.65
+     - 10.55
+     - 18.23
+     - 10.94
    * - Raw dead time, ns
-     - 10.54
-     - 13.27
-     - 13.64
-     - 11.89
-     - 10.00
+     - 12.01
+     - 15.01
+     - 15.27
+     - 13.58
+     - 11.30
    * - Effective dead time, ns
-     - -1.92
-     - -2.42
-     - 4.36
-     - -4.32
-     - 0.38
-   * - Nonlinearity, % FS
-     - 0.34
+     - -2.07
+     - -2.63
+     - 4.72
+     - -4.65
      - 0.36
-     - 0.71
-     - 0.63
-     - 0.14
+   * - Nonlinearity, % FS
+     - 0.35
+     - 0.38
+     - 0.72
+     - 0.66
+     - 0.12
 
 The plan allows 4 ns of effective dead time, and ss_cold_lowrc and ss_hot
 exceed it by about 0.7 ns. Rz was re-centred to 543 ohm for the drawn
@@ -774,8 +776,8 @@ corners at its 15 inputs evenly spaced from 2 to 100 uA (``make plots``, transis
 
 Each model parameter is read from a block run at the same corner. The runs
 are made by the command bench ``model`` (``lissome_ramp/model_bench.py``)
-with the extracted mirror and the other blocks as schematics, and their
-decks are in ``bench/model/``. They are listed below.
+with the mirror, the integrator and the comparator extracted and the other
+blocks as schematics, and their decks are in ``bench/model/``. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -829,10 +831,8 @@ errors and noise.
 5.3 Parameters and agreement
 ----------------------------
 
-The model bench prints the parameters below at 50 uA: tt from ``signoff
-sim signoff/lissome_ramp.toml model --corner tt``, the other corners from
-one run of the same bench with ``--corner
-ss_cold,ss_cold_lowrc,ss_hot,ff_hot -j 2``. C is Q / Vth, the mean
+The model bench prints the parameters below at 50 uA, in the CI run of
+section 10. C is Q / Vth, the mean
 capacitance of the ramp node up to the trip, and Ctop the array behind Rz.
 Gain and offset are the least-squares line of Q / tr against the input from
 5 to 100 uA.
@@ -852,64 +852,64 @@ Gain and offset are the least-squares line of Q / tr against the input from
      - tc, ns
      - td, ns
    * - tt
-     - 0.3987
-     - 10.07
-     - 25.25
-     - 24.76
-     - 503.2
-     - 12.46
-     - 0.9874
-     - 52.1
-     - 6.55
-     - 5.46
+     - 0.3990
+     - 10.54
+     - 26.42
+     - 25.93
+     - 542.9
+     - 14.08
+     - 0.9876
+     - 64.8
+     - 8.21
+     - 5.52
    * - ss_cold
-     - 0.3985
-     - 11.28
-     - 28.31
-     - 27.81
-     - 564.6
-     - 15.70
-     - 0.9656
-     - 154.2
-     - 7.99
-     - 6.20
+     - 0.3987
+     - 11.76
+     - 29.49
+     - 28.99
+     - 609.0
+     - 17.65
+     - 0.9659
+     - 167.6
+     - 9.94
+     - 6.24
    * - ss_cold_lowrc
-     - 0.3980
-     - 8.91
-     - 22.37
-     - 21.88
-     - 424.6
-     - 9.29
-     - 0.9579
-     - 347.4
-     - 7.49
-     - 6.23
+     - 0.3983
+     - 9.38
+     - 23.55
+     - 23.05
+     - 457.9
+     - 10.55
+     - 0.9581
+     - 361.8
+     - 9.27
+     - 6.25
    * - ss_hot
-     - 0.3986
-     - 11.29
-     - 28.33
-     - 27.82
-     - 583.2
-     - 16.22
-     - 0.9841
-     - 103.1
-     - 7.62
-     - 5.49
+     - 0.3988
+     - 11.77
+     - 29.51
+     - 28.99
+     - 629.3
+     - 18.24
+     - 0.9844
+     - 118.9
+     - 9.51
+     - 5.47
    * - ff_hot
-     - 0.3993
-     - 8.92
-     - 22.35
-     - 21.87
-     - 440.2
-     - 9.63
-     - 0.9988
-     - 153.8
-     - 5.49
-     - 5.59
+     - 0.3995
+     - 9.40
+     - 23.53
+     - 23.04
+     - 474.9
+     - 10.94
+     - 0.9990
+     - 164.1
+     - 7.01
+     - 5.60
 
 The model is judged against the transistor converter in the table below,
 from the same runs. The transistor figure is the converter with the
-extracted mirror and the other blocks as schematics, at the pin current
+three drawn cells extracted and the other blocks as schematics, at the pin current
 measured in its run (49.999 uA at 50 uA). The limit of 2% applies at
 50 uA (row model_agreement); the errors at 2, 10 and 100 uA are printed by
 the same bench and judged by no row.
@@ -925,47 +925,47 @@ the same bench and judged by no row.
      - Error, 10 uA, %
      - Error, 100 uA, %
    * - tt
-     - 4.9213
-     - 4.9156
-     - +0.11
-     - +0.61
-     - +0.19
-     - +0.17
+     - 4.6985
+     - 4.6931
+     - +0.12
+     - +0.50
+     - +0.13
+     - +0.15
    * - ss_cold
-     - 4.3279
-     - 4.3232
-     - +0.11
-     - +0.46
-     - +0.16
-     - +0.18
-   * - ss_cold_lowrc
-     - 5.3107
-     - 5.3053
-     - +0.10
-     - +0.51
-     - +0.19
-     - +0.11
-   * - ss_hot
-     - 4.4303
-     - 4.4242
-     - +0.14
-     - +0.44
+     - 4.1538
+     - 4.1486
+     - +0.12
+     - +0.36
      - +0.15
      - +0.18
-   * - ff_hot
-     - 5.5705
-     - 5.5646
+   * - ss_cold_lowrc
+     - 5.0378
+     - 5.0332
+     - +0.09
+     - +0.37
      - +0.11
-     - +0.72
+     - +0.11
+   * - ss_hot
+     - 4.2532
+     - 4.2476
+     - +0.13
+     - +0.39
+     - +0.12
      - +0.19
+   * - ff_hot
+     - 5.2863
+     - 5.2807
+     - +0.11
+     - +0.61
+     - +0.12
      - +0.14
 
 The model reads fast at every corner and input. At 2 uA the error reaches
-0.44 to 0.72%: the mirror delivers less than its DC table in the first
+0.36 to 0.61%: the mirror delivers less than its DC table in the first
 0.1 V of each ramp, while it recovers from the reset, and the model counts
 that part of the ramp from the DC table as well as through the dead time's
 restart line (design note, section Model of errors and noise). The
-remaining +0.10 to +0.14% at 50 uA has not been traced.
+remaining +0.09 to +0.13% at 50 uA has not been traced.
 
 The row is guarded by a planted fault (``tests/faults/cmp_wire_in_pf.patch``)
 that types the wire load on cmp in lr_converter as 10 pF instead of 10 fF.
@@ -1070,7 +1070,7 @@ loads integrated to 10 GHz and referred to the input, held about two thirds
 of its power above 100 MHz; it is still printed as an upper bound.
 
 The estimate at 10 uA is listed below (runs of section 5.3, model figures
-from .noise of the extracted mirror and the schematic comparator). The last
+from .noise of the extracted mirror and comparator). The last
 two columns are the share of the poly resistors in the noise power at
 1 MHz (the mirror's at 10 uA), which the model bench prints and requires to
 be above zero.
@@ -1087,50 +1087,52 @@ be above zero.
      - Resistor share, mirror, %
      - Resistor share, comparator, %
    * - tt
-     - 0.057
-     - 0.084
-     - 83.1
-     - 185
-     - 308
+     - 0.050
+     - 0.073
+     - 57.3
+     - 153
+     - 262
      - 7.7
-     - 9.9
+     - 9.4
    * - ss_cold
-     - 0.053
-     - 0.077
-     - 72.0
-     - 170
-     - 278
+     - 0.047
+     - 0.067
+     - 50.6
+     - 143
+     - 236
      - 8.9
-     - 10.1
+     - 9.8
    * - ss_cold_lowrc
-     - 0.063
-     - 0.092
-     - 93.2
-     - 213
-     - 343
+     - 0.052
+     - 0.077
+     - 55.5
+     - 162
+     - 279
      - 7.1
-     - 10.3
+     - 11.3
    * - ss_hot
-     - 0.057
-     - 0.087
-     - 69.7
-     - 190
-     - 320
-     - 7.5
-     - 10.1
+     - 0.051
+     - 0.076
+     - 49.0
+     - 160
+     - 274
+     - 7.6
+     - 9.8
    * - ff_hot
-     - 0.065
-     - 0.101
-     - 99.9
-     - 219
-     - 376
+     - 0.055
+     - 0.085
+     - 60.4
+     - 172
+     - 312
      - 6.4
-     - 9.6
+     - 9.5
 
 The estimate meets the 0.3% stretch goal at all corners, and so does the
-upper bound. At 10 uA the comparator term is the larger at each corner,
-0.043 to 0.055% of the period against the mirror's 0.031 to 0.034%
-(evaluated separately on the parameter files of the same runs).
+upper bound. In earlier runs with the schematic comparator, the
+comparator term was the larger at each corner at 10 uA, 0.043 to 0.055% of
+the period against the mirror's 0.031 to 0.034% (evaluated separately on
+the parameter files of those runs). That split was not recomputed for the
+drawn comparator.
 
 7 Long records
 ==============
@@ -1590,11 +1592,12 @@ The routed counter is shown below. It is generated by
 10.1 Verdicts
 -------------
 
-CI (``.ci/run``) runs ``signoff run`` on both configurations. Their
-verdicts on a clean clone of commit 042d702 with an empty HOME are listed
-below, and the figures of sections 3 and 9 are those of this run, except
-where a section names another. The run took 23.2 min of wall time on
-8 cores, recorded in the design note, section Simulation time.
+CI (``.ci/run``) runs ``signoff run`` on the four configurations side by
+side, with the block benches beside them. Their verdicts on a clean clone of
+commit 7e7b262 with an empty HOME are listed below, and the figures of
+sections 3.1 to 3.3 and 9 are those of this run, except where a section
+names another. The run took 48 min 7 s of wall time on 8 cores, over the
+30 minute aim (design note, section Simulation time).
 
 .. list-table::
    :header-rows: 1
@@ -1605,35 +1608,45 @@ where a section names another. The run took 23.2 min of wall time on
      - Detail
    * - ``signoff/lissome_ramp.toml``
      - SIGNOFF PASS
-     - The spec check passed 19 of 19 items, the gated counter's five rows
-       among them. The fault check passed 3 of 3: the Ib diode fault
+     - The spec check passed 19 of 19 items with the mirror, the
+       integrator and the comparator extracted, the gated counter's five
+       rows among them. The fault check passed 3 of 3: the Ib diode fault
        caught by mirror gain flatness, the cmp wire fault by model
-       agreement, and the counter's lost boundary pulse by counter_function
-       (6 codes one low). The stretch rows give 30.0 MHz of mirror
-       bandwidth against 40 MHz (missed) and a jitter estimate of 0.065%
-       against 0.3% (met).
+       agreement, and the counter's lost boundary pulse by counter_function.
+       The stretch rows give 30.3 MHz of mirror bandwidth against 40 MHz
+       (missed) and a jitter estimate of 0.055% against 0.3% (met).
    * - ``signoff/lr_mirror.toml``
      - SIGNOFF PASS
      - No DRC error in KLayout or Magic, an LVS match, extraction, the
-       copy error of 4.25% at worst on the extracted mirror (section 8),
-       and its layout fault caught by LVS.
+       copy error of 4.21% at worst on the extracted mirror, and its layout
+       fault (the M6/M7 well strapped to vdd) caught by LVS.
+   * - ``signoff/lr_integrator.toml``
+     - SIGNOFF PASS
+     - No DRC error in KLayout or Magic, an LVS match, extraction, and full
+       scale of 8.65 to 10.86 MHz over the corners with the integrator extracted
+       and the other cells schematic.
+   * - ``signoff/lr_comparator.toml``
+     - SIGNOFF PASS
+     - No DRC error in KLayout or Magic, an LVS match, extraction, and full
+       scale of 8.75 to 11.11 MHz over the corners with the comparator extracted
+       and the other cells schematic.
+
+Both circuit faults stay on cells that are schematic (lr_bias and
+lr_converter), so they still catch with the three cells extracted.
 
 10.2 Pending list
 -----------------
 
 ``signoff/pending`` holds every row and cell that is not met or not built,
-with its reason, and CI prints it after the sign-off. It holds the
-integrator and comparator as cells not drawn yet, and two budgets of the
-design that are not rows of the specification: the comparator delay and
-the effective dead time. No row of the specification stands in it. Its
-text is quoted below.
+with its reason, and CI prints it after the sign-off. It holds two budgets
+of the design that are not rows of the specification: the comparator delay
+and the effective dead time. No row of the specification and no cell
+stands in it. Its text is quoted below.
 
 ::
 
-   lr_integrator                            cell not drawn yet: the array, Rz and switch are schematic with estimated wire loads; its layout script and configuration of its own come next
-   lr_comparator                            cell not drawn yet: schematic with estimated wire loads; its layout script and configuration of its own come next
-   comparator_delay                         5.40 ns at tt and 4.77 to 6.31 ns over the corners against the 1.5 ns budget of the plan, so the raw dead time is 10.5 ns at tt against 7 ns; Rz cancels it to an effective -1.9 ns at tt; five attempts and the analysis are recorded in the design note, best kept
-   dead_time_effective                      4.36 ns at ss_cold_lowrc and -4.32 ns at ss_hot (conv_sweep, fitted over 51 to 100 uA) against the plan budget of 4 ns; three recorded attempts at Rz, and the design note shows that no single res_high_po Rz meets it, since Rz C follows the resistor and capacitor corners (0.75 to 1.30 of tt) while the raw dead time follows the transistors; the nonlinearity it serves is 0.71% at worst against 1%
+   comparator_delay                         6.96 ns at tt and 6.18 to 8.07 ns over the corners with the comparator extracted (5.40 ns on its schematic with estimated wire loads) against the 1.5 ns budget of the plan, so the raw dead time is 12.0 ns at tt against 7 ns; Rz cancels it to an effective -2.1 ns at tt; five circuit attempts and the drawn wiring's share are recorded in the design note, best kept
+   dead_time_effective                      4.72 ns at ss_cold_lowrc and -4.65 ns at ss_hot (conv_sweep with the mirror, integrator and comparator extracted, fitted over 51 to 100 uA) against the plan budget of 4 ns; four recorded attempts at Rz, the last re-centred for the drawn cells (543 Ohm), and the design note shows that no single res_high_po Rz meets it, since Rz C follows the resistor and capacitor corners while the raw dead time follows the transistors; the nonlinearity it serves is 0.72% at worst against 1%
 
 10.3 Unmet figures and runs not made
 ------------------------------------
@@ -1642,38 +1655,44 @@ The figures below are missed or were not run. The 40 MHz bandwidth is a
 stretch row of the specification, and the others are budgets of the design
 or runs outside the sign-off.
 
-* The effective dead time is 4.36 ns at ss_cold_lowrc and -4.32 ns at
-  ss_hot against the 4 ns budget of the dead-time cancellation, after three
+* The effective dead time is 4.72 ns at ss_cold_lowrc and -4.65 ns at
+  ss_hot against the 4 ns budget of the dead-time cancellation, after four
   attempts at Rz (section 3.3). No single Rz meets it, and the nonlinearity
   that it serves holds within 1% at every corner.
-* The comparator delay is 5.40 ns at tt and 4.77 to 6.31 ns over the
-  corners (comparator_delay at a 4 mV/ns ramp, ``make blocks``, schematic)
-  against its 1.5 ns share of the 7 ns dead-time budget (design note,
-  section Dead time). Five attempts are recorded in the design note,
-  section Comparator, and the best was kept. The dead time is carried by
-  the model (section 5), and the rows that the budget serves hold.
-* The stretch goal of 40 MHz of mirror bandwidth is missed, with 30.0 MHz at
-  ff_hot (mirror_ac, extracted mirror).
+* The comparator delay is 6.96 ns at tt and 6.18 to 8.07 ns over the
+  corners (comparator_delay at a 4 mV/ns ramp, ``make blocks``, extracted
+  comparator) against its 1.5 ns share of the 7 ns dead-time budget
+  (design note, section Dead time). Five circuit attempts are recorded in
+  the design note, section Comparator, and the best was kept. Drawing added
+  1.6 ns at tt. The dead time is carried by the model (section 5), and the
+  rows that the budget serves hold.
+* The stretch goal of 40 MHz of mirror bandwidth is missed, with 30.3 MHz
+  at ff_hot (mirror_ac, extracted mirror).
 * No jitter figure comes from a transient run. The jitter of section 6 is
   an estimate from .noise densities.
 * The comparator current exceeds its 35 uA budget in some mismatch samples
   at ff_hot, up to 36.9 uA in 30 samples (comparator_delay with
-  ``--samples 30``, schematic). The fout edge is 1.14 ns at ss and 0 C
-  against a 1 ns budget set at ss_hot, where it is 0.88 ns (oneshot_pulse,
-  schematic). Both are recorded in the design note, section Limits not yet
-  met.
+  ``--samples 30``, schematic with estimated wire loads, not rerun on the
+  drawn cell). The fout edge is 1.14 ns at ss and 0 C against a 1 ns budget
+  set at ss_hot, where it is 0.88 ns (oneshot_pulse, schematic). Both are
+  recorded in the design note, section Limits not yet met.
+* The CI run takes 48 min 7 s on 8 cores, over the 30 minute aim, since the
+  drawn cells add 44% to every converter run (design note, section
+  Simulation time).
 * The sign-off run does not run the block benches mirror_bias,
   comparator_delay, comparator_well, oneshot_pulse, integrator_reset and
   conv_reset, nor conv_sweep_mid, conv_step and mirror_nets, because no
-  row uses them. CI runs the block benches after the sign-off (``make
+  row uses them. CI runs the block benches beside the sign-off (``make
   blocks``, ``make mirror-bias``, ``make comparator-well``). conv_sweep_mid
   runs only in ``make nl-grid``, conv_step in ``make step`` and mirror_nets
   in ``make mirror-nets``, all outside CI.
-* The step response of section 5.4 was run with the step at a comparator
-  trip at every corner and half a period later at ff_hot only, without
-  mismatch and with the mirror extracted only.
+* The spread over mismatch (section 3.4), the drift over temperature
+  (section 3.5), the step response (section 5.4), the long records
+  (section 7) and the plots of the mirror's gain were run before the
+  integrator and the comparator were drawn, with the mirror extracted and
+  the other cells schematic, and were not rerun. Their figures say so.
 * In the converter's sign-off, mismatch is simulated in conv_low only. The
   full-scale spread of section 3.4 comes from a separate conv_spread run
-  with ``--samples 20`` (``make spread``), and the mirror's separate
-  sign-off simulates no mismatch.
+  with ``--samples 20`` (``make spread``), and the drawn cells' own
+  sign-offs simulate no mismatch.
 * The drift of section 3.5 was split by cause at tt only.

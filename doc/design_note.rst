@@ -962,39 +962,39 @@ the effective one plus Rz C.
      - ss_hot
      - ff_hot
    * - Rz, ohm
-     -
+     - 
      - 543
      - 609
      - 458
      - 629
      - 475
    * - Rz C, ns
-     -
+     - 
      - 14.07
      - 17.65
      - 10.55
-     - 18.24
+     - 18.23
      - 10.94
    * - Raw dead time, ns
      - 7
-     - 12.00
+     - 12.01
      - 15.01
-     - 15.26
-     - 13.60
-     - 11.31
+     - 15.27
+     - 13.58
+     - 11.30
    * - Effective dead time, ns
      - within 4
      - -2.07
      - -2.63
-     - 4.71
-     - -4.64
-     - 0.38
+     - 4.72
+     - -4.65
+     - 0.36
    * - Nonlinearity, % FS
      - 1
-     - 0.34
+     - 0.35
      - 0.38
      - 0.72
-     - 0.65
+     - 0.66
      - 0.12
 
 Four values of Rz were tried, each run with conv_sweep on the 15-input grid
@@ -1933,6 +1933,16 @@ HOME on 8 cores, with other simulations of the project running beside it.
      - 23.2 min
      - 114 min
      - 786 s
+   * - The same with the drawn integrator and comparator, the block
+       benches beside the sign-off and a 2 ns step limit
+     - 35.1 min
+     - 226 min
+     - 1714 s
+   * - The same with the 0.5 ns step limit again and the model's
+       converter beside its block runs
+     - 48.1 min
+     - 350 min
+     - 2590 s
 
 The fourth run is ``.ci/run`` on a clone of commit 67a660c, in which both
 configurations end SIGNOFF PASS. It had the machine to itself, which the run
@@ -1966,6 +1976,42 @@ there. ``signoff lock`` in the working copy passes. A clean clone of
 commit d89ce30, which adds documents and reads each conv_spread table once,
 gave the same verdicts and the same figure for every row in 23 min 29 s of
 wall time and 6789 s of user time.
+
+The last two rows are ``.ci/run`` on clones of commits e8838f0 and 7e7b262
+with an empty HOME, timed by ``/usr/bin/time -v``, with the machine to
+itself. All four configurations end SIGNOFF PASS in both. The first of them
+is kept for its time only: with a 2 ns step limit, three of the twenty
+conv_low samples at tt stepped over a reset (section 16), so the limit went
+back to 0.5 ns. The last run took 48 min 7 s of wall time and 20993 s of user
+time, with a spec check of 2590 s and a fault check of 283 s, over the
+30 minute aim.
+
+The drawn cells make every converter run slower. Two mismatch samples of
+conv_low at tt, ss_cold, ss_hot and ff_hot (``signoff sim
+signoff/lissome_ramp.toml conv_low --samples 2 -j 8``, the same seeds)
+took 2 min 6 s of wall time and 13.8 min of CPU time on commit ba42250,
+with the mirror alone drawn, and 4 min 3 s and 27.5 min with the three
+cells drawn. The drawn comparator holds 69 transistors and 33 resistors
+against 25 and 4 on its schematic, since extraction gives every finger and
+every strip a device of its own. In hand-run decks of the 2 uA point, the
+comparator's extraction costs 33% and the integrator's 4%, while the
+extracted capacitors cost nothing measurable, the dummy transistors about
+10% and the resistor cells about 6%. The machine was also slower than in
+the earlier rows: conv_sweep at tt on commit ba42250 took 154 s of CPU time
+against the 118 s recorded above for the same netlist.
+
+The run was shortened where no figure moves. The four configurations run
+side by side, the block benches run over their five corners at once beside
+the sign-off rather than one corner after another, each layout is drawn
+once, and the model bench runs its transistor converter beside its block
+runs (78 s of wall time at tt instead of about 150 s). Three cuts that move
+figures were tried and not kept. A step of a period / 1000 in conv_sweep
+moved the frequency at one input by 0.29% and the period spread to 0.72% at
+tt. The 2 ns step limit stepped over resets. Gear integration with the 2 ns
+limit gave conv_low sample 1 at tt within 0.005% of the 0.5 ns run, but it
+was run on two samples only and is not in the benches. Fewer and wider
+fingers in M6/M7 and in the comparator's pair would remove about 50 of the
+extracted devices, at the cost of a new floorplan for each.
 
 13 Step response
 ================

@@ -1,6 +1,6 @@
 # lissome-ramp
 
-lissome-ramp is a current-to-frequency converter IP for SKY130 sensor-interface chips. It turns an input current of 2 to 100 uA into a pulse train whose frequency is linear in that current, about 10 MHz at full scale (9.93 MHz in conv_sweep at tt, extracted mirror). It runs from 1.3 to 1.5 V (1.4 V nominal) at 0 to 70 C. A bulk-driven PMOS low-voltage current mirror with resistive bandwidth compensation copies the input onto a 25 pF MIM capacitor. A comparator, a latching one-shot and an NMOS switch of 12 ohm (integrator_reset at tt, schematic) reset the capacitor each time the ramp reaches the 0.4 V trip level. A 503 ohm res_high_po resistor between the ramp node and the capacitor's top plate makes each trip come Rz C early, which cancels most of the reset dead time and the bow that it puts into the transfer curve.
+lissome-ramp is a current-to-frequency converter IP for SKY130 sensor-interface chips. It turns an input current of 2 to 100 uA into a pulse train whose frequency is linear in that current, about 10 MHz at full scale (9.48 MHz in conv_sweep at tt, mirror, integrator and comparator extracted). It runs from 1.3 to 1.5 V (1.4 V nominal) at 0 to 70 C. A bulk-driven PMOS low-voltage current mirror with resistive bandwidth compensation copies the input onto a 25 pF MIM capacitor. A comparator, a latching one-shot and an NMOS switch of 12 ohm (integrator_reset at tt, extracted) reset the capacitor each time the ramp reaches the 0.4 V trip level. A 543 ohm res_high_po resistor between the ramp node and the capacitor's top plate makes each trip come Rz C early, which cancels most of the reset dead time and the bow that it puts into the transfer curve.
 
 Every block is hand-written SPICE on sky130A's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The mirror, the integrator and the comparator are drawn, each by a short klayout.db script (`layout/`), and every converter bench simulates their extracted netlists. The bias cell, the one-shot and the buffer are simulated as schematics with estimated wire loads. A Python model of errors and noise, fed by block runs at each corner, agrees with the transistors at 50 uA within the 2% row at every corner (model bench in `signoff run signoff/lissome_ramp.toml`) and runs the long linearity and dynamic-range records. A gated counter in SystemVerilog (`rtl/lr_counter.sv`), placed and routed by the PDK's stock OpenROAD flow, turns the pulse rate into a code over a gate of 2^7 to 2^19 cycles of a 50 MHz clock. The datasheet is `doc/datasheet.rst`.
 
@@ -23,9 +23,9 @@ The drawn cells are listed below. Each is judged on its own by `signoff run sign
 
 | Cell | Size | Area | Wiring | Own row over the corners |
 |------|------|------|--------|---------------------------------|
-| lr_mirror | 121.3 x 69.8 um | 8,466 um2 | 739 fF | copy error MIRROR_CE |
-| lr_integrator | 115.5 x 129.8 um | 14,991 um2 | 1,185 fF | full scale INT_FS |
-| lr_comparator | 51.9 x 57.5 um | 2,986 um2 | CMP_W fF | full scale CMP_FS |
+| lr_mirror | 121.3 x 69.8 um | 8,466 um2 | 739 fF | copy error at most 4.21% |
+| lr_integrator | 115.5 x 129.8 um | 14,991 um2 | 1,185 fF | full scale 8.65 to 10.86 MHz |
+| lr_comparator | 51.9 x 57.5 um | 2,986 um2 | 179 fF | full scale 8.75 to 11.11 MHz |
 
 ![lr_mirror layout](doc/lr_mirror_layout.png)
 
@@ -55,28 +55,29 @@ The counter `lr_counter` is a separate module with the ports below. It runs from
 
 ## 2 Results
 
-The table below gives the worst figure over the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror in every figure is the extracted layout, and the other blocks are schematics. Every figure comes from `signoff run signoff/lissome_ramp.toml`, the CI run, with Rz in place. That run (a clean clone of commit 042d702, 23.2 min on 8 cores) ends SIGNOFF PASS with every row met and its three planted faults caught. The model figures are model bench figures against the transistor converter at 50 uA. The counter's function and flow rows are judged once, by command benches that set their own conditions: its testbench runs the RTL in Icarus, and its flow times the routed counter at the PDK's ss_n40C_1v28 and ff_n40C_1v56 libraries with a 5% derate. Its co-simulation with the transistor converter runs at every corner.
+The table below gives each row's figure at the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror, the integrator and the comparator are the netlists extracted from their layouts (Magic, capacitance only), and the bias cell, the one-shot and the buffer are schematics with estimated wire loads. Every figure comes from `signoff run signoff/lissome_ramp.toml` in the CI run of a clean clone of commit 7e7b262 (48.1 min on 8 cores), which ends SIGNOFF PASS with every row met and its three planted faults caught. The mismatch row gives each corner's worst of 20 samples and does not run ss_cold_lowrc. The supply row gives each corner's worse temperature, and it steps its own supply, so ss_cold and ss_hot give the same figure. The supply current row is judged at tt only. The model figures are model bench figures against the transistor converter at 50 uA. The counter's function and flow rows are judged once, by command benches that set their own conditions: its testbench runs the RTL in Icarus, and its flow times the routed counter at the PDK's ss_n40C_1v28 and ff_n40C_1v56 libraries with a 5% derate. Its co-simulation with the transistor converter runs at every corner. Every row is met.
 
-| Row | Limit | Worst (where) | Range over corners | Bench | Status |
-|-----|-------|---------------|--------------------|-------|--------|
-| Mirror copy error, 5 to 100 uA | at most 10% | 4.25% (ss_cold_lowrc) | 1.01 to 4.25% | mirror_dc | met |
-| Mirror gain flatness, 5 to 100 uA | at most 1.5% | 1.12% (ss_cold_lowrc) | 0.16 to 1.12% | mirror_dc | met |
-| Mirror bandwidth at 50 uA | at least 20 MHz | 30.0 MHz (ff_hot) | 30.0 to 37.1 MHz | mirror_ac | met |
-| Mirror peaking | at most 1 dB | 0.29 dB (ss_cold) | 0.07 to 0.29 dB | mirror_ac | met |
-| Pulses counted at every input | at least 3 | 3 | 3 to 4 | conv_sweep | met |
-| Full-scale frequency at 100 uA | 7 to 13 MHz | 8.74 MHz (ss_cold) | 8.74 to 11.11 MHz | conv_sweep | met |
-| Nonlinearity, 15 inputs evenly spaced from 2 to 100 uA | at most 2.5% FS | 0.71% (ss_cold_lowrc) | 0.14 to 0.71% | conv_sweep | met |
-| f/I against 20 uA, down to 2 uA | at most 10% | 1.13% (ff_hot) | 0.23 to 1.13% | conv_sweep | met |
-| The same in 20 mismatch samples a corner | at most 10% | 2.56% (ff_hot, sample 8) | 0.06 to 2.56% | conv_low | met |
-| Frequency shift at 50 uA, 1.3 to 1.5 V, 0 and 70 C | at most 3% | 2.58% (ss_cold_lowrc, 0 C) | 1.06 to 2.58% | conv_supply | met |
-| Supply current at 100 uA, less the input's copy | at most 200 uA | 156 uA (tt) | | conv_power | met |
-| Pulses in 3 us after a 1 us supply ramp | at least 5 | 13 (ss_cold) | 13 to 16 | conv_start | met |
-| Model against transistors at 50 uA | at most 2% | 0.14% (ss_hot) | 0.10 to 0.14% | model | met |
-| Counter codes against the pulses of their gate, and reset test | 0 failures | 0 (64 codes, 18 cases) | | counter_bench | met |
-| Counter slack at ss_n40C_1v28, worst of setup and hold | at least 0 ns | 0.422 ns (hold; setup 0.752 ns) | | counter_flow | met |
-| Counter slack at ff_n40C_1v56, worst of setup and hold | at least 0 ns | 0.196 ns (hold) | | counter_flow | met |
-| Counter routing and DRC violations | 0 | 0 | | counter_flow | met |
-| Co-simulated code against fout pulses at 100 uA, gate of 2^7 cycles | at most 1 count | 0 | 0 at every corner | conv_counter | met |
+| Row | Limit | tt | ss_cold | ss_cold_lowrc | ss_hot | ff_hot | Bench |
+|-----|-------|----|---------|---------------|--------|--------|-------|
+| Mirror copy error, 5 to 100 uA | at most 10% | 1.23% | 3.40% | 4.21% | 1.52% | 1.27% | mirror_dc |
+| Mirror gain flatness, 5 to 100 uA | at most 1.5% | 0.36% | 0.47% | 1.13% | 0.61% | 1.06% | mirror_dc |
+| Mirror bandwidth at 50 uA | at least 20 MHz | 35.7 MHz | 37.5 MHz | 31.8 MHz | 33.1 MHz | 30.3 MHz | mirror_ac |
+| Mirror peaking | at most 1 dB | 0.13 dB | 0.30 dB | 0.07 dB | 0.14 dB | 0.11 dB | mirror_ac |
+| Pulses counted at every input | at least 3 | 3 | 3 | 3 | 3 | 4 | conv_sweep |
+| Full-scale frequency at 100 uA | 7 to 13 MHz | 9.48 MHz | 8.39 MHz | 9.83 MHz | 8.67 MHz | 10.54 MHz | conv_sweep |
+| Nonlinearity, 15 inputs evenly spaced from 2 to 100 uA | at most 2.5% FS | 0.35% | 0.38% | 0.72% | 0.66% | 0.12% | conv_sweep |
+| f/I against 20 uA, down to 2 uA | at most 10% | 0.62% | 0.03% | 1.28% | 0.59% | 1.76% | conv_sweep |
+| The same, worst of 20 mismatch samples | at most 10% | 2.20% | 1.28% |  | 1.78% | 3.37% | conv_low |
+| Frequency shift at 50 uA, 1.3 to 1.5 V, worst of 0 and 70 C | at most 3% | 2.24% | 2.45% | 2.57% | 2.45% | 1.96% | conv_supply |
+| Supply current at 100 uA, less the input's copy | at most 200 uA | 156 uA |  |  |  |  | conv_power |
+| Pulses in 3 us after a 1 us supply ramp | at least 5 | 14 | 12 | 15 | 13 | 15 | conv_start |
+| Model against transistors at 50 uA | at most 2% | 0.11% | 0.12% | 0.09% | 0.13% | 0.11% | model |
+| Period jitter at 10 uA, estimate (stretch) | at most 0.3% | 0.050% | 0.047% | 0.052% | 0.051% | 0.055% | model |
+| Co-simulated code against fout pulses at 100 uA, gate of 2^7 cycles | at most 1 count | 0 | 0 | 0 | 0 | 0 | conv_counter |
+| Counter codes against the pulses of their gate, and reset test | 0 failures | 0 (64 codes, 18 cases) | | | | | counter_bench |
+| Counter slack at ss_n40C_1v28, worst of setup and hold | at least 0 ns | 0.422 ns (hold; setup 0.752 ns) | | | | | counter_flow |
+| Counter slack at ff_n40C_1v56, worst of setup and hold | at least 0 ns | 0.196 ns (hold) | | | | | counter_flow |
+| Counter routing and DRC violations | 0 | 0 | | | | | counter_flow |
 
 The routed counter is 8,763 um2 of core with 418 cells and 72 flip-flops (`make counter-flow`, the flow run of counter_flow). The picture below is generated by `scripts/counter_layout.py` from the flow's GDS.
 
@@ -92,7 +93,7 @@ The next two plots show the same sweep at every corner, from the same CI run. Th
 
 ![Residual from the best-fit line at every corner](doc/nonlinearity_residual.png)
 
-The stretch goals are 40 MHz of mirror bandwidth and 0.3% period jitter at 10 uA. The extracted mirror gives 30.3 to 37.5 MHz, against 32.8 to 40.0 MHz for its schematic (mirror_ac with `--schematic`), so the goal is missed. The 2.4 to 2.7 MHz lost in layout is spread over the wiring of several nets. Removing the extracted capacitance of iin, n3 or vb alone gains 0.9 to 1.1, 0.9 to 1.0 or 0.6 MHz, and the 232 fF from vb to vss, the n-well's junction among it, accounts for only 0.5 MHz (`make mirror-nets`, which runs mirror_ac on the extracted mirror with each net's capacitance removed in turn). The period jitter at 10 uA is JIT_RANGE of the period (model bench in the CI run), with the comparator's input noise integrated over the band that the comparator follows. It is an estimate from .noise densities, since ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet gives the treatment of 1/f noise.
+The stretch goals are 40 MHz of mirror bandwidth and 0.3% period jitter at 10 uA. The extracted mirror gives 30.3 to 37.5 MHz, against 32.8 to 40.0 MHz for its schematic (mirror_ac with `--schematic`), so the goal is missed. The 2.4 to 2.7 MHz lost in layout is spread over the wiring of several nets. Removing the extracted capacitance of iin, n3 or vb alone gains 0.9 to 1.1, 0.9 to 1.0 or 0.6 MHz, and the 232 fF from vb to vss, the n-well's junction among it, accounts for only 0.5 MHz (`make mirror-nets`, which runs mirror_ac on the extracted mirror with each net's capacitance removed in turn). The period jitter at 10 uA is 0.047 to 0.055% of the period (model bench in the CI run), with the comparator's input noise integrated over the band that the comparator follows. It is an estimate from .noise densities, since ngspice has no periodic noise analysis and its devices are silent in transient. The datasheet gives the treatment of 1/f noise.
 
 The mirror's current gain at 50 uA is plotted below at every corner, for the extracted mirror (solid, mirror_ac in the same CI run) and the schematic (dashed, `signoff sim signoff/lissome_ramp.toml mirror_ac --schematic`). It is generated by `scripts/plot_mirror_gain.py` (`make plots`).
 
