@@ -2763,7 +2763,7 @@ made. A regenerative second stage would reopen every converter row at every
 corner and the mismatch runs. It stays the next candidate, since a shorter
 raw dead time would also bring the effective dead time within its 4 ns. The comparator's current exceeds its 35 uA budget in some
 mismatch samples at ff_hot (up to 36.9 uA in 30 samples), while the
-converter's supply current at tt keeps 46 uA of margin. The fout edge is
+converter's supply current at tt keeps 44 uA of margin. The fout edge is
 1.14 ns at ss and 0 C against the 1 ns budget that the plan sets at ss_hot,
 where it is 0.88 ns. Magic's resistance extraction of the integrator, run
 outside the sign-off, puts Ron C at 0.62 ns at ss_hot against the plan's
