@@ -112,6 +112,19 @@ def pair_regions(fingers, drains, source):
     return regions + [source]
 
 
+def pair(y, wf, l, nf, gates, drains, source):
+    """A common-centroid pfet pair of nf fingers each, A's gates contacted
+    below and B's above, between dummies tied to the source at both ends."""
+    fingers = abba("a", "b", nf)
+    row = mos(c, X0, y, "p", wf, l,
+              [(source, "top")] + [(gates["a"], "bottom") if f == "a" else (gates["b"], "top") for f in fingers]
+              + [(source, "top")],
+              pair_regions(fingers, drains, source), stub=STUB)
+    tie(row, "left")
+    tie(row, "right")
+    return row
+
+
 # ----------------------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------------------
@@ -138,14 +151,8 @@ for i in (0, 29, 32):
 # ----------------------------------------------------------------------------
 # Preamplifier pair, n-well on the divider
 # ----------------------------------------------------------------------------
-fingers = abba("a", "b", 8)
-p1 = mos(c, X0, 41500, "p", 10000, 200,
-         [("ptail", "top")] + [("inp", "bottom") if f == "a" else ("inm", "top") for f in fingers]
-         + [("ptail", "top")],
-         pair_regions(fingers, {"a": "prep", "b": "prem"}, "ptail"), stub=STUB)
+p1 = pair(41500, 10000, 200, 8, {"a": "inp", "b": "inm"}, {"a": "prep", "b": "prem"}, "ptail")
 d1 = p1["diff"]
-tie(p1, "left")
-tie(p1, "right")
 line(p1, "inp")
 line(p1, "inm")
 tap(c, d1.left, 52400, d1.right, 52690, "n")
@@ -166,14 +173,8 @@ for x in [8500] + list(range(d1.left + 500, d1.right, 1000)):
 # ----------------------------------------------------------------------------
 # Second-stage pair, n-well on the tail
 # ----------------------------------------------------------------------------
-fingers = abba("a", "b", 4)
-p3 = mos(c, X0, 36800, "p", 3000, 150,
-         [("tail", "top")] + [("prem", "bottom") if f == "a" else ("prep", "top") for f in fingers]
-         + [("tail", "top")],
-         pair_regions(fingers, {"a": "drain1", "b": "drain2"}, "tail"), stub=STUB)
+p3 = pair(36800, 3000, 150, 4, {"a": "prem", "b": "prep"}, {"a": "drain1", "b": "drain2"}, "tail")
 d3 = p3["diff"]
-tie(p3, "left")
-tie(p3, "right")
 line(p3, "prem")
 # an n-tap on each side, so that both halves of the pair see the same well edge
 tap(c, d3.left - 890, d3.bottom, d3.left - 600, d3.top, "n")
