@@ -102,6 +102,14 @@ def finish_deck(started):
         raise BenchError(f"{path.name}: ngspice failed ({detail}); see {log}")
 
 
+def abandon_deck(started):
+    """Ends a deck started by start_deck whose results are no longer needed."""
+    _, _, handle, process = started
+    process.kill()
+    process.wait()
+    handle.close()
+
+
 def run_deck(path, folder):
     finish_deck(start_deck(path, folder))
 
@@ -290,9 +298,7 @@ def run(folder, root, header, netlist, corner):
         converter = Converter(load_parameters(folder / PARAMETER_FILE))
         bound = comparator_noise(folder)["bound_v"]
     except BaseException:
-        transistors[3].kill()
-        transistors[3].wait()
-        transistors[2].close()
+        abandon_deck(transistors)
         raise
 
     finish_deck(transistors)
