@@ -19,6 +19,9 @@ vdd vdd 0 {vdd}
 * The ramp starts at 0.3 V, under the comparator's lower threshold.
 .ic v(xconv.ramp)=0.3
 
+* conv_sweep's integration
+.options method=gear trtol=1 klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,7 +32,7 @@ alter iin dc = 100u
 * first trip after about 3.2 pC, then two nominal periods with margin
 let period = 10.25e-12 / 100e-6 + 7e-9
 let stop = 3.2e-12 / 100e-6 + 2.7 * period
-let step = period / 2000
+let step = period / 250
 tran $&step $&stop 0 $&step
 
 let fout = v(fout)

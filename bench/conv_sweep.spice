@@ -10,6 +10,12 @@ vdd vdd 0 {vdd}
 * three pulses span two whole periods.
 .ic v(xconv.ramp)=0.3
 
+* Gear integration: trapezoidal steps ring on the 25 Ohm reset of the 25 pF
+* array and leave the ramp below ground. A truncation-error tolerance of 1
+* (trtol) resolves each trip and reset, and KLU solves the extracted cells'
+* matrix about a fifth faster.
+.options method=gear trtol=1 klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -25,15 +31,14 @@ foreach level 2u 9u 16u 23u 30u 37u 44u 51u 58u 65u 72u 79u 86u 93u 100u 20u
   * first trip after about 3.2 pC, then two nominal periods with margin
   let period = 10.25e-12 / $level + 7e-9
   let stop = 3.2e-12 / $level + 2.7 * period
-  let step = period / 2000
 
-  * A reset taken in steps of over 0.5 ns can leave the ramp far below
-  * ground and change the next period by several percent.
-  let limit = step
-  if limit > 0.5n
-    let limit = 0.5n
+  * A step of 4 ns let a trip fall inside one step in a mismatch sample at
+  * ff_hot, so no step exceeds 2 ns, against the comparator's 6 to 8 ns.
+  let step = period / 250
+  if step gt 2n
+    let step = 2n
   end
-  tran $&step $&stop 0 $&limit
+  tran $&step $&stop 0 $&step
 
   let fout = v(fout)
   let iin = i(vmeas)

@@ -8,6 +8,9 @@ vdd vdd 0 {vdd}
 * Starts as a conv_sweep point, with the ramp under the lower threshold.
 .ic v(xconv.ramp)=0.3
 
+* conv_sweep's integration
+.options method=gear trtol=1 klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,12 +27,11 @@ foreach level 2u 10u 50u 100u
   * conv_sweep's run length and step
   let period = 10.25e-12 / $level + 7e-9
   let stop = 3.2e-12 / $level + 2.7 * period
-  let step = period / 2000
-  let limit = step
-  if limit > 0.5n
-    let limit = 0.5n
+  let step = period / 250
+  if step gt 2n
+    let step = 2n
   end
-  tran $&step $&stop 0 $&limit
+  tran $&step $&stop 0 $&step
 
   let fout = v(fout)
   let iin = i(vmeas)
