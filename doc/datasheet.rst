@@ -31,7 +31,7 @@ The main features are listed below.
 * Input range of 2 to 100 uA, full scale of 8.39 to 10.54 MHz over the
   corners.
 * Nonlinearity of 0.72% of full scale at worst, with the reset dead time
-  cancelled by a resistor in the integrator, and f/I within 1.76% of its
+  cancelled by a resistor in the integrator, and f/I within 1.74% of its
   20 uA value down to 2 uA.
 * 156 uA of supply current at 100 uA input at the typical corner, besides
   the input's copy.
@@ -39,7 +39,7 @@ The main features are listed below.
   of bandwidth at worst.
 * Drawn mirror, integrator and comparator, each passing DRC, LVS and its
   own sign-off (section 8).
-* Python model of the period and its jitter, within 0.13% of the
+* Python model of the period and its jitter, within 0.11% of the
   transistor converter at 50 uA.
 * Gated counter that gives a 20-bit code over gates of 2.56 us to
   10.5 ms of a 50 MHz clock, routed on sky130_fd_sc_hd in 8,763 um2 of
@@ -296,8 +296,8 @@ mismatch row, typ is the worst tt sample.
      - transistors, extracted mirror, integrator and comparator
    * - Nonlinearity, % FS
      - Least-squares line, 15 inputs evenly spaced from 2 to 100 uA
-     - 0.12
-     - 0.35
+     - 0.11
+     - 0.34
      - 0.72
      - at most 2.5
      - conv_sweep
@@ -305,16 +305,16 @@ mismatch row, typ is the worst tt sample.
    * - f/I deviation, %
      - Against its 20 uA value, 2 to 20 uA
      - 0.03
-     - 0.62
-     - 1.76
+     - 0.64
+     - 1.74
      - at most 10
      - conv_sweep
      - transistors, extracted mirror, integrator and comparator
    * - f/I deviation in mismatch, %
      - As above, 20 samples at each of tt, ss_cold, ss_hot and ff_hot
-     - 0.05
-     - 2.20
-     - 3.37
+     - 0.07
+     - 2.18
+     - 3.39
      - at most 10
      - conv_low
      - transistors, extracted mirror, integrator and comparator
@@ -387,8 +387,8 @@ mismatch row, typ is the worst tt sample.
    * - Model against transistors, %
      - abs(f model / f transistors - 1) at 50 uA
      - 0.09
+     - 0.09
      - 0.11
-     - 0.13
      - at most 2
      - model
      - model, against transistors, extracted mirror, integrator and comparator
@@ -402,7 +402,7 @@ mismatch row, typ is the worst tt sample.
      - model, on .noise of the extracted mirror and comparator
 
 The row oscillates_typical, the same pulse count at tt alone, gives 3. The
-worst f/I deviation in mismatch is sample 8 at ff_hot, and the worst supply
+worst f/I deviation in mismatch is sample 17 at ff_hot, and the worst supply
 sensitivity is at ss_cold_lowrc and 0 C. The supply sensitivity bench sets
 the supply and temperature itself, and ss_cold and ss_hot therefore give
 the same figures. The mismatch row does not run ss_cold_lowrc. The spread of
@@ -452,23 +452,23 @@ time from conv_sweep (intercept of the period against 1 / I over 51 to
      - 18.23
      - 10.94
    * - Raw dead time, ns
-     - 12.01
-     - 15.01
-     - 15.27
-     - 13.58
-     - 11.30
+     - 12.00
+     - 15.00
+     - 15.25
+     - 13.60
+     - 11.28
    * - Effective dead time, ns
      - -2.07
-     - -2.63
-     - 4.72
-     - -4.65
-     - 0.36
+     - -2.64
+     - 4.70
+     - -4.64
+     - 0.34
    * - Nonlinearity, % FS
-     - 0.35
+     - 0.34
      - 0.38
      - 0.72
-     - 0.66
-     - 0.12
+     - 0.65
+     - 0.11
 
 The plan allows 4 ns of effective dead time, and ss_cold_lowrc and ss_hot
 exceed it by about 0.7 ns. Rz was re-centred to 543 ohm for the drawn
@@ -926,46 +926,46 @@ the same bench and judged by no row.
      - Error, 100 uA, %
    * - tt
      - 4.6985
-     - 4.6931
-     - +0.12
+     - 4.6944
+     - +0.09
      - +0.50
-     - +0.13
      - +0.15
+     - +0.14
    * - ss_cold
      - 4.1538
-     - 4.1486
-     - +0.12
-     - +0.36
+     - 4.1496
+     - +0.10
+     - +0.38
      - +0.15
-     - +0.18
+     - +0.16
    * - ss_cold_lowrc
      - 5.0378
-     - 5.0332
+     - 5.0334
      - +0.09
-     - +0.37
-     - +0.11
-     - +0.11
+     - +0.39
+     - +0.13
+     - +0.09
    * - ss_hot
      - 4.2532
-     - 4.2476
-     - +0.13
-     - +0.39
-     - +0.12
-     - +0.19
+     - 4.2487
+     - +0.11
+     - +0.40
+     - +0.15
+     - +0.17
    * - ff_hot
      - 5.2863
-     - 5.2807
-     - +0.11
-     - +0.61
+     - 5.2809
+     - +0.10
+     - +0.69
      - +0.12
-     - +0.14
+     - +0.12
 
 The model reads fast at every corner and input. At 2 uA the error reaches
-0.36 to 0.61%: the mirror delivers less than its DC table in the first
+0.38 to 0.69%: the mirror delivers less than its DC table in the first
 0.1 V of each ramp, while it recovers from the reset, and the model counts
 that part of the ramp from the DC table as well as through the dead time's
 restart line (design note, section Model of errors and noise). The
-remaining +0.09 to +0.13% at 50 uA has not been traced.
+remaining +0.09 to +0.11% at 50 uA has not been traced.
 
 The row is guarded by a planted fault (``tests/faults/cmp_wire_in_pf.patch``)
 that types the wire load on cmp in lr_converter as 10 pF instead of 10 fF.
@@ -1349,7 +1349,7 @@ The figures of section 3 are all on the three extracted cells.
      - 24.74 pF
      - 25.92 pF
    * - Full scale at 100 uA, one cell extracted (conv_full_scale)
-     - 10.18 MHz
+     - 10.19 MHz
      - 9.77 MHz (integrator), 9.93 MHz (comparator)
 
 Extraction holds capacitance only, and wire and contact resistance are not
@@ -1594,9 +1594,9 @@ The routed counter is shown below. It is generated by
 
 CI (``.ci/run``) runs ``signoff run`` on the four configurations side by
 side, with the block benches beside them. Their verdicts on a clean clone of
-commit 7e7b262 with an empty HOME are listed below, and the figures of
-sections 3.1 to 3.3 and 9 are those of this run, except where a section
-names another. The run took 48 min 7 s of wall time on 8 cores, over the
+commit 62d37a1 with an empty HOME are listed below, and the figures of
+sections 3.1 to 3.3, 5.3 and 9 are those of this run, except where a section
+names another. The run took 22 min 4 s of wall time on 8 cores, under the
 30 minute aim (design note, section Simulation time).
 
 .. list-table::
@@ -1646,7 +1646,7 @@ stands in it. Its text is quoted below.
 ::
 
    comparator_delay                         6.96 ns at tt and 6.18 to 8.07 ns over the corners with the comparator extracted (5.40 ns on its schematic with estimated wire loads) against the 1.5 ns budget of the plan, so the raw dead time is 12.0 ns at tt against 7 ns; Rz cancels it to an effective -2.1 ns at tt; five circuit attempts and the drawn wiring's share are recorded in the design note, best kept
-   dead_time_effective                      4.72 ns at ss_cold_lowrc and -4.65 ns at ss_hot (conv_sweep with the mirror, integrator and comparator extracted, fitted over 51 to 100 uA) against the plan budget of 4 ns; four recorded attempts at Rz, the last re-centred for the drawn cells (543 Ohm), and the design note shows that no single res_high_po Rz meets it, since Rz C follows the resistor and capacitor corners while the raw dead time follows the transistors; the nonlinearity it serves is 0.72% at worst against 1%
+   dead_time_effective                      4.70 ns at ss_cold_lowrc and -4.64 ns at ss_hot (conv_sweep with the mirror, integrator and comparator extracted, fitted over 51 to 100 uA) against the plan budget of 4 ns; four recorded attempts at Rz, the last re-centred for the drawn cells (543 Ohm), and the design note shows that no single res_high_po Rz meets it, since Rz C follows the resistor and capacitor corners while the raw dead time follows the transistors; the nonlinearity it serves is 0.72% at worst against 1%
 
 10.3 Unmet figures and runs not made
 ------------------------------------
@@ -1655,7 +1655,7 @@ The figures below are missed or were not run. The 40 MHz bandwidth is a
 stretch row of the specification, and the others are budgets of the design
 or runs outside the sign-off.
 
-* The effective dead time is 4.72 ns at ss_cold_lowrc and -4.65 ns at
+* The effective dead time is 4.70 ns at ss_cold_lowrc and -4.64 ns at
   ss_hot against the 4 ns budget of the dead-time cancellation, after four
   attempts at Rz (section 3.3). No single Rz meets it, and the nonlinearity
   that it serves holds within 1% at every corner.
@@ -1676,9 +1676,6 @@ or runs outside the sign-off.
   drawn cell). The fout edge is 1.14 ns at ss and 0 C against a 1 ns budget
   set at ss_hot, where it is 0.88 ns (oneshot_pulse, schematic). Both are
   recorded in the design note, section Limits not yet met.
-* The CI run takes 48 min 7 s on 8 cores, over the 30 minute aim, since the
-  drawn cells add 44% to every converter run (design note, section
-  Simulation time).
 * The sign-off run does not run the block benches mirror_bias,
   comparator_delay, comparator_well, oneshot_pulse, integrator_reset and
   conv_reset, nor conv_sweep_mid, conv_step and mirror_nets, because no
@@ -1690,7 +1687,11 @@ or runs outside the sign-off.
   (section 3.5), the step response (section 5.4), the long records
   (section 7) and the plots of the mirror's gain were run before the
   integrator and the comparator were drawn, with the mirror extracted and
-  the other cells schematic, and were not rerun. Their figures say so.
+  the other cells schematic, and were not rerun. Their figures say so. The
+  spread, the drift and the step response were also run with the
+  trapezoidal integration and 0.5 ns steps that the converter benches used
+  then; conv_spread and conv_step keep that integration (design note,
+  section Simulation time).
 * In the converter's sign-off, mismatch is simulated in conv_low only. The
   full-scale spread of section 3.4 comes from a separate conv_spread run
   with ``--samples 20`` (``make spread``), and the drawn cells' own

@@ -104,7 +104,7 @@ listed in the table below, with the published sizes from its Table 1.
 
 The mirror benches give the figures below at every corner, with the
 extracted mirror unless the row says schematic. The extracted rows and Ib
-come from the CI run of commit 7e7b262 (``signoff run
+come from the CI run of commit 62d37a1 (``signoff run
 signoff/lissome_ramp.toml`` and ``make mirror-bias``), and the schematic
 rows from ``signoff sim`` with ``--schematic`` on the same mirror. Ib and
 the junction current come from mirror_bias, which reads devices by name and
@@ -846,7 +846,7 @@ At ff_hot the junction is reverse biased.
 The dead time is budgeted at 7 ns. It is the comparator delay (1.5 ns), the
 one-shot's input delay (0.5 ns) and the 5 ns reset pulse. The table below
 compares the budget with the block benches at tt, with the comparator and
-the integrator extracted (``make blocks`` in the CI run of commit 7e7b262).
+the integrator extracted (``make blocks`` in the CI run of commit 62d37a1).
 
 .. list-table::
    :header-rows: 1
@@ -947,7 +947,7 @@ dead time Td - Rz C is split evenly between its extremes, ss_cold_lowrc
 The table below gives Rz and Rz C (integrator_reset, ``make blocks``) and
 the effective dead time (``dead_eff_ns`` of conv_sweep, the intercept of the
 period against 1 / I over 51 to 100 uA), with the mirror, the integrator
-and the comparator extracted, from the CI run of commit 7e7b262 (``signoff
+and the comparator extracted, from the CI run of commit 62d37a1 (``signoff
 run signoff/lissome_ramp.toml`` and ``make blocks``). The raw dead time is
 the effective one plus Rz C.
 
@@ -977,25 +977,25 @@ the effective one plus Rz C.
      - 10.94
    * - Raw dead time, ns
      - 7
-     - 12.01
-     - 15.01
-     - 15.27
-     - 13.58
-     - 11.30
+     - 12.00
+     - 15.00
+     - 15.25
+     - 13.60
+     - 11.28
    * - Effective dead time, ns
      - within 4
      - -2.07
-     - -2.63
-     - 4.72
-     - -4.65
-     - 0.36
+     - -2.64
+     - 4.70
+     - -4.64
+     - 0.34
    * - Nonlinearity, % FS
      - 1
-     - 0.35
+     - 0.34
      - 0.38
      - 0.72
-     - 0.66
-     - 0.12
+     - 0.65
+     - 0.11
 
 Four values of Rz were tried, each run with conv_sweep on the 15-input grid
 at the corners named. Attempts 1 to 3 were made with the mirror extracted
@@ -1034,12 +1034,14 @@ Rz for the drawn cells.
      - -2.07, -2.63, 4.71, -4.64, 0.38
      - 0.34, 0.38, 0.72, 0.65, 0.12
 
-Attempt 4 is kept. In the CI run the effective dead time misses the 4 ns
-budget by 0.72 ns at ss_cold_lowrc and 0.65 ns at ss_hot, and it stands in
+The attempts ran with trapezoidal integration and 0.5 ns steps. The CI run
+of commit 62d37a1 integrates by Gear (section 12), and gives attempt 4 the
+figures of the first table of this section. Attempt 4 is kept. In the CI run the effective dead time misses the 4 ns
+budget by 0.70 ns at ss_cold_lowrc and 0.64 ns at ss_hot, and it stands in
 the pending list with that figure. The miss follows from the corners alone.
 With k the ratio of Rz C to its tt value (0.750 at low RC and 1.296 at high
-RC), the budget needs Rz C at tt of at least (15.27 - 4) / 0.750 = 15.0 ns
-for ss_cold_lowrc and at most (13.58 + 4) / 1.296 = 13.6 ns for ss_hot, so
+RC), the budget needs Rz C at tt of at least (15.25 - 4) / 0.750 = 15.0 ns
+for ss_cold_lowrc and at most (13.60 + 4) / 1.296 = 13.6 ns for ss_hot, so
 no single Rz meets it. A shorter raw dead time (a faster comparator) is the
 way to the budget, since it shrinks Rz C and its corner spread with it. The
 nonlinearity budget of 1% that the effective dead time serves is met at
@@ -1268,7 +1270,7 @@ offset is the sigma of the upper threshold over 30 mismatch samples
 (``--samples 30``) on the schematic with estimated wire loads, not rerun
 on the drawn cell. The tail margins come from comparator_well on the
 schematic as drawn (``make comparator-well`` in the CI run of commit
-7e7b262), since it reads devices by name.
+62d37a1), since it reads devices by name.
 
 .. list-table::
    :header-rows: 1
@@ -1747,9 +1749,13 @@ measured in the converter run; f50_error_pct is the locked row.
      - +0.14
 
 The model is fast at every input and corner. At 50 and 100 uA it stands
-within 0.18%, against the 2% row. The transistor reference now runs with
-conv_sweep's step (period / 2000, 0.106 ns at 50 uA) instead of a 0.5 ns
-cap, which alone moves it by -0.20% at tt (4.9156 against 4.9256 MHz).
+within 0.18%, against the 2% row. The transistor reference runs with
+conv_sweep's step (period / 2000 then, 0.106 ns at 50 uA) instead of a
+0.5 ns cap, which alone moved it by -0.20% at tt (4.9156 against
+4.9256 MHz). The table's runs used trapezoidal integration. conv_sweep and
+the reference now integrate by Gear with steps of period / 250 up to 2 ns
+(section 12), and the CI run of commit 62d37a1 gives 0.09 to 0.11% at
+50 uA with the three cells drawn (datasheet, section 5.3).
 
 The error grows at low input, to 0.44 to 0.72% at 2 uA. The term missing
 there is the mirror's output in the first 0.1 V of each ramp. The DC table
@@ -1943,6 +1949,11 @@ HOME on 8 cores, with other simulations of the project running beside it.
      - 48.1 min
      - 350 min
      - 2590 s
+   * - The same with Gear integration, a truncation-error tolerance of 1,
+       steps of period / 250 up to 2 ns and KLU in the converter benches
+     - 22.1 min
+     - 144 min
+     - 1073 s
 
 The fourth run is ``.ci/run`` on a clone of commit 67a660c, in which both
 configurations end SIGNOFF PASS. It had the machine to itself, which the run
@@ -1977,14 +1988,14 @@ commit d89ce30, which adds documents and reads each conv_spread table once,
 gave the same verdicts and the same figure for every row in 23 min 29 s of
 wall time and 6789 s of user time.
 
-The last two rows are ``.ci/run`` on clones of commits e8838f0 and 7e7b262
+The rows for commits e8838f0 and 7e7b262 are ``.ci/run`` on clean clones
 with an empty HOME, timed by ``/usr/bin/time -v``, with the machine to
 itself. All four configurations end SIGNOFF PASS in both. The first of them
-is kept for its time only: with a 2 ns step limit, three of the twenty
-conv_low samples at tt stepped over a reset (section 16), so the limit went
-back to 0.5 ns. The last run took 48 min 7 s of wall time and 20993 s of user
-time, with a spec check of 2590 s and a fault check of 283 s, over the
-30 minute aim.
+is kept for its time only: with a 2 ns step limit and trapezoidal
+integration, three of the twenty conv_low samples at tt stepped over a
+reset (section 16), so the limit went back to 0.5 ns. The second took
+48 min 7 s of wall time and 20993 s of user time, with a spec check of
+2590 s and a fault check of 283 s, over the 30 minute aim.
 
 The drawn cells make every converter run slower. Two mismatch samples of
 conv_low at tt, ss_cold, ss_hot and ff_hot (``signoff sim
@@ -1998,20 +2009,78 @@ comparator's extraction costs 33% and the integrator's 4%, while the
 extracted capacitors cost nothing measurable, the dummy transistors about
 10% and the resistor cells about 6%. The machine was also slower than in
 the earlier rows: conv_sweep at tt on commit ba42250 took 154 s of CPU time
-against the 118 s recorded above for the same netlist.
+against the 118 s recorded above for the same netlist. Most of the CPU time
+went to conv_low, 80 samples of about 165 s each at tt in the runs below,
+since its 0.5 ns step limit set about 30,000 steps at 2 uA.
 
-The run was shortened where no figure moves. The four configurations run
-side by side, the block benches run over their five corners at once beside
-the sign-off rather than one corner after another, each layout is drawn
-once, and the model bench runs its transistor converter beside its block
-runs (78 s of wall time at tt instead of about 150 s). Three cuts that move
-figures were tried and not kept. A step of a period / 1000 in conv_sweep
-moved the frequency at one input by 0.29% and the period spread to 0.72% at
-tt. The 2 ns step limit stepped over resets. Gear integration with the 2 ns
-limit gave conv_low sample 1 at tt within 0.005% of the 0.5 ns run, but it
-was run on two samples only and is not in the benches. Fewer and wider
-fingers in M6/M7 and in the comparator's pair would remove about 50 of the
-extracted devices, at the cost of a new floorplan for each.
+The step limit is there for the reset, where 25 Ohm discharges 25 pF in
+about 0.6 ns: trapezoidal steps longer than that ring, and the ramp
+restarts far below ground. Gear integration damps that ringing, so the
+limit can follow the comparator instead. The cuts tried on conv_low are
+listed below, each against a Gear run with steps of period / 4000 up to
+0.5 ns (about 31,000 steps at 2 uA) on the same mismatch samples, with
+their CPU time for two tt samples. The runs shared the machine with three
+or more others, so the times compare with each other only. trtol is the
+truncation-error tolerance, 7 unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration and step
+     - CPU time, two samples
+     - Result
+   * - Trapezoidal, period / 2000 up to 0.5 ns (the benches before commit
+       62d37a1)
+     - 331 s
+     - f within 0.068% and f/I within 0.065 of the reference over four
+       samples at each of four corners
+   * - Gear, period / 2000 up to 2, 5 or 10 ns
+     - 193 to 205 s
+     - f/I within 0.007 of the reference; in these runs ngspice took no
+       step longer than the print step, period / 2000
+   * - Gear, period / 2000, KLU
+     - 155 s
+     - f/I within 0.004 of the reference; KLU alone saves a fifth
+   * - Gear, trtol 1, KLU, period / 1000, 500 or 250
+     - 91, 69 and 64 s
+     - within 0.047% at tt; at ff_hot a trip fell inside one 4.1 ns step
+       at 10 uA in three of four samples (section 16)
+   * - Gear, KLU, fixed steps of 1 or 2 ns
+     - hand-run decks, not timed alike
+     - periods up to 4 ns off (section 16)
+   * - Gear, trtol 1, KLU, period / 250 up to 2 ns (kept)
+     - 609 s for 16 samples at four corners, 38 s a sample
+     - f within 0.046%, f/I within 0.021 and the period spread at or
+       under 0.035% over four samples at each of four corners
+
+The kept setting was also run on the five nominal sweeps of conv_sweep,
+where each frequency stands within 0.021% of a Gear run with trtol 1 and
+steps of period / 4000 up to 0.5 ns, the
+nonlinearity within 0.0065% of full scale, f/I within 0.016 and the
+effective dead time within 0.021 ns, and conv_sweep at tt takes 95 s of
+CPU time (``signoff sim signoff/lissome_ramp.toml conv_sweep --corner
+tt``). conv_low, conv_sweep, conv_sweep_mid,
+conv_full_scale and the model's converter deck share it, so the model's
+reference keeps conv_sweep's integration and step. conv_spread and
+conv_step keep trapezoidal integration with 0.5 ns steps, outside CI:
+conv_spread reads each period term off the ramp, top-plate, cmp and rst
+waveforms at period / 2000, and conv_step holds a step rule of its own.
+Their figures in the datasheet come from those runs.
+
+The last row of the table is ``.ci/run`` on a clean clone of commit 62d37a1
+with an empty HOME, timed by ``/usr/bin/time -v``, with the machine to
+itself: 22 min 4 s of wall time, 8633 s of user and 96 s of system time,
+659% of a CPU on average. All four configurations end SIGNOFF PASS, the
+converter with 19 of 19 spec items in 1073 s and 3 of 3 faults in 239 s,
+and 250 tests pass. Against the CI run of commit 7e7b262 the frequencies
+moved by under 0.05%: nonlinearity 0.34, 0.38, 0.72, 0.65 and 0.11% against
+0.35, 0.38, 0.72, 0.66 and 0.12% at tt, ss_cold, ss_cold_lowrc, ss_hot and
+ff_hot, the worst f/I in mismatch 3.39% against 3.37%, and the model's
+agreement 0.09 to 0.11% against 0.09 to 0.13%. The rows of blocks, mirror,
+supply, power, start-up and counter did not move, since their benches did
+not change. The converter's sign-off, spec check then fault check, is
+the longest path at 21.9 min, so a machine 1.3 times slower, as seen in
+the earlier rows, would still end near 29 minutes.
 
 13 Step response
 ================
@@ -2488,10 +2557,10 @@ Each failure met so far is listed in the table below with its cause and fix.
        8.1% instead of 4.4%.
      - Steps of 2.5 ns at 2 uA let ngspice step over the reset, and the
        ramp restarted far below ground.
-     - The transient step was capped at 0.5 ns, and is now capped at 2 ns
-       (section 12). conv_sweep and conv_low print
-       ``period_spread_pct``, the largest difference between successive
-       periods.
+     - The transient step was capped at 0.5 ns. The converter benches now
+       integrate by Gear with steps of at most 2 ns (section 12).
+       conv_sweep and conv_low print ``period_spread_pct``, the largest
+       difference between successive periods.
    * - The comparator delay is 3.7 ns at tt against a 1.5 ns budget.
      - The gain node swings 0.6 V on about 10 fF, charged by the small
        current imbalance at a few mV of overdrive.
@@ -2698,12 +2767,35 @@ Each failure met so far is listed in the table below with its cause and fix.
      - The drawn comparator holds 69 transistors and 33 resistors against
        25 and 4, and a run of the converter was 44% slower. At 2 uA the
        0.5 ns step limit sets about 30,000 steps a point.
-     - Not fixed (section 12). A 2 ns limit halved the 2 uA point, but in
-       CI it stepped over a reset in three of twenty conv_low samples at tt
-       (period spread 15 to 19%, f/I 7.4 to 8.7% against about 1%), as the
-       2.5 ns steps of the earlier failure did. The limit is back at
-       0.5 ns. Gear integration with the 2 ns limit gave sample 1 within
-       0.005% of the 0.5 ns run, but it was tried on two samples only.
+     - A 2 ns limit with trapezoidal integration halved the 2 uA point,
+       but in CI it stepped over a reset in three of twenty conv_low
+       samples at tt (period spread 15 to 19%, f/I 7.4 to 8.7% against
+       about 1%), as the 2.5 ns steps of the earlier failure did. The
+       converter benches now integrate by Gear with a truncation-error
+       tolerance of 1, steps of period / 250 up to 2 ns and the KLU
+       solver, and a clean-clone CI run takes 22.1 min (section 12).
+   * - With Gear integration, a truncation-error tolerance of 1 and steps
+       of period / 250 (4.1 ns at 10 uA), three of four conv_low samples
+       at ff_hot read 0.16 to 0.35% fast at 10 uA, with a period spread of
+       0.07 to 0.63% against about 0.03%.
+     - Against 0.5 ns steps. A comparator trip fell inside one 4.1 ns
+       step: fout was low at both
+       ends of the step and the next period came about 5 ns short. The
+       truncation error did not see the trip coming. A charge tolerance of
+       1e-15 C instead of 1e-14 C cured one such sample and not another.
+     - No step exceeds 2 ns, against the comparator's 6 to 8 ns. Over 80
+       conv_low samples and five sweeps the period spread stays at or
+       under 0.036% (CI run of commit 62d37a1).
+   * - With Gear integration and fixed steps of 1 or 2 ns at the default
+       truncation-error tolerance of 7, periods came up to 4 ns short of a
+       Gear run with 0.5 ns steps and a tolerance of 1 (0.09% at 2 uA,
+       0.38% at 10 uA), and differed by up to 4 ns from one period to the
+       next.
+     - The tolerance of 7 lets the steps through each trip and reset grow
+       until the comparator's and one-shot's edges are timed to about a
+       nanosecond.
+     - A truncation-error tolerance of 1, which gives periods within 0.3 ns
+       of that run at 2 ns steps.
 
 17 Limits not yet met
 =====================
@@ -2745,8 +2837,8 @@ mirror extracted) and the converter with Rz (``make spread``, section 15.1).
      - 1.11%, 10.87 to 11.38
 
 Four budgets of the plan are missed, none of them a row of the
-specification. The effective dead time is 4.72 ns at ss_cold_lowrc and
--4.65 ns at ss_hot against 4 ns, after the four attempts at Rz of
+specification. The effective dead time is 4.70 ns at ss_cold_lowrc and
+-4.64 ns at ss_hot against 4 ns, after the four attempts at Rz of
 section 6, and it stands in the pending list with that best figure. The
 nonlinearity of 1% that it serves holds at every corner (0.72% at worst).
 The comparator delay is 6.96 ns at tt and up to 8.07 ns against 1.5 ns

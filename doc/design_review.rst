@@ -87,9 +87,9 @@ and the bench or run that covers it.
      - Serious
      - The mismatch row uses the short bench conv_low (2, 5, 10, 20 uA) with
        the ramp preset under the trip level. CI time is measured and recorded.
-     - Row low_current_mismatch. The CPU time of one tt sweep (70 s with the
-       extracted mirror) and of the whole CI run (14.3 minutes on 8 cores)
-       are in the design note.
+     - Row low_current_mismatch. The CPU time of one tt sweep (95 s with the
+       three cells extracted) and of the whole CI run (22.1 minutes on 8
+       cores, commit 62d37a1) are in the design note.
    * - DR5
      - The forward bias of the PMOS wells is M8's current times a res_high_po
        resistor. Checked at the low resistor corner it hides 0.40 V at ff
@@ -209,11 +209,13 @@ and the bench or run that covers it.
        tt pulse intervals of a hand-run schematic deck read 3.03, 2.63, 1.72 and 2.03 us, an 8% error in
        f, against a regular 2.03 us at a 0.5 ns step.
      - Minor
-     - Every converter bench already caps its step at 0.5 ns (the design
-       note lists the failure that led to the cap) and prints
+     - Every converter bench caps its step, now at 2 ns with Gear
+       integration and a truncation-error tolerance of 1 (the design note
+       lists the failures that led to it), and prints
        ``period_spread_pct``.
-     - conv_sweep and conv_low, whose ``period_spread_pct`` stays under
-       0.15% and 0.3% at every corner and sample (signoff run).
+     - conv_sweep and conv_low, whose ``period_spread_pct`` stays at or
+       under 0.036% at every corner and sample (CI run of commit
+       62d37a1).
    * - DR18
      - On 15 inputs evenly spaced from 2 to 100 uA the converter bowed by
        1.52% of full scale at tt and 2.12% at ss_cold_lowrc, against 1.30%
@@ -237,9 +239,10 @@ and the bench or run that covers it.
        plate, the reference takes conv_sweep's step, and the model bench
        prints its signed error at 2, 10 and 100 uA beside the locked
        50 uA row.
-     - Row model_agreement at every corner (0.10 to 0.14% at 50 uA, model
-       bench), and the printed errors: +0.44 to +0.72% at 2 uA, +0.15 to
-       +0.19% at 10 uA and +0.11 to +0.18% at 100 uA (design note, model).
+     - Row model_agreement at every corner (0.09 to 0.11% at 50 uA, model
+       bench in the CI run of commit 62d37a1), and the printed errors of
+       the same run: +0.38 to +0.69% at 2 uA, +0.12 to +0.15% at 10 uA and
+       +0.09 to +0.17% at 100 uA (datasheet, section 5.3).
    * - DR20
      - After a step from 100 to 2 uA the first 2 uA period was 6.1% short
        at ff_hot with the pin current already at 2.02 uA.
@@ -301,7 +304,8 @@ and the bench or run that covers it.
      - Rz C is set from the raw dead time over the five corners. Three
        values were run. The even split leaves 4.36 ns at ss_cold_lowrc and
        -4.32 ns at ss_hot. With the three cells drawn, a fourth value
-       (543 ohm) leaves 4.72 and -4.65 ns, and the design note shows that
+       (543 ohm) leaves 4.70 and -4.64 ns (CI run of commit 62d37a1), and
+       the design note shows that
        no single
        res_high_po Rz meets 4 ns, since Rz C follows the RC corners (0.75 to
        1.30 of tt) while the raw dead time follows the transistors.

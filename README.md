@@ -55,7 +55,7 @@ The counter `lr_counter` is a separate module with the ports below. It runs from
 
 ## 2 Results
 
-The table below gives each row's figure at the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror, the integrator and the comparator are the netlists extracted from their layouts (Magic, capacitance only), and the bias cell, the one-shot and the buffer are schematics with estimated wire loads. Every figure comes from `signoff run signoff/lissome_ramp.toml` in the CI run of a clean clone of commit 7e7b262 (48.1 min on 8 cores), which ends SIGNOFF PASS with every row met and its three planted faults caught. The mismatch row gives each corner's worst of 20 samples and does not run ss_cold_lowrc. The supply row gives each corner's worse temperature, and it steps its own supply, so ss_cold and ss_hot give the same figure. The supply current row is judged at tt only. The model figures are model bench figures against the transistor converter at 50 uA. The counter's function and flow rows are judged once, by command benches that set their own conditions: its testbench runs the RTL in Icarus, and its flow times the routed counter at the PDK's ss_n40C_1v28 and ff_n40C_1v56 libraries with a 5% derate. Its co-simulation with the transistor converter runs at every corner. Every row is met.
+The table below gives each row's figure at the corners tt (1.4 V, 27 C), ss_cold (1.3 V, 0 C), ss_cold_lowrc (1.3 V, 0 C, resistors and capacitors low), ss_hot (1.3 V, 70 C) and ff_hot (1.5 V, 70 C), with resistors and capacitors at their high corner at ss and low at ff unless named. The mirror, the integrator and the comparator are the netlists extracted from their layouts (Magic, capacitance only), and the bias cell, the one-shot and the buffer are schematics with estimated wire loads. Every figure comes from `signoff run signoff/lissome_ramp.toml` in the CI run of a clean clone of commit 62d37a1 (22.1 min on 8 cores), which ends SIGNOFF PASS with every row met and its three planted faults caught. The mismatch row gives each corner's worst of 20 samples and does not run ss_cold_lowrc. The supply row gives each corner's worse temperature, and it steps its own supply, so ss_cold and ss_hot give the same figure. The supply current row is judged at tt only. The model figures are model bench figures against the transistor converter at 50 uA. The counter's function and flow rows are judged once, by command benches that set their own conditions: its testbench runs the RTL in Icarus, and its flow times the routed counter at the PDK's ss_n40C_1v28 and ff_n40C_1v56 libraries with a 5% derate. Its co-simulation with the transistor converter runs at every corner. Every row is met.
 
 | Row | Limit | tt | ss_cold | ss_cold_lowrc | ss_hot | ff_hot | Bench |
 |-----|-------|----|---------|---------------|--------|--------|-------|
@@ -65,13 +65,13 @@ The table below gives each row's figure at the corners tt (1.4 V, 27 C), ss_cold
 | Mirror peaking | at most 1 dB | 0.13 dB | 0.30 dB | 0.07 dB | 0.14 dB | 0.11 dB | mirror_ac |
 | Pulses counted at every input | at least 3 | 3 | 3 | 3 | 3 | 4 | conv_sweep |
 | Full-scale frequency at 100 uA | 7 to 13 MHz | 9.48 MHz | 8.39 MHz | 9.83 MHz | 8.67 MHz | 10.54 MHz | conv_sweep |
-| Nonlinearity, 15 inputs evenly spaced from 2 to 100 uA | at most 2.5% FS | 0.35% | 0.38% | 0.72% | 0.66% | 0.12% | conv_sweep |
-| f/I against 20 uA, down to 2 uA | at most 10% | 0.62% | 0.03% | 1.28% | 0.59% | 1.76% | conv_sweep |
-| The same, worst of 20 mismatch samples | at most 10% | 2.20% | 1.28% |  | 1.78% | 3.37% | conv_low |
+| Nonlinearity, 15 inputs evenly spaced from 2 to 100 uA | at most 2.5% FS | 0.34% | 0.38% | 0.72% | 0.65% | 0.11% | conv_sweep |
+| f/I against 20 uA, down to 2 uA | at most 10% | 0.64% | 0.03% | 1.26% | 0.56% | 1.74% | conv_sweep |
+| The same, worst of 20 mismatch samples | at most 10% | 2.18% | 1.25% |  | 1.75% | 3.39% | conv_low |
 | Frequency shift at 50 uA, 1.3 to 1.5 V, worst of 0 and 70 C | at most 3% | 2.24% | 2.45% | 2.57% | 2.45% | 1.96% | conv_supply |
 | Supply current at 100 uA, less the input's copy | at most 200 uA | 156 uA |  |  |  |  | conv_power |
 | Pulses in 3 us after a 1 us supply ramp | at least 5 | 14 | 12 | 15 | 13 | 15 | conv_start |
-| Model against transistors at 50 uA | at most 2% | 0.11% | 0.12% | 0.09% | 0.13% | 0.11% | model |
+| Model against transistors at 50 uA | at most 2% | 0.09% | 0.10% | 0.09% | 0.11% | 0.10% | model |
 | Period jitter at 10 uA, estimate (stretch) | at most 0.3% | 0.050% | 0.047% | 0.052% | 0.051% | 0.055% | model |
 | Co-simulated code against fout pulses at 100 uA, gate of 2^7 cycles | at most 1 count | 0 | 0 | 0 | 0 | 0 | conv_counter |
 | Counter codes against the pulses of their gate, and reset test | 0 failures | 0 (64 codes, 18 cases) | | | | | counter_bench |
@@ -83,7 +83,7 @@ The routed counter is 8,763 um2 of core with 418 cells and 72 flip-flops (`make 
 
 ![lr_counter layout](doc/lr_counter_layout.png)
 
-At tt the transfer runs from 0.189 MHz at 2 uA to 9.48 MHz at 100 uA, with 0.35% of full scale nonlinearity (conv_sweep at tt in the CI run of commit 7e7b262, mirror, integrator and comparator extracted). The plot below shows that run. It is generated by `scripts/plot_sweep.py` (`make plot`, and `make plots` from its tt run).
+At tt the transfer runs from 0.189 MHz at 2 uA to 9.48 MHz at 100 uA, with 0.34% of full scale nonlinearity (conv_sweep at tt in the CI run of commit 62d37a1, mirror, integrator and comparator extracted). The plot below shows that run. It is generated by `scripts/plot_sweep.py` (`make plot`, and `make plots` from its tt run).
 
 ![I-to-f curve at tt](doc/i_to_f_tt.png)
 
@@ -110,7 +110,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the pytest suite of the measurement package, draws the mirror (`make layout`), compiles the counter's RTL for the co-simulation (`make counter`), and then runs `signoff run` on every configuration in `signoff/`: the converter at every corner with the counter's testbench, flow and co-simulation, and the drawn mirror on its own. CI (`.ci/run`) installs what it uses, runs the same command, then prints the block benches at every corner (`make blocks`), the mirror's Ib and well currents (`make mirror-bias`) and the comparator's headroom and well bias (`make comparator-well`), and the pending list.
+`make test` runs the pytest suite of the measurement package, draws the mirror, the integrator and the comparator (`make layout`), compiles the counter's RTL for the co-simulation (`make counter`), and then runs `signoff run` on every configuration in `signoff/`: the converter at every corner with the counter's testbench, flow and co-simulation, and each drawn cell on its own. CI (`.ci/run`) installs what it uses, draws the cells, runs the same command with the block benches at every corner (`make blocks`), the mirror's Ib and well currents (`make mirror-bias`) and the comparator's headroom and well bias (`make comparator-well`) beside it, prints their output, and then prints the pending list. A clean clone takes 22.1 min on 8 cores (commit 62d37a1).
 
 Other targets are listed below.
 
@@ -158,7 +158,7 @@ The project needs the tools below.
 
 ## 5 Open items
 
-Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason, and CI prints that list after the sign-off. No row of the specification stands in it. Two budgets of the plan are missed, neither of them a row of the specification: the comparator delay, 6.96 ns at tt with the comparator drawn, after five circuit attempts, and the effective dead time of 4 ns, 4.72 ns at ss_cold_lowrc after four attempts at Rz. Their analysis is in the design note.
+Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its reason, and CI prints that list after the sign-off. No row of the specification stands in it. Two budgets of the plan are missed, neither of them a row of the specification: the comparator delay, 6.96 ns at tt with the comparator drawn, after five circuit attempts, and the effective dead time of 4 ns, 4.70 ns at ss_cold_lowrc after four attempts at Rz. Their analysis is in the design note.
 
 ## 6 Files
 
