@@ -2013,6 +2013,17 @@ against the 118 s recorded above for the same netlist. Most of the CPU time
 went to conv_low, 80 samples of about 165 s each at tt in the runs below,
 since its 0.5 ns step limit set about 30,000 steps at 2 uA.
 
+The run was first shortened where no figure moves. The four configurations
+run side by side, the block benches run over their five corners at once
+beside the sign-off rather than one corner after another, each layout is
+drawn once, and the model bench runs its transistor converter beside its
+block runs (78 s of wall time at tt instead of about 150 s). A step of
+period / 1000 in conv_sweep with trapezoidal integration moved the
+frequency at one input by 0.29% and the period spread to 0.72% at tt, and
+was not kept. Fewer and wider fingers in M6/M7 and in the comparator's pair
+would remove about 50 of the extracted devices, at the cost of a new
+floorplan for each; they were not needed.
+
 The step limit is there for the reset, where 25 Ohm discharges 25 pF in
 about 0.6 ns: trapezoidal steps longer than that ring, and the ramp
 restarts far below ground. Gear integration damps that ringing, so the
@@ -2072,8 +2083,8 @@ with an empty HOME, timed by ``/usr/bin/time -v``, with the machine to
 itself: 22 min 4 s of wall time, 8633 s of user and 96 s of system time,
 659% of a CPU on average. All four configurations end SIGNOFF PASS, the
 converter with 19 of 19 spec items in 1073 s and 3 of 3 faults in 239 s,
-and 250 tests pass. Against the CI run of commit 7e7b262 the frequencies
-moved by under 0.05%: nonlinearity 0.34, 0.38, 0.72, 0.65 and 0.11% against
+and 250 tests pass. Against the CI run of commit 7e7b262 the converter's
+figures moved in their last digits: nonlinearity 0.34, 0.38, 0.72, 0.65 and 0.11% against
 0.35, 0.38, 0.72, 0.66 and 0.12% at tt, ss_cold, ss_cold_lowrc, ss_hot and
 ff_hot, the worst f/I in mismatch 3.39% against 3.37%, and the model's
 agreement 0.09 to 0.11% against 0.09 to 0.13%. The rows of blocks, mirror,
