@@ -1180,11 +1180,13 @@ figures are listed below (model).
 All corners stay within the specification's 2.5% of nonlinearity and 10%
 of f/I deviation, and within the 1% of nonlinearity that the dead-time
 cancellation is budgeted for. The nonlinearity row itself is judged on
-transistors at the 15 evenly spaced inputs of conv_sweep (0.14 to 0.71%,
-section 3), which the model's 1000 points exceed by 0.01 to 0.07% of full
+transistors at the 15 evenly spaced inputs of conv_sweep (0.14 to 0.71%
+in the runs behind this record, 0.11 to 0.72% in section 3 with the three
+cells drawn), which the model's 1000 points exceed by 0.01 to 0.07% of full
 scale. The f/I deviation of the record exceeds the transistors' at tt and
 ff_hot (0.66% and 1.84% against 0.27% and 1.13%), because the model reads
-0.44 to 0.72% fast at 2 uA (section 5.3). The residual curves are plotted
+0.44 to 0.72% fast at 2 uA in the runs behind this record (section 5.3
+gives 0.38 to 0.69% with the three cells drawn). The residual curves are plotted
 below (``make linearity``, model).
 
 .. image:: model_residual.png
