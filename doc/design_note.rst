@@ -2091,7 +2091,9 @@ agreement 0.09 to 0.11% against 0.09 to 0.13%. The rows of blocks, mirror,
 supply, power, start-up and counter did not move, since their benches did
 not change. The converter's sign-off, spec check then fault check, is
 the longest path at 21.9 min, so a machine 1.3 times slower, as seen in
-the earlier rows, would still end near 29 minutes.
+the earlier rows, would still end near 29 minutes. A clean clone of commit
+5af0d73, which adds documents, gave the same verdicts and the same figure
+for every row in 22 min 26 s of wall time and 8764 s of user time.
 
 13 Step response
 ================
