@@ -2027,9 +2027,12 @@ floorplan for each; they were not needed.
 The step limit is there for the reset, where 25 Ohm discharges 25 pF in
 about 0.6 ns: trapezoidal steps longer than that ring, and the ramp
 restarts far below ground. Gear integration damps that ringing, so the
-limit can follow the comparator instead. The cuts tried on conv_low are
-listed below, each against a Gear run with steps of period / 4000 up to
-0.5 ns (about 31,000 steps at 2 uA) on the same mismatch samples, with
+limit can follow the comparator instead. The cuts tried on conv_low, with
+the mirror, the integrator and the comparator extracted (``signoff sim``
+on commit e0c086a with the deck changed, and hand-run decks from those
+runs), are listed below, each against a Gear run with steps of period /
+4000 up to 0.5 ns (about 31,000 steps at 2 uA) on the same mismatch
+samples, with
 their CPU time for two tt samples. The runs shared the machine with three
 or more others, so the times compare with each other only. trtol is the
 truncation-error tolerance, 7 unless named.
